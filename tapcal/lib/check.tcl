@@ -1,0 +1,217 @@
+# Predictions beside ngspice at every corner
+
+namespace eval tapcal::check {
+    variable ratios {0.72 1.0 1.45}
+
+    # kind: how the simulated value may differ from the prediction
+    variable kinds {
+        current    {rel 0.03}
+        gm         {rel 0.20}
+        gds        {ratio 2.0}
+        voltage    {abs 0.04}
+        margin     {abs 0.08}
+        slope      {rel 0.03}
+        pedestal   {abs 0.5e-3}
+        inl        {abs 0.01}
+    }
+    variable figures {
+        current     current
+        vsg_src     voltage
+        vbc         voltage
+        vds_src     voltage
+        gm_casc     gm
+        margin_casc margin
+        gds_out     gds
+        vout_max    margin
+    }
+}
+
+# Whether a simulated value lies within a kind's tolerance of its prediction
+proc tapcal::check::within {kind predicted simulated} {
+    variable kinds
+    if {![dict exists $kinds $kind]} {
+        tapcal::fail "no tolerance for figures of kind '$kind'"
+    }
+    if {![tapcal::is_number $predicted] || ![tapcal::is_number $simulated]} {
+        tapcal::fail "a $kind figure is not a number (predicted '$predicted', simulated '$simulated')"
+    }
+    lassign [dict get $kinds $kind] rule limit
+    switch -- $rule {
+        rel {
+            if {$predicted == 0} {
+                return [expr {$simulated == 0}]
+            }
+            return [expr {abs($simulated - $predicted) <= $limit * abs($predicted)}]
+        }
+        abs {
+            return [expr {abs($simulated - $predicted) <= $limit}]
+        }
+        ratio {
+            if {$predicted <= 0 || $simulated <= 0} {
+                return 0
+            }
+            return [expr {$simulated / $predicted <= $limit && $predicted / $simulated <= $limit}]
+        }
+    }
+}
+
+# How far a figure lies from its prediction, in units of its tolerance
+proc tapcal::check::excess {kind predicted simulated} {
+    variable kinds
+    lassign [dict get $kinds $kind] rule limit
+    switch -- $rule {
+        rel {
+            return [expr {abs($simulated - $predicted) / ($limit * max(abs($predicted), 1e-30))}]
+        }
+        abs {
+            return [expr {abs($simulated - $predicted) / $limit}]
+        }
+        ratio {
+            if {$predicted <= 0 || $simulated <= 0} {
+                return inf
+            }
+            return [expr {log(max($simulated / $predicted, $predicted / $simulated)) / log($limit)}]
+        }
+    }
+}
+
+# The row that lies furthest outside (or closest to) its tolerance
+proc tapcal::check::worst {rows} {
+    set found {}
+    set largest -1.0
+    foreach row $rows {
+        set value [dict get $row excess]
+        if {$value > $largest} {
+            set largest $value
+            set found $row
+        }
+    }
+    return $found
+}
+
+# Pedestal from the reset switch's channel charge and the lead of the steering edge
+proc tapcal::check::pedestal {spec sizes corner slope} {
+    set vdd [dict get $corner vdd]
+    set on [tapcal::devices::at_vgs $corner nfet [dict get $sizes dis_l] $vdd]
+    set charge [expr {0.5 * [dict get $on cgg] * [dict get $sizes dis_w] * ($vdd - [dict get $on vth])}]
+    set capacitance [tapcal::kit::mim_capacitance [tapcal::kit::mim_side [dict get $sizes c_slave]] [dict get $corner cap]]
+    return [expr {-$charge / $capacitance + $slope * [lead $spec $sizes $corner]}]
+}
+
+# The steering pair turns over where the local inverter does, ahead of the 50% point of run
+proc tapcal::check::lead {spec sizes corner} {
+    set vdd [dict get $corner vdd]
+    set low 0.0
+    set high $vdd
+    for {set step 0} {$step < 40} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        set pull_down [expr {[dict get [tapcal::devices::at_vgs $corner nfet [dict get $sizes inv_l] $middle] id] * [dict get $sizes inv_nw]}]
+        set pull_up [expr {[dict get [tapcal::devices::at_vgs $corner pfet [dict get $sizes inv_l] [expr {$vdd - $middle}]] id] * [dict get $sizes inv_pw]}]
+        if {$pull_down < $pull_up} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {(0.5 - $middle / $vdd) * [dict get $spec edge_time]}]
+}
+
+proc tapcal::check::predictions {spec sizes corner} {
+    variable ratios
+    set rows {}
+    set capacitance [tapcal::kit::mim_capacitance [tapcal::kit::mim_side [dict get $sizes c_slave]] [dict get $corner cap]]
+    foreach ratio $ratios {
+        set point [tapcal::size::predict $spec $sizes $corner $ratio]
+        set vdd [dict get $corner vdd]
+        dict set point margin_casc [expr {[dict get $point vbc] + [dict get $point vsg_casc] - [dict get $spec vref] - [dict get $point vdsat_casc]}]
+        dict set point vds_src [expr {$vdd - [dict get $point vbc] - [dict get $point vsg_casc]}]
+        set slope [expr {[dict get $point current] / $capacitance}]
+        dict set point slope $slope
+        dict set point pedestal [pedestal $spec $sizes $corner $slope]
+        dict set point inl 0.0
+        lappend rows $ratio $point
+    }
+    return $rows
+}
+
+proc tapcal::check::command {arguments} {
+    variable ratios
+    variable figures
+    if {[llength $arguments] != 1} {
+        tapcal::fail "usage: tapcal check BLOCK"
+    }
+    set block [tapcal::block [lindex $arguments 0]]
+    set spec [tapcal::load_spec $block]
+    tapcal::kit::check [dict get $spec kit]
+    tapcal::devices::command {}
+    set sizes [tapcal::size::read]
+    foreach cell {channel_s} {
+        if {![file isfile [tapcal::path build netlist $cell.spice]]} {
+            tapcal::fail "build/netlist/$cell.spice: no netlist; run tapcal netlist first"
+        }
+    }
+
+    # one operating-point run and one ramp run at each corner
+    set jobs {}
+    foreach corner [tapcal::kit::ci_corners] {
+        set name [dict get $corner name]
+        set header [tapcal::kit::header $corner]
+        lappend jobs check_op_$name [tapcal::ngspice::deck [tapcal::path benches channel_op.sp] $header]
+        lappend jobs check_ramp_$name [tapcal::ngspice::deck [tapcal::path benches ramp.sp] $header]
+    }
+    set logs [tapcal::ngspice::batch $jobs]
+
+    set rows {}
+    foreach corner [tapcal::kit::ci_corners] {
+        set name [dict get $corner name]
+        set predicted [predictions $spec $sizes $corner]
+        set wanted {}
+        foreach index {0 1 2} {
+            foreach figure [dict keys $figures] {
+                lappend wanted ${figure}_$index
+            }
+        }
+        set simulated [tapcal::ngspice::values [dict get $logs check_op_$name] build/runs/check_op_$name/run.log $wanted]
+        foreach ratio $ratios index {0 1 2} tag {0p72 1p00 1p45} {
+            foreach {figure kind} $figures {
+                lappend rows [row $name $figure $kind $ratio [dict get $predicted $ratio $figure] \
+                    [lindex [dict get $simulated ${figure}_$index] 0]]
+            }
+            set file [tapcal::path build runs check_ramp_$name ramp_$tag.dat]
+            lassign [tapcal::measure::read_waves $file] time run ramp
+            set ramp [tapcal::measure::ramp $time $run $ramp [dict get $spec vref] [tapcal::relative $file]]
+            lappend rows [row $name slope slope $ratio [expr {[dict get $predicted $ratio slope] * 1e-6}] [dict get $ramp slope_v_per_us]]
+            lappend rows [row $name pedestal pedestal $ratio [dict get $predicted $ratio pedestal] [expr {[dict get $ramp pedestal_mv] * 1e-3}]]
+            lappend rows [row $name inl inl $ratio [dict get $predicted $ratio inl] [dict get $ramp inl_pct]]
+        }
+    }
+    print $rows
+    set misses [lmap row $rows {expr {[dict get $row pass] ? [continue] : $row}}]
+    if {[llength $misses]} {
+        tapcal::fail "[llength $misses] of [llength $rows] figures lie outside their tolerance"
+    }
+}
+
+proc tapcal::check::row {corner figure kind ratio predicted simulated} {
+    return [dict create corner $corner figure $figure kind $kind ratio $ratio predicted $predicted \
+        simulated $simulated pass [within $kind $predicted $simulated] excess [excess $kind $predicted $simulated]]
+}
+
+proc tapcal::check::print {rows} {
+    variable kinds
+    puts [format "%-8s %-12s %5s %12s %12s %-10s %s" corner figure ratio predicted simulated tolerance result]
+    foreach row $rows {
+        dict with row {
+            lassign [dict get $kinds $kind] rule limit
+            puts [format "%-8s %-12s %5s %12.4g %12.4g %-10s %s" $corner $figure $ratio $predicted $simulated \
+                "$rule $limit" [expr {$pass ? "ok" : "MISS"}]]
+        }
+    }
+    foreach kind [dict keys $kinds] {
+        set worst [worst [lmap row $rows {expr {[dict get $row kind] eq $kind ? $row : [continue]}}]]
+        if {[llength $worst]} {
+            puts [format "worst %-9s %s %s at %s, %.2f of its tolerance" $kind [dict get $worst figure] \
+                [dict get $worst ratio] [dict get $worst corner] [dict get $worst excess]]
+        }
+    }
+}

@@ -1,0 +1,185 @@
+# The process kit: corners, model cards and MiM constants
+
+namespace eval tapcal::kit {
+    variable kits {sky130}
+}
+
+proc tapcal::kit::check {name} {
+    variable kits
+    if {$name ni $kits} {
+        tapcal::fail "unknown kit '$name' (this machine has: [join $kits {, }])"
+    }
+}
+
+proc tapcal::kit::folder {} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        tapcal::fail "PDK_ROOT is not set"
+    }
+    set folder [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+    if {![file isfile [file join $folder sky130.lib.spice]]} {
+        tapcal::fail "$folder/sky130.lib.spice: no such file"
+    }
+    return $folder
+}
+
+# The [[corner]] tables of a limits file, as a list of dicts
+proc tapcal::kit::corners {file} {
+    set text [tapcal::read_file $file]
+    set found {}
+    set current {}
+    set inside 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[string index $line 0] eq "\["} {
+            if {$inside} {
+                lappend found [finish $file $number $current]
+            }
+            set inside [expr {$line eq {[[corner]]}}]
+            set current {}
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {![regexp {^([A-Za-z_]+)\s*=\s*(.+?)\s*(#.*)?$} $line -> key value]} {
+            tapcal::fail "[tapcal::relative $file]:$number: can't read '$line'"
+        }
+        if {[regexp {^"([^"]*)"$} $value -> bare]} {
+            set value $bare
+        } elseif {![tapcal::is_number $value]} {
+            tapcal::fail "[tapcal::relative $file]:$number: '$value' is neither a string nor a number"
+        }
+        dict set current $key $value
+    }
+    if {$inside} {
+        lappend found [finish $file $number $current]
+    }
+    if {![llength $found]} {
+        tapcal::fail "[tapcal::relative $file]: no \[\[corner\]\] table"
+    }
+    return $found
+}
+
+proc tapcal::kit::finish {file number corner} {
+    foreach key {name process vdd temp} {
+        if {![dict exists $corner $key]} {
+            tapcal::fail "[tapcal::relative $file]:$number: a corner has no $key"
+        }
+    }
+    foreach key {res cap} {
+        if {![dict exists $corner $key]} {
+            dict set corner $key typ
+        }
+        if {[dict get $corner $key] ni {typ low high}} {
+            tapcal::fail "[tapcal::relative $file]:$number: $key is one of typ, low, high"
+        }
+    }
+    if {[dict get $corner process] ni {tt ss ff sf fs}} {
+        tapcal::fail "[tapcal::relative $file]:$number: process '[dict get $corner process]' is not a corner of sky130"
+    }
+    return $corner
+}
+
+proc tapcal::kit::ci_corners {} {
+    return [corners [tapcal::path signoff timer.limits.toml]]
+}
+
+proc tapcal::kit::corner {name} {
+    foreach corner [ci_corners] {
+        if {[dict get $corner name] eq $name} {
+            return $corner
+        }
+    }
+    tapcal::fail "no corner named '$name'"
+}
+
+# Cards of one section of the combined library, with whole paths
+proc tapcal::kit::section {file name} {
+    set text [tapcal::read_file $file]
+    if {![regexp -line -indices "^\\.lib $name\\s*\$" $text start]} {
+        tapcal::fail "$file: no section $name"
+    }
+    set rest [string range $text [lindex $start 1]+1 end]
+    regexp -line -indices {^\.endl} $rest stop
+    set lines {}
+    foreach line [split [string range $rest 0 [lindex $stop 0]-1] \n] {
+        set words [string map {\" "" ' ""} [split [string trim $line]]]
+        switch -- [lindex $words 0] {
+            .lib {
+                lappend lines {*}[section [file join [file dirname $file] [lindex $words 1]] [lindex $words 2]]
+            }
+            .include {
+                lappend lines ".include [file join [file dirname $file] [lindex $words 1]]"
+            }
+            default {
+                if {[string index $line 0] eq "."} {
+                    lappend lines $line
+                }
+            }
+        }
+    }
+    return $lines
+}
+
+# The kit pairs its passive corners with typical transistors only, so they are swapped in here
+proc tapcal::kit::models {corner {mismatch 0}} {
+    set name [dict get $corner process]
+    if {$mismatch} {
+        append name _mm
+    }
+    set lines [section [file join [folder] sky130.lib.spice] $name]
+    set res [dict get $corner res]
+    set cap [dict get $corner cap]
+    if {$res ne "typ"} {
+        set lines [string map [list res_nom res_$res cap_nom cap_$cap \
+            res_typical__cap_typical res_${res}__cap_$cap] $lines]
+    }
+    return $lines
+}
+
+proc tapcal::kit::header {corner {seed {}}} {
+    set lines [models $corner [expr {$seed ne ""}]]
+    lappend lines ".option seed=[expr {$seed eq {} ? 1 : $seed}]"
+    lappend lines ".temp [dict get $corner temp]"
+    lappend lines ".param vdd=[dict get $corner vdd]"
+    return [join $lines \n]
+}
+
+# MiM area capacitance (F/um2) and edge growth (um) of a cap corner
+proc tapcal::kit::mim {{cap nom}} {
+    if {$cap eq "typ"} {
+        set cap nom
+    }
+    set file [file join [folder] continuous parameters_cap_$cap.spice]
+    set text [tapcal::read_file $file]
+    foreach {key name} {area sw_cap_mim_ca edge sw_cap_mim_dw} {
+        if {![regexp "\\.param $name = \\{(\[^\}\]+)\\}" $text -> formula]} {
+            tapcal::fail "$file: no $name"
+        }
+        set formula [string map {corner_factor 1.0} $formula]
+        if {[catch {expr $formula} value]} {
+            tapcal::fail "$file: can't evaluate $name = $formula"
+        }
+        dict set result $key $value
+    }
+    dict set result edge [expr {[dict get $result edge] * 1e6}]
+    return $result
+}
+
+# Side of a square cap_mim_m3_1 for a capacitance, and the capacitance of a side
+proc tapcal::kit::mim_side {capacitance {cap nom}} {
+    set constants [mim $cap]
+    set side [expr {sqrt($capacitance / [dict get $constants area]) - [dict get $constants edge]}]
+    return [tapcal::on_grid $side]
+}
+
+proc tapcal::kit::mim_capacitance {side {cap nom}} {
+    set constants [mim $cap]
+    set edge [expr {$side + [dict get $constants edge]}]
+    return [expr {[dict get $constants area] * $edge * $edge}]
+}

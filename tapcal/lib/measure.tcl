@@ -1,0 +1,143 @@
+# Slope, pedestal and INL of a ramp, from a wrdata file of v(run) and the ramp node
+
+package require cmdline
+
+namespace eval tapcal::measure {}
+
+# wrdata writes a time column before every vector
+proc tapcal::measure::read_waves {file} {
+    set time {}
+    set run {}
+    set ramp {}
+    set number 0
+    foreach line [split [tapcal::read_file $file] \n] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 4} {
+            tapcal::fail "[tapcal::relative $file]:$number: expected 4 columns (time, run, time, ramp), found [llength $words]"
+        }
+        foreach word $words {
+            if {![tapcal::is_number $word]} {
+                tapcal::fail "[tapcal::relative $file]:$number: '$word' is not a number"
+            }
+        }
+        if {[llength $time] && [lindex $words 0] <= [lindex $time end]} {
+            tapcal::fail "[tapcal::relative $file]:$number: time does not increase"
+        }
+        lappend time [lindex $words 0]
+        lappend run [lindex $words 1]
+        lappend ramp [lindex $words 3]
+    }
+    if {[llength $time] < 10} {
+        tapcal::fail "[tapcal::relative $file]: only [llength $time] samples"
+    }
+    return [list $time $run $ramp]
+}
+
+# Time at which a wave first rises through a level, linearly interpolated
+proc tapcal::measure::rising {time wave level {from 0}} {
+    for {set i [expr {max($from, 1)}]} {$i < [llength $wave]} {incr i} {
+        set before [lindex $wave $i-1]
+        set after [lindex $wave $i]
+        if {$before < $level && $after >= $level} {
+            set fraction [expr {($level - $before) / ($after - $before)}]
+            set t0 [lindex $time $i-1]
+            return [list [expr {$t0 + $fraction * ([lindex $time $i] - $t0)}] $i]
+        }
+    }
+    return {}
+}
+
+# Least-squares line through the ramp between 10 and 90% of full scale, from the start edge on
+proc tapcal::measure::ramp {time run ramp fullscale {where ramp}} {
+    set high [tcl::mathfunc::max {*}$run]
+    set low [tcl::mathfunc::min {*}$run]
+    if {$high - $low < 0.5} {
+        tapcal::fail "$where: run never switches"
+    }
+    set edge [rising $time $run [expr {($high + $low) / 2.0}]]
+    if {$edge eq ""} {
+        tapcal::fail "$where: run never rises"
+    }
+    lassign $edge start index
+    set bottom [expr {0.1 * $fullscale}]
+    set top [expr {0.9 * $fullscale}]
+    set enter [rising $time $ramp $bottom $index]
+    if {$enter eq ""} {
+        tapcal::fail "$where: the ramp never passes 10% of full scale after the start edge"
+    }
+    set leave [rising $time $ramp $top [lindex $enter 1]]
+    if {$leave eq ""} {
+        tapcal::fail "$where: the ramp never passes 90% of full scale"
+    }
+    set points {}
+    for {set i [lindex $enter 1]} {$i < [lindex $leave 1]} {incr i} {
+        lappend points [lindex $time $i] [lindex $ramp $i]
+    }
+    if {[llength $points] < 20} {
+        tapcal::fail "$where: only [expr {[llength $points] / 2}] samples between 10 and 90% of full scale"
+    }
+    lassign [fit $points] slope intercept
+    set worst 0.0
+    foreach {t v} $points {
+        set worst [expr {max($worst, abs($v - $intercept - $slope * $t))}]
+    }
+    return [dict create slope_v_per_us [expr {$slope * 1e-6}] \
+        pedestal_mv [expr {($intercept + $slope * $start) * 1e3}] \
+        inl_pct [expr {100.0 * $worst / $fullscale}] start_s $start]
+}
+
+# Samples are not evenly spaced, so each is weighted by its share of the window
+proc tapcal::measure::fit {points} {
+    set count [expr {[llength $points] / 2}]
+    set weights {}
+    for {set i 0} {$i < $count} {incr i} {
+        set before [lindex $points [expr {2 * max($i - 1, 0)}]]
+        set after [lindex $points [expr {2 * min($i + 1, $count - 1)}]]
+        lappend weights [expr {($after - $before) / 2.0}]
+    }
+    set sw 0.0; set st 0.0; set sv 0.0
+    foreach {t v} $points w $weights {
+        set sw [expr {$sw + $w}]
+        set st [expr {$st + $w * $t}]
+        set sv [expr {$sv + $w * $v}]
+    }
+    set tm [expr {$st / $sw}]
+    set vm [expr {$sv / $sw}]
+    set stt 0.0; set stv 0.0
+    foreach {t v} $points w $weights {
+        set stt [expr {$stt + $w * ($t - $tm) ** 2}]
+        set stv [expr {$stv + $w * ($t - $tm) * ($v - $vm)}]
+    }
+    set slope [expr {$stv / $stt}]
+    return [list $slope [expr {$vm - $slope * $tm}]]
+}
+
+proc tapcal::measure::command {arguments} {
+    set what [lindex $arguments 0]
+    if {$what ne "ramp"} {
+        tapcal::fail "usage: tapcal measure ramp ?-fullscale V? FILE ..."
+    }
+    set arguments [lrange $arguments 1 end]
+    set options {{fullscale.arg 0.9 "full scale of the ramp, V"}}
+    if {[catch {array set option [cmdline::getoptions arguments $options]} message]} {
+        tapcal::fail $message
+    }
+    if {![tapcal::is_number $option(fullscale)] || $option(fullscale) <= 0} {
+        tapcal::fail "full scale '$option(fullscale)' is not a positive number"
+    }
+    if {![llength $arguments]} {
+        tapcal::fail "no ramp file given"
+    }
+    foreach file $arguments {
+        lassign [read_waves $file] time run ramp
+        set result [ramp $time $run $ramp $option(fullscale) [tapcal::relative [file normalize $file]]]
+        puts "* [file tail $file]"
+        foreach name {slope_v_per_us pedestal_mv inl_pct} {
+            puts [format "%s = %.6g" $name [dict get $result $name]]
+        }
+    }
+}

@@ -1,0 +1,69 @@
+# Command dispatch
+
+package require cmdline
+
+namespace eval tapcal {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable usage {usage: tapcal COMMAND ?options?
+  devices ?-force?            gm/ID tables of the core devices at every corner
+  size BLOCK                  sizes from design/BLOCK/spec.tcl into design/timer/sizes.tcl
+  netlist BLOCK               numeric netlists under build/netlist
+  layout BLOCK                Magic layouts under build/mag and build/gds
+  check BLOCK                 every prediction beside ngspice at every corner
+  measure ramp FILE ...       slope, pedestal and INL of ramps written by wrdata}
+}
+
+proc tapcal::main {argv} {
+    variable usage
+    set command [lindex $argv 0]
+    set arguments [lrange $argv 1 end]
+    set table {
+        devices devices::command
+        size size::command
+        netlist netlist::command
+        layout layout::command
+        check check::command
+        measure measure::command
+    }
+    if {![dict exists $table $command]} {
+        puts stderr $usage
+        return 2
+    }
+    if {[catch {[dict get $table $command] $arguments} message options]} {
+        if {[dict get $options -errorcode] eq "TAPCAL"} {
+            puts stderr "tapcal $command: $message"
+        } else {
+            puts stderr "tapcal $command: internal error: [dict get $options -errorinfo]"
+        }
+        return 1
+    }
+    return 0
+}
+
+# Blocks that the tool knows, and the spec file of each
+proc tapcal::block {name} {
+    switch -- $name {
+        channel - timer {
+            return timer
+        }
+    }
+    fail "unknown block '$name' (known: channel, timer)"
+}
+
+proc tapcal::load_spec {block} {
+    set file [path design $block spec.tcl]
+    set text [read_file $file]
+    set interpreter [interp create -safe]
+    if {[catch {$interpreter eval $text} message options]} {
+        interp delete $interpreter
+        fail "[relative $file]:[dict get $options -errorline]: $message"
+    }
+    set result [$interpreter eval {array get spec}]
+    interp delete $interpreter
+    foreach {key value} $result {
+        if {![is_number $value] && $key ni {kit}} {
+            fail "[relative $file]: spec($key) = '$value' is not a number"
+        }
+    }
+    return $result
+}

@@ -1,0 +1,80 @@
+# Errors, files and numbers shared by every command
+
+namespace eval tapcal {}
+
+proc tapcal::fail {message} {
+    return -code error -errorcode TAPCAL $message
+}
+
+proc tapcal::root {} {
+    variable root
+    return $root
+}
+
+proc tapcal::path {args} {
+    return [file join [root] {*}$args]
+}
+
+proc tapcal::relative {name} {
+    set top [root]/
+    if {[string first $top $name] == 0} {
+        return [string range $name [string length $top] end]
+    }
+    return $name
+}
+
+proc tapcal::read_file {name} {
+    if {![file isfile $name]} {
+        fail "[relative $name]: no such file"
+    }
+    set channel [open $name r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Written through a temporary file, so a failed step never leaves half a file
+proc tapcal::write_file {name text} {
+    file mkdir [file dirname $name]
+    set temporary $name.part
+    set channel [open $temporary w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $temporary $name
+}
+
+proc tapcal::is_number {text} {
+    return [string is double -strict $text]
+}
+
+# SPICE values with engineering suffixes, as 1.125u or 2p
+proc tapcal::number {text} {
+    set text [string trim [string tolower $text]]
+    if {[is_number $text]} {
+        return [expr {double($text)}]
+    }
+    array set scale {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {[regexp {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])[a-z]*$} $text -> mantissa suffix]
+            && [is_number $mantissa]} {
+        return [expr {$mantissa * $scale($suffix)}]
+    }
+    fail "'$text' is not a number"
+}
+
+proc tapcal::cores {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        return 1
+    }
+    return $count
+}
+
+proc tapcal::require_tool {name} {
+    if {[auto_execok $name] eq ""} {
+        fail "the tool $name is not on PATH"
+    }
+}
+
+# Round to the 5 nm manufacturing grid, in um
+proc tapcal::on_grid {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
