@@ -25,6 +25,7 @@ foreach ratio 0.72 1.0 1.45
   let vbc = v(vbc)
   let vds_src = v(vdd) - v(xch.src3)
   let gm_casc = @m.xch.xp2.msky130_fd_pr__pfet_01v8[gm]
+  let gds_casc = @m.xch.xp2.msky130_fd_pr__pfet_01v8[gds]
   let margin_casc = abs(@m.xch.xp2.msky130_fd_pr__pfet_01v8[vds]) - @m.xch.xp2.msky130_fd_pr__pfet_01v8[vdsat]
   echo current_$&index = $&current
   echo vsg_src_$&index = $&vsg_src
@@ -32,6 +33,7 @@ foreach ratio 0.72 1.0 1.45
   echo vds_src_$&index = $&vds_src
   echo gm_casc_$&index = $&gm_casc
   echo margin_casc_$&index = $&margin_casc
+  echo gds_casc_$&index = $&gds_casc
   ac lin 1 1 1
   let gds_out = -real(i(vdump))
   echo gds_out_$&index = $&gds_out

@@ -21,7 +21,7 @@ namespace eval tapcal::check {
         vds_src     voltage
         gm_casc     gm
         margin_casc margin
-        gds_out     gds
+        gds_casc    gds
         vout_max    margin
     }
 }
@@ -89,31 +89,26 @@ proc tapcal::check::worst {rows} {
     return $found
 }
 
-# Pedestal from the reset switch's channel charge and the lead of the steering edge
-proc tapcal::check::pedestal {spec sizes corner slope} {
+# Pedestal from the charge that the reset switch and the ramp switch inject as their gates
+# swing, plus the lead of the steering edge. The reset switch gives half its channel charge
+# and its overlap, the ramp switch its overlap.
+proc tapcal::check::pedestal {spec sizes corner slope point} {
     set vdd [dict get $corner vdd]
     set on [tapcal::devices::at_vgs $corner nfet [dict get $sizes dis_l] $vdd]
-    set charge [expr {0.5 * [dict get $on cgg] * [dict get $sizes dis_w] * ($vdd - [dict get $on vth])}]
+    set overlap [tapcal::devices::overlap $corner nfet [dict get $sizes dis_l]]
+    set reset [expr {[dict get $sizes dis_w] * ($overlap * $vdd
+        + 0.5 * ([dict get $on cgg] - 2.0 * $overlap) * ($vdd - [dict get $on vth]))}]
+    set steer [expr {[dict get $sizes steer_w] * [tapcal::devices::overlap $corner pfet [dict get $sizes steer_l]] * $vdd}]
     set capacitance [tapcal::kit::mim_capacitance [tapcal::kit::mim_side [dict get $sizes c_slave]] [dict get $corner cap]]
-    return [expr {-$charge / $capacitance + $slope * [lead $spec $sizes $corner]}]
+    return [expr {-($reset + $steer) / $capacitance + $slope * [lead $spec $corner $point]}]
 }
 
-# The steering pair turns over where the local inverter does, ahead of the 50% point of run
-proc tapcal::check::lead {spec sizes corner} {
+# The dump switch opens once run rises past its overdrive, well ahead of the 50% point,
+# and the current it stops then collects on the cascode drain until the ramp switch closes.
+proc tapcal::check::lead {spec corner point} {
     set vdd [dict get $corner vdd]
-    set low 0.0
-    set high $vdd
-    for {set step 0} {$step < 40} {incr step} {
-        set middle [expr {($low + $high) / 2.0}]
-        set pull_down [expr {[dict get [tapcal::devices::at_vgs $corner nfet [dict get $sizes inv_l] $middle] id] * [dict get $sizes inv_nw]}]
-        set pull_up [expr {[dict get [tapcal::devices::at_vgs $corner pfet [dict get $sizes inv_l] [expr {$vdd - $middle}]] id] * [dict get $sizes inv_pw]}]
-        if {$pull_down < $pull_up} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    return [expr {(0.5 - $middle / $vdd) * [dict get $spec edge_time]}]
+    set overdrive [expr {max(0.0, [dict get $point steer_node] - [dict get $point steer_vth])}]
+    return [expr {(0.5 - $overdrive / $vdd) * [dict get $spec edge_time]}]
 }
 
 proc tapcal::check::predictions {spec sizes corner} {
@@ -123,11 +118,9 @@ proc tapcal::check::predictions {spec sizes corner} {
     foreach ratio $ratios {
         set point [tapcal::size::predict $spec $sizes $corner $ratio]
         set vdd [dict get $corner vdd]
-        dict set point margin_casc [expr {[dict get $point vbc] + [dict get $point vsg_casc] - [dict get $spec vref] - [dict get $point vdsat_casc]}]
-        dict set point vds_src [expr {$vdd - [dict get $point vbc] - [dict get $point vsg_casc]}]
         set slope [expr {[dict get $point current] / $capacitance}]
         dict set point slope $slope
-        dict set point pedestal [pedestal $spec $sizes $corner $slope]
+        dict set point pedestal [pedestal $spec $sizes $corner $slope $point]
         dict set point inl 0.0
         lappend rows $ratio $point
     }

@@ -6,41 +6,51 @@ namespace eval tapcal::devices {
     variable lengths {0.15 0.5 1 2 4 8 20}
     variable width 10
     variable fields {id gm gds vth vdsat cgg}
+    variable types {nfet pfet nfet_body pfet_body nfet_near pfet_near}
+    variable near 0.3
+    variable body 0.5
     variable tables
 }
 
 proc tapcal::devices::model {type} {
-    return sky130_fd_pr__${type}_01v8
+    return sky130_fd_pr__[lindex [split $type _] 0]_01v8
 }
 
-# Every length of both types in one deck; drains at half the supply
+# Every length of each type in one deck. Drains sit at half the supply, the _body types have
+# their bulk reverse biased (body effect of stacked devices) and the _near types have their
+# drains close to saturation (output conductance of cascodes).
 proc tapcal::devices::deck {corner} {
     variable lengths
     variable width
     variable fields
+    variable types
+    variable body
+    variable near
     set lines [list "* gm/ID sweep, corner [dict get $corner name]" [tapcal::kit::header $corner]]
     lappend lines "Vdd vdd 0 {vdd}" "Vgn gn 0 0" "Vgp gp 0 0" "Vdn dn 0 {vdd/2}" "Vdp dp 0 {vdd/2}"
-    lappend lines "Egp gpp 0 vdd gp 1"
-    set saves {}
-    set columns {}
-    foreach type {nfet pfet} {
+    lappend lines "Egp gpp 0 vdd gp 1" "Vbn bn 0 -$body" "Vbp bp vdd $body"
+    lappend lines "Vdnn dnn 0 $near" "Vdpn dpn vdd -$near"
+    set bulk {nfet 0 pfet vdd nfet_body bn pfet_body bp nfet_near 0 pfet_near vdd}
+    set drain {nfet dn pfet dp nfet_body dn pfet_body dp nfet_near dnn pfet_near dpn}
+    foreach type $types {
+        set columns($type) {}
         foreach length $lengths {
-            set name x[string index $type 0][string map {. p} $length]
-            if {$type eq "nfet"} {
-                lappend lines "$name dn gn 0 0 [model $type] w=$width l=$length"
+            set name x[string map {_body b _near n} $type][string map {. p} $length]
+            if {[string match nfet* $type]} {
+                lappend lines "$name [dict get $drain $type] gn 0 [dict get $bulk $type] [model $type] w=$width l=$length"
             } else {
-                lappend lines "$name dp gpp vdd vdd [model $type] w=$width l=$length"
+                lappend lines "$name [dict get $drain $type] gpp vdd [dict get $bulk $type] [model $type] w=$width l=$length"
             }
             foreach field $fields {
-                set vector @m.$name.m[model $type]\[$field\]
-                lappend saves $vector
-                lappend columns $vector
+                lappend columns($type) @m.$name.m[model $type]\[$field\]
             }
         }
     }
-    lappend lines .control "save [join $saves]" "dc Vgn 0 1.8 0.01 " "alter Vgp dc = 0"
-    lappend lines "wrdata nfet.dat [join [lrange $columns 0 [expr {[llength $columns] / 2 - 1}]]]"
-    lappend lines "dc Vgp 0 1.8 0.01" "wrdata pfet.dat [join [lrange $columns [expr {[llength $columns] / 2}] end]]"
+    lappend lines .control
+    foreach type $types {
+        set source [expr {[string match nfet* $type] ? "Vgn" : "Vgp"}]
+        lappend lines "save $columns($type)" "dc $source 0 1.8 0.01" "wrdata $type.dat $columns($type)" "alter $source dc = 0"
+    }
     lappend lines "echo sweep = 1" .endc .end
     return [join $lines \n]
 }
@@ -76,7 +86,8 @@ proc tapcal::devices::write_table {corner folder} {
     variable width
     variable fields
     set rows [list [csv::join [list type l w vgs {*}$fields]]]
-    foreach type {nfet pfet} {
+    variable types
+    foreach type $types {
         set data [tapcal::read_file [file join $folder $type.dat]]
         set count 0
         foreach line [split [string trim $data] \n] {
@@ -190,4 +201,30 @@ proc tapcal::devices::per_width {row} {
     lassign $row vgs id gm gds vth vdsat cgg
     return [dict create vgs $vgs id [expr {$id / $width}] gm [expr {$gm / $width}] \
         gds [expr {$gds / $width}] vth $vth vdsat $vdsat cgg [expr {$cgg / $width}]]
+}
+
+# Threshold shift at a reverse body bias, from the square-root law fitted to the _body table
+proc tapcal::devices::vth_shift {corner type length vgs reverse} {
+    variable body
+    set phi 0.8
+    set plain [dict get [at_vgs $corner $type $length $vgs] vth]
+    set biased [dict get [at_vgs $corner ${type}_body $length $vgs] vth]
+    set scale [expr {(sqrt($phi + max($reverse, 0.0)) - sqrt($phi)) / (sqrt($phi + $body) - sqrt($phi))}]
+    return [expr {($biased - $plain) * $scale}]
+}
+
+# Output conductance per um at a drain voltage, from the _near and the half-supply tables
+# (log-linear, and carried on a little below the _near drain voltage)
+proc tapcal::devices::gds_at {corner type length vgs vds} {
+    variable near
+    set middle [expr {[dict get $corner vdd] / 2.0}]
+    set low [dict get [at_vgs $corner ${type}_near $length $vgs] gds]
+    set high [dict get [at_vgs $corner $type $length $vgs] gds]
+    set fraction [expr {max(-0.5, min(1.0, ($vds - $near) / ($middle - $near)))}]
+    return [expr {exp(log($low) + $fraction * (log($high) - log($low)))}]
+}
+
+# Gate overlap capacitance per um, taken as half the gate capacitance of an off device
+proc tapcal::devices::overlap {corner type length} {
+    return [expr {[dict get [at_vgs $corner $type $length 0.0] cgg] / 2.0}]
 }

@@ -125,21 +125,39 @@ proc tapcal::size::predict {spec sizes corner ratio} {
     # the stack as one device of the longest table length, scaled in width
     set width [expr {[dict get $sizes src_w] * $longest / ([dict get $sizes src_l] * $stack)}]
     set source [solve $corner pfet $longest [expr {$current / $width}]]
-    set cascode [solve $corner pfet [dict get $sizes casc_l] [expr {$current / [dict get $sizes casc_w]}]]
     set bias [solve $corner pfet [dict get $sizes bias_l] [expr {$current / [dict get $sizes bias_w]}]]
     set vbc [expr {$vdd - [dict get $bias vgs]}]
-    set vds_src [expr {[dict get $bias vgs] - [dict get $cascode vgs]}]
-    set on [tapcal::devices::at_vgs $corner pfet [dict get $sizes steer_l] $vdd]
-    set drop [expr {$current * [dict get $on vdsat] / (2.0 * [dict get $on id] * [dict get $sizes steer_w])}]
-    set vout_max [expr {$vbc + [dict get $cascode vgs] - [dict get $cascode vdsat] - $drop}]
-    set gds_src [expr {[dict get $source gds] * $width / $longest * $longest}]
-    set gm_casc [expr {[dict get $cascode gm] * [dict get $sizes casc_w]}]
-    set gds_casc [expr {[dict get $cascode gds] * [dict get $sizes casc_w]}]
+
+    # the cascode source sits above its well, so its threshold rises with the stack drop
+    set casc_l [dict get $sizes casc_l]
+    set cascode [solve $corner pfet $casc_l [expr {$current / [dict get $sizes casc_w]}]]
+    set vds_src [expr {$vdd - $vbc - [dict get $cascode vgs]}]
+    for {set step 0} {$step < 20} {incr step} {
+        set shift [tapcal::devices::vth_shift $corner pfet $casc_l [dict get $cascode vgs] $vds_src]
+        set vds_src [expr {$vdd - $vbc - [dict get $cascode vgs] - $shift}]
+    }
+    set vsg_casc [expr {[dict get $cascode vgs] + $shift}]
+
+    # the conducting steering switch has its gate at ground, so its source, the cascode
+    # drain, settles a threshold above ground or just above the output, whichever is higher
+    set steer_l [dict get $sizes steer_l]
+    set steer [solve $corner pfet $steer_l [expr {$current / [dict get $sizes steer_w]}]]
+    set node [dict get $steer vgs]
+    for {set step 0} {$step < 20} {incr step} {
+        set node [expr {[dict get $steer vgs] + [tapcal::devices::vth_shift $corner pfet $steer_l [dict get $steer vgs] [expr {$vdd - $node}]]}]
+    }
+    set steer_vth [expr {[dict get $steer vth] + [tapcal::devices::vth_shift $corner pfet $steer_l [dict get $steer vgs] [expr {$vdd - $node}]]}]
+    set cascode_node [expr {max($node, [dict get $spec vref])}]
+    set vout_max [expr {$vdd - $vds_src - [dict get $cascode vdsat]}]
+
     return [dict create current $current vsg_src [dict get $source vgs] vdsat_src [dict get $source vdsat] \
-        gm_src [expr {[dict get $source gm] * $width}] gds_src [expr {[dict get $source gds] * $width}] \
-        vsg_casc [dict get $cascode vgs] vdsat_casc [dict get $cascode vdsat] gm_casc $gm_casc gds_casc $gds_casc \
-        vbc $vbc vds_src $vds_src vout_max $vout_max \
-        gds_out [expr {$gds_casc * [dict get $source gds] * $width / $gm_casc}]]
+        gm_src [expr {[dict get $source gm] * $width}] \
+        vsg_casc $vsg_casc vdsat_casc [dict get $cascode vdsat] \
+        gm_casc [expr {[dict get $cascode gm] * [dict get $sizes casc_w]}] \
+        gds_casc [expr {[tapcal::devices::gds_at $corner pfet $casc_l [dict get $cascode vgs] \
+            [expr {$vdd - $vds_src - $cascode_node}]] * [dict get $sizes casc_w]}] \
+        vbc $vbc vds_src $vds_src vout_max $vout_max steer_node $node steer_vth $steer_vth \
+        margin_casc [expr {$vdd - $vds_src - $cascode_node - [dict get $cascode vdsat]}]]
 }
 
 # The table row at which a width-normalised current flows, by bisection over gate voltage
