@@ -65,16 +65,11 @@ proc tapcal::size::write {sizes} {
 }
 
 # The committed sizes, read in a safe interpreter
-proc tapcal::size::read {} {
-    set file [file]
-    set text [tapcal::read_file $file]
-    set interpreter [interp create -safe]
-    if {[catch {$interpreter eval $text} message options]} {
-        interp delete $interpreter
-        tapcal::fail "[tapcal::relative $file]:[dict get $options -errorline]: $message"
+proc tapcal::size::read {{file {}}} {
+    if {$file eq ""} {
+        set file [file]
     }
-    set sizes [$interpreter eval {array get sizes}]
-    interp delete $interpreter
+    set sizes [tapcal::read_settings $file sizes]
     foreach {key value} $sizes {
         if {![tapcal::is_number $value] || $value <= 0} {
             tapcal::fail "[tapcal::relative $file]: sizes($key) = '$value' is not a positive number"

@@ -50,16 +50,11 @@ proc tapcal::block {name} {
     fail "unknown block '$name' (known: channel, timer)"
 }
 
-proc tapcal::load_spec {block} {
-    set file [path design $block spec.tcl]
-    set text [read_file $file]
-    set interpreter [interp create -safe]
-    if {[catch {$interpreter eval $text} message options]} {
-        interp delete $interpreter
-        fail "[relative $file]:[dict get $options -errorline]: $message"
+proc tapcal::load_spec {block {file {}}} {
+    if {$file eq ""} {
+        set file [path design $block spec.tcl]
     }
-    set result [$interpreter eval {array get spec}]
-    interp delete $interpreter
+    set result [read_settings $file spec]
     foreach {key value} $result {
         if {![is_number $value] && $key ni {kit}} {
             fail "[relative $file]: spec($key) = '$value' is not a number"

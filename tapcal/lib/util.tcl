@@ -69,6 +69,7 @@ proc tapcal::cores {} {
 }
 
 proc tapcal::require_tool {name} {
+    array unset ::auto_execs $name
     if {[auto_execok $name] eq ""} {
         fail "the tool $name is not on PATH"
     }
@@ -77,4 +78,20 @@ proc tapcal::require_tool {name} {
 # Round to the 5 nm manufacturing grid, in um
 proc tapcal::on_grid {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+# A Tcl file of settings, run in a safe interpreter; returns the array it fills
+proc tapcal::read_settings {file name} {
+    set text [read_file $file]
+    set interpreter [interp create -safe]
+    set code [$interpreter eval [list catch $text ::message ::options]]
+    if {$code} {
+        set message [$interpreter eval {set ::message}]
+        set line [$interpreter eval {dict get $::options -errorline}]
+        interp delete $interpreter
+        fail "[relative $file]:$line: $message"
+    }
+    set result [$interpreter eval [list array get ::$name]]
+    interp delete $interpreter
+    return $result
 }

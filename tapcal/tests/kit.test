@@ -1,0 +1,43 @@
+# Kit names, the corner reader and MiM constants
+
+test kit-name-1 {the kit on this machine is accepted} {
+    tapcal::kit::check sky130
+} {}
+
+test kit-name-2 {a kit that is not on this machine is refused} -body {
+    tapcal::kit::check nokit
+} -returnCodes error -match glob -result {unknown kit 'nokit'*}
+
+test kit-corners-1 {corners of a good file, with typical passives filled in} {
+    set corners [tapcal::kit::corners [file join $cases limits_good.toml]]
+    list [llength $corners] [dict get [lindex $corners 0] res] [dict get [lindex $corners 1] cap] [dict get [lindex $corners 1] vdd]
+} {2 typ high 1.62}
+
+test kit-corners-2 {a garbled line fails with its line number} -body {
+    tapcal::kit::corners [file join $cases limits_garbled.toml]
+} -returnCodes error -match glob -result {*limits_garbled.toml:4: can't read 'vdd 1.8'}
+
+test kit-corners-3 {a corner without a temperature fails} -body {
+    tapcal::kit::corners [file join $cases limits_no_temp.toml]
+} -returnCodes error -match glob -result {*a corner has no temp}
+
+test kit-corners-4 {a missing file fails} -body {
+    tapcal::kit::corners [file join $cases no_such.toml]
+} -returnCodes error -match glob -result {*no such file}
+
+test kit-models-1 {slow transistors with high passives swap the passive files} {
+    set lines [tapcal::kit::models {name x process ss vdd 1.8 temp 125 res high cap high}]
+    list [llength [lsearch -all $lines *parameters_cap_high.spice]] [llength [lsearch -all $lines *cap_nom*]] \
+        [llength [lsearch -all $lines *res_high__cap_high.spice]]
+} {1 0 1}
+
+# 2 fF/um2 and 0.15 um of edge growth at the nominal corner
+test kit-mim-1 {side of a 2 pF square against the hand value} {
+    tapcal::kit::mim_side 2.0e-12
+} [tapcal::on_grid [expr {sqrt(2.0e-12 / 2e-15) - 0.15}]]
+
+test kit-mim-2 {high and low capacitance corners move by +12.2 and -11.5%} {
+    set nominal [tapcal::kit::mim_capacitance 31.475]
+    list [format %.3f [expr {[tapcal::kit::mim_capacitance 31.475 high] / $nominal}]] \
+        [format %.3f [expr {[tapcal::kit::mim_capacitance 31.475 low] / $nominal}]]
+} {1.122 0.885}

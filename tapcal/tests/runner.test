@@ -1,0 +1,54 @@
+# ngspice runner: values, errors and run folders
+
+test runner-values-1 {values of a good log, in the order printed} {
+    set text [tapcal::read_file [file join $cases ngspice_good.log]]
+    set values [tapcal::ngspice::values $text good.log {current_0 vsg_src_0 t10}]
+    list [dict get $values current_0] [dict get $values vsg_src_0] [dict get $values t10]
+} {7.97225e-7 {1.25834 1.3} 4.662885e-7}
+
+test runner-values-2 {a garbled value fails} -body {
+    set text [tapcal::read_file [file join $cases ngspice_garbled.log]]
+    tapcal::ngspice::values $text garbled.log {current_0 vsg_src_0}
+} -returnCodes error -result {garbled.log: current_0 = '7.97225E-0.7' is not a number}
+
+test runner-values-3 {a value that was never printed fails} -body {
+    set text [tapcal::read_file [file join $cases ngspice_good.log]]
+    tapcal::ngspice::values $text good.log {current_0 gm_casc_0}
+} -returnCodes error -result {good.log: no value of gm_casc_0}
+
+test runner-errors-1 {an ngspice error line fails the run} -body {
+    tapcal::ngspice::errors [tapcal::read_file [file join $cases ngspice_error.log]] error.log
+} -returnCodes error -match glob -result {error.log: Error: measure*}
+
+test runner-errors-2 {a good log passes} {
+    tapcal::ngspice::errors [tapcal::read_file [file join $cases ngspice_good.log]] good.log
+} {}
+
+test runner-run-1 {a real run in its own folder} {
+    set text [tapcal::ngspice::run test_tiny [tapcal::read_file [file join $cases tiny.sp]]]
+    list [dict get [tapcal::ngspice::values $text tiny {half}] half] \
+        [file isfile [tapcal::path build runs test_tiny .spiceinit]]
+} {0.9 1}
+
+test runner-run-2 {a deck with an unknown model fails and names its log} -body {
+    tapcal::ngspice::run test_error [tapcal::read_file [file join $cases tiny_error.sp]]
+} -returnCodes error -match glob -result {*build/runs/test_error*}
+
+test runner-run-3 {a missing ngspice fails before anything runs} -body {
+    set saved $env(PATH)
+    set env(PATH) /nonexistent
+    try {
+        tapcal::ngspice::run test_nopath [tapcal::read_file [file join $cases tiny.sp]]
+    } finally {
+        set env(PATH) $saved
+    }
+} -returnCodes error -result {the tool ngspice is not on PATH}
+
+test runner-run-4 {parallel runs each keep their own values} {
+    set jobs {}
+    foreach index {1 2 3} {
+        lappend jobs test_parallel_$index [string map [list 1.8 $index] [tapcal::read_file [file join $cases tiny.sp]]]
+    }
+    set results [tapcal::ngspice::batch $jobs 2]
+    lmap {name text} $results {dict get [tapcal::ngspice::values $text $name half] half}
+} {0.5 1.0 1.5}

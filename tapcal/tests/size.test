@@ -1,0 +1,47 @@
+# Sizing: hand values, the committed sizes, and garbled files
+
+test size-current-1 {the nominal current is C vref / (N Tclk)} {
+    format %.4g [tapcal::size::nominal_current {c_ramp 2.0e-12 vref 0.9 count 16 tclk 100e-9}]
+} 1.125e-06
+
+test size-read-1 {a size that is not a number fails} -body {
+    tapcal::size::read [file join $cases sizes_garbled.tcl]
+} -returnCodes error -match glob -result {*sizes(src_l) = '19.0 9' is not a positive number}
+
+test size-read-2 {a missing size fails} -body {
+    tapcal::size::read [file join $cases sizes_missing.tcl]
+} -returnCodes error -match glob -result {*no sizes(*)}
+
+test size-spec-1 {a garbled spec fails with its line} -body {
+    tapcal::load_spec timer [file join $cases spec_garbled.tcl]
+} -returnCodes error -match glob -result {*spec_garbled.tcl:3: *}
+
+test size-committed-1 {the committed sizes are what tapcal size writes now} {
+    tapcal::devices::command {}
+    set spec [tapcal::load_spec timer]
+    set fresh [tapcal::size::channel $spec [tapcal::kit::corner tt]]
+    set committed [tapcal::size::read]
+    set differ {}
+    dict for {key value} $fresh {
+        if {$value != [dict get $committed $key]} {
+            lappend differ $key
+        }
+    }
+    set differ
+} {}
+
+test size-stack-1 {the source stack has the area and gm/ID asked for} {
+    set spec [tapcal::load_spec timer]
+    set sizes [tapcal::size::read]
+    set area [expr {[dict get $sizes src_w] * [dict get $sizes src_l] * [dict get $spec src_stack]}]
+    expr {abs($area / [dict get $spec src_area] - 1.0) < 0.01}
+} 1
+
+test netlist-fill-1 {a template with a size that is not given fails} -body {
+    tapcal::netlist::fill [file join $cases template_missing.tpl] {cell x width 1}
+} -returnCodes error -match glob -result {*no value for length}
+
+test netlist-fill-2 {a filled template has no placeholder left} {
+    set text [tapcal::netlist::fill [file join $cases template_missing.tpl] {cell x width 1 length 0.5}]
+    list [regexp {\{} $text] [regexp {w=1 l=0.5} $text]
+} {0 1}

@@ -1,0 +1,10 @@
+* divider for the runner's tests
+V1 a 0 1.8
+R1 a b 1k
+R2 b 0 1k
+.control
+op
+let half = v(b)
+echo half = $&half
+.endc
+.end
