@@ -1,0 +1,42 @@
+# Tapcal
+
+Tapcal sizes analog blocks on SKY130 from hand equations, writes their netlists and Magic layouts, and checks every prediction it makes against ngspice. Its first customer is the auto-calibrating analog timer of "Built-In Self Test for Pipeline ADC's" (section 3.1). The ramp channel of that timer is built now, and the rest of the timer, its controller and the charge-sensitive amplifier follow.
+
+## Set-up and use
+
+Two commands do everything on a fresh machine, from the project's root:
+
+| Command | What it does |
+| --- | --- |
+| `make` | the main job on the shipped design: device tables, sizing, netlists, layouts and `tapcal check channel`, which prints every prediction beside its simulation |
+| `make test` | the Tcl tests, every netlist and layout built from source, one timed extracted `ramp` run, `signoff run signoff/timer.toml` whole, and the pending list |
+
+CI runs `.ci/run`, which installs what is missing, checks that every tool is present, and then runs `make test`.
+
+## Tools
+
+| Tool | Used for |
+| --- | --- |
+| ngspice 45 | every simulation, with the kit's combined `sky130.lib.spice` |
+| Magic | the layouts, drawn with the kit's device generators |
+| netgen | LVS, inside the sign-off |
+| Tcl 8.6 and tcllib | Tapcal itself (`cmdline`, `csv`, `tcltest`) |
+| Verilator and Icarus Verilog | the controller, when it is built |
+| `signoff` | the project's sign-off command, installed on the machine |
+
+The sky130A kit is read from `$PDK_ROOT` (default `/opt/pdk`).
+
+## Sign-off
+
+`signoff run signoff/timer.toml` is the sign-off. It runs the kit's DRC and LVS, extracts the layouts, runs the benches on the extracted netlists at every corner of `signoff/timer.limits.toml`, and holds each figure against the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails stands in `signoff/pending`, the one list of unmet rows, which `make test` prints.
+
+## Layout of the repository
+
+| Folder | Contents |
+| --- | --- |
+| `tapcal/` | the tool (`tapcal/tapcal`), its package in `lib/` and its tests in `tests/` |
+| `design/timer/` | `spec.tcl` (targets), the channel template, `sizes.tcl` (written by `tapcal size`) and the layout generator |
+| `benches/` | ngspice decks: `ramp.sp` is the sign-off bench, `channel_op.sp` is Tapcal's characterisation |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | test inputs written here (`cases/`), files taken from elsewhere (`fixtures/`) and deliberate test bugs (`faults/`) |
+| `doc/` | the design review table and the datasheets |
