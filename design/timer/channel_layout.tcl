@@ -5,7 +5,7 @@ namespace eval channel {
     variable stubs {}
     variable vias {}
 
-    # Floorplan pitches in um
+    # Floorplan sizes in um
     variable pitch 0.6
     variable track_width 0.3
     variable stub_width 0.26
@@ -127,13 +127,12 @@ proc channel::read_shape {path} {
     dict for {name rects} $layers {
         if {$name ni {checkpaint labels properties}} {lappend all {*}$rects}
     }
-    set shape [dict create extent [bounds $all] ring $ring layers $layers]
+    set shape [dict create extent [bounds $all] ring $ring]
     foreach kind {pmos nmos} {
         if {[dict exists $layers $kind]} {dict set shape gate [bounds [dict get $layers $kind]]}
     }
     if {[dict exists $layers mimcap]} {
         dict set shape plate [bounds [dict get $layers mimcapcontact]]
-        dict set shape cap [bounds [dict get $layers mimcap]]
         dict set shape bottom_contact [bounds [dict get $layers via3]]
         return $shape
     }
@@ -160,6 +159,8 @@ proc channel::read_shape {path} {
 
 proc channel::draw_device {name kind parameters} {
     load $name
+    select top cell
+    erase *
     box values 0 0 0 0
     set defaults [sky130::sky130_fd_pr__${kind}_defaults]
     sky130::sky130_fd_pr__${kind}_draw [dict merge $defaults $parameters]
@@ -168,11 +169,9 @@ proc channel::draw_device {name kind parameters} {
 }
 
 proc channel::place {name shape x y} {
-    box values $x $y $x $y
     getcell $name child 0 0 parent $x $y
     set moved [dict create]
     dict for {key value} $shape {
-        if {$key eq "layers"} continue
         lassign $value x1 y1 x2 y2
         dict set moved $key [list [expr {$x1 + $x}] [expr {$y1 + $y}] [expr {$x2 + $x}] [expr {$y2 + $y}]]
     }
@@ -304,8 +303,13 @@ proc channel::build {params} {
     units internal
     snap internal
 
-    # Device cells
+    # Device cells. Small devices set their ring 0.35 um out from the core, just
+    # over the kit's own 0.345 um, so that a ring can be stretched by an exact amount.
+    set ring_reach 0.35
     set shapes [dict create]
+    set heights [dict create]
+    set tallest [dict create]
+    set parameters_of [dict create]
     foreach {name kind width length row left right gate} $devices {
         set parameters [dict create w $size($width) l $size($length) nf 1 m 1 guard 1]
         if {$row eq "source"} {
@@ -314,9 +318,30 @@ proc channel::build {params} {
         } else {
             dict set parameters topc 0
             dict set parameters botc 1
+            dict set parameters set_y_to_guard $ring_reach
         }
+        dict set parameters_of $name $parameters
+        set shape [draw_device ${cell}_$name ${kind}_01v8 $parameters]
+        dict set shapes $name $shape
+        lassign [dict get $shape ring] - y1 - y2
+        dict set heights $name [expr {$y2 - $y1}]
+        if {$row eq "small" && (![dict exists $tallest $kind] || [dict get $tallest $kind] < $y2 - $y1)} {
+            dict set tallest $kind [expr {$y2 - $y1}]
+        }
+    }
+
+    # Small devices of one kind get guard rings of one height, so that
+    # neighbours share whole ring sides. Where a shorter ring meets a taller
+    # one in a T, the two rows of tap contacts end too close (licon.2).
+    foreach {name kind width length row left right gate} $devices {
+        if {$row ne "small"} continue
+        set extra [expr {[dict get $tallest $kind] - [dict get $heights $name]}]
+        if {$extra == 0} continue
+        set parameters [dict get $parameters_of $name]
+        dict set parameters set_y_to_guard [expr {$ring_reach + $extra * $grid / 2.0}]
         dict set shapes $name [draw_device ${cell}_$name ${kind}_01v8 $parameters]
     }
+
     set capacitor [draw_device ${cell}_c1 cap_mim_m3_1 \
         [dict create w $size(c_side) l $size(c_side) nx 1 ny 1]]
 
@@ -325,7 +350,6 @@ proc channel::build {params} {
     set margin [dbu $channel_margin]
 
     # Bottom channel
-    set count [llength $bottom_tracks]
     set bottom_y [dict create]
     set y [dbu 0.45]
     foreach net [lreverse $bottom_tracks] {
@@ -343,8 +367,8 @@ proc channel::build {params} {
         set shape [dict get $shapes $name]
         lassign [dict get $shape ring] rx1 ry1 rx2 ry2
         if {$previous ne "" && $previous ne $kind} {
-            set ring_width [dbu 0.17]
-            set x [expr {$x + $ring_width + [dbu 0.18] + [dbu $well_gap]}]
+            # Half a tap ring on one side, the n-well overhang on the other
+            set x [expr {$x + [dbu [expr {0.085 + 0.265 + $well_gap}]]}]
         }
         dict set placed $name [place ${cell}_$name $shape [expr {$x - $rx1}] [expr {$row_bottom - $ry1}]]
         set x [expr {$x + $rx2 - $rx1}]
@@ -379,7 +403,7 @@ proc channel::build {params} {
         set x [expr {$x + $rx2 - $rx1}]
     }
 
-    # Capacitor over the stack, its plate on the right end of the stack well
+    # Capacitor over the stack, flush with its lower right corner
     lassign [dict get $placed p1c extent] - source_low source_right -
     lassign [dict get $capacitor extent] cx1 cy1 cx2 cy2
     set capacitor [place ${cell}_c1 $capacitor [expr {$source_right - $cx2}] [expr {$source_low - $cy1}]]
@@ -442,7 +466,7 @@ proc channel::build {params} {
     set targets {}
     foreach {name kind width length row left right gate} $devices {
         foreach side {left right} {
-            if {[set $side] eq "vout" && [dict exists $placed $name $side]} {
+            if {[set $side] eq "vout"} {
                 lappend targets [lindex [centre [dict get $placed $name $side]] 0]
             }
         }
@@ -482,7 +506,7 @@ proc channel::build {params} {
             }
             lassign [dict get $spans [list $net $y]] low high
             set half [dbu 0.15]
-            box values [expr {$low - [dbu 0.3]}] [expr {$y - $half}] [expr {$low}] [expr {$y + $half}]
+            box values [expr {$low - [dbu 0.3]}] [expr {$y - $half}] $low [expr {$y + $half}]
             set layer metal2
         }
         label $net c $layer

@@ -75,9 +75,10 @@ proc tapcal::require_tool {name} {
     }
 }
 
-# Round to the 5 nm manufacturing grid, in um
+# Round to 10 nm, in um. The kit's Magic generators centre each device on its origin,
+# so a size on the 5 nm grid alone would put an edge off it.
 proc tapcal::on_grid {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+    return [format %.2f [expr {round($value / 0.01) * 0.01}]]
 }
 
 # A Tcl file of settings, run in a safe interpreter; returns the array it fills
