@@ -1,27 +1,27 @@
 # ngspice runner: values, errors and run folders
 
 test runner-values-1 {values of a good log, in the order printed} {
-    set text [tapcal::read_file [file join $cases ngspice_good.log]]
+    set text [tapcal::read_file [file join $cases ngspice_good.out]]
     set values [tapcal::ngspice::values $text good.log {current_0 vsg_src_0 t10}]
     list [dict get $values current_0] [dict get $values vsg_src_0] [dict get $values t10]
 } {7.97225e-7 {1.25834 1.3} 4.662885e-7}
 
 test runner-values-2 {a garbled value fails} -body {
-    set text [tapcal::read_file [file join $cases ngspice_garbled.log]]
+    set text [tapcal::read_file [file join $cases ngspice_garbled.out]]
     tapcal::ngspice::values $text garbled.log {current_0 vsg_src_0}
 } -returnCodes error -result {garbled.log: current_0 = '7.97225E-0.7' is not a number}
 
 test runner-values-3 {a value that was never printed fails} -body {
-    set text [tapcal::read_file [file join $cases ngspice_good.log]]
+    set text [tapcal::read_file [file join $cases ngspice_good.out]]
     tapcal::ngspice::values $text good.log {current_0 gm_casc_0}
 } -returnCodes error -result {good.log: no value of gm_casc_0}
 
 test runner-errors-1 {an ngspice error line fails the run} -body {
-    tapcal::ngspice::errors [tapcal::read_file [file join $cases ngspice_error.log]] error.log
+    tapcal::ngspice::errors [tapcal::read_file [file join $cases ngspice_error.out]] error.log
 } -returnCodes error -match glob -result {error.log: Error: measure*}
 
 test runner-errors-2 {a good log passes} {
-    tapcal::ngspice::errors [tapcal::read_file [file join $cases ngspice_good.log]] good.log
+    tapcal::ngspice::errors [tapcal::read_file [file join $cases ngspice_good.out]] good.log
 } {}
 
 test runner-run-1 {a real run in its own folder} {
