@@ -91,7 +91,7 @@ First review
 Second review
 -------------
 
-A second review read the plan and the specification again and simulated nothing. It found three cases. None of them is fixed in the circuits built so far, so the status column gives either the pending row or the rule that the later part must follow.
+A second review read the plan and the specification again and simulated nothing. It found three cases. None of them is fixed in the circuits built so far, so the status column gives the rule that the later part must follow, and each rule also stands in the reason of its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -110,8 +110,8 @@ A second review read the plan and the specification again and simulated nothing.
    * - 2
      - Any load on ``vout_s`` changes the slave slope, and the loop cannot correct it because it only sees the master. A load of 50 fF gives 1 - 2.00/2.05 = 2.4%, and a discharged 0.5 pF sampler connected after the stop edge takes 20% off the reading.
      - serious
-     - Still open and listed. The channel drawn now has no output buffer. With the timer we will design a buffer on ``vout_s``, an identical buffer input on the master ramp node and a specified maximum external load, and the ``cal``, ``ramp``, ``noise`` and ``delay`` benches will apply that load. Until then the load stands as a row in ``signoff/pending``.
-     - The pending row now. Later the four benches above with the specified load, brought by the timer.
+     - Still open and listed. The shortest simulation held the case: ``tests/cases/vout_load.sp`` runs two slave channels at tt, one with 50 fF on ``vout``, and their slopes differ by 2.44% (the test ``review-case2-load``). The channel drawn now has no output buffer. With the timer we will design a buffer on ``vout_s``, an identical buffer input on the master ramp node and a specified maximum external load, and the ``cal``, ``ramp``, ``noise`` and ``delay`` benches will apply that load.
+     - The row ``slope_error_loaded`` of ``signoff/timer.toml`` (``slope_error`` with 50 fF on ``vout_s``), pending under ``timer:spec:slope_error*`` until the ``cal`` bench and the buffer exist. The test ``review-case2-load`` stays in as a listed miss until then.
    * - 3
      - The slope row is measured at cycle 20, so a ``ready`` that comes too early passes every binding row. For example, with the window stuck low, g = 0.35 and a 10% start error, ``ready`` rises at cycle 2 with 4.2% error left, and the loop has long settled by cycle 20.
      - serious

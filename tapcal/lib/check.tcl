@@ -130,13 +130,7 @@ proc tapcal::check::predictions {spec sizes corner} {
 proc tapcal::check::command {arguments} {
     variable ratios
     variable figures
-    if {[llength $arguments] != 1} {
-        tapcal::fail "usage: tapcal check BLOCK"
-    }
-    set block [tapcal::block [lindex $arguments 0]]
-    set spec [tapcal::load_spec $block]
-    tapcal::kit::check [dict get $spec kit]
-    tapcal::devices::command {}
+    set spec [tapcal::block_spec check $arguments]
     set sizes [tapcal::size::read]
     foreach cell {channel_s} {
         if {![file isfile [tapcal::path build netlist $cell.spice]]} {

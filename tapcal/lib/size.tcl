@@ -85,13 +85,7 @@ proc tapcal::size::read {{file {}}} {
 }
 
 proc tapcal::size::command {arguments} {
-    if {[llength $arguments] != 1} {
-        tapcal::fail "usage: tapcal size BLOCK"
-    }
-    set block [tapcal::block [lindex $arguments 0]]
-    set spec [tapcal::load_spec $block]
-    tapcal::kit::check [dict get $spec kit]
-    tapcal::devices::command {}
+    set spec [tapcal::block_spec size $arguments]
     set sizes [channel $spec [tapcal::kit::corner tt]]
     write $sizes
     puts "wrote [tapcal::relative [file]]"

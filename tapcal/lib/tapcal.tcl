@@ -62,3 +62,14 @@ proc tapcal::load_spec {block {file {}}} {
     }
     return $result
 }
+
+# The spec of the block a command names, with its kit checked and the device tables made
+proc tapcal::block_spec {command arguments} {
+    if {[llength $arguments] != 1} {
+        fail "usage: tapcal $command BLOCK"
+    }
+    set spec [load_spec [block [lindex $arguments 0]]]
+    kit::check [dict get $spec kit]
+    devices::command {}
+    return $spec
+}

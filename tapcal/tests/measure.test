@@ -79,3 +79,27 @@ test measure-command-1 {the command prints the three figures} -body {
     set file [synthetic straight_command 0.5625e6 0 0]
     exec tclsh [tapcal::path tapcal tapcal] measure ramp $file
 } -match glob -result {*slope_v_per_us = 0.5625*pedestal_mv = *inl_pct = *}
+
+# Two bumps of unequal size on a straight ramp, the larger one first and then last
+proc bumped {name first second} {
+    set file [synthetic $name 0.5625e6 0 0]
+    set lines {}
+    foreach line [split [string trim [tapcal::read_file $file]] \n] {
+        lassign $line t run t2 v
+        if {abs($t - 0.7e-6) < 5e-9} {
+            set v [expr {$v + $first}]
+        }
+        if {abs($t - 1.5e-6) < 5e-9} {
+            set v [expr {$v + $second}]
+        }
+        lappend lines "$t $run $t2 $v"
+    }
+    tapcal::write_file $file [join $lines \n]\n
+    return $file
+}
+
+test measure-ramp-6 {the INL is the larger bump, in either order} {
+    set early [dict get [measured [bumped bump_early -2.7e-3 0.9e-3]] inl_pct]
+    set late [dict get [measured [bumped bump_late 0.9e-3 -2.7e-3]] inl_pct]
+    list [expr {abs($early - 0.3) < 0.01}] [expr {abs($late - 0.3) < 0.01}]
+} {1 1}

@@ -52,3 +52,7 @@ test runner-run-4 {parallel runs each keep their own values} {
     set results [tapcal::ngspice::batch $jobs 2]
     lmap {name text} $results {dict get [tapcal::ngspice::values $text $name half] half}
 } {0.5 1.0 1.5}
+
+test runner-values-4 {an empty log fails} -body {
+    tapcal::ngspice::values "" empty.log {current_0}
+} -returnCodes error -result {empty.log: no value of current_0}
