@@ -30,6 +30,10 @@ The sky130A kit is read from `$PDK_ROOT` (default `/opt/pdk`).
 
 `signoff run signoff/timer.toml` is the sign-off. It runs the kit's DRC and LVS, extracts the layouts, runs the benches on the extracted netlists at every corner of `signoff/timer.limits.toml`, and holds each figure against the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails stands in `signoff/pending`, the one list of unmet rows, which `make test` prints.
 
+## Tests
+
+`tapcal/tests/all.tcl` runs every Tcl test and ends on `N passed, N failed`. A test that fails now and stays in is listed with its reason in `tapcal/tests/misses.txt`. It is printed as a listed miss and does not fail the run, while a listed test that passes does, so that the list stays true.
+
 ## Layout of the repository
 
 | Folder | Contents |
