@@ -3,16 +3,18 @@
 namespace eval tapcal::check {
     variable ratios {0.72 1.0 1.45}
 
-    # kind: how the simulated value may differ from the prediction
+    # Tolerance of each kind of figure: relative, absolute, a ratio either way, or a bound
+    # that the simulation must stay under where nothing is predicted
     variable kinds {
         current    {rel 0.03}
         gm         {rel 0.20}
-        gds        {ratio 2.0}
+        gds        {ratio 1.5}
         voltage    {abs 0.04}
-        margin     {abs 0.08}
+        margin     {abs 0.03}
+        headroom   {abs 0.08}
         slope      {rel 0.03}
         pedestal   {abs 0.5e-3}
-        inl        {abs 0.01}
+        inl        {bound 0.01}
     }
     variable figures {
         current     current
@@ -22,11 +24,13 @@ namespace eval tapcal::check {
         gm_casc     gm
         margin_casc margin
         gds_casc    gds
-        vout_max    margin
+        vout_max    headroom
     }
 }
 
-# Whether a simulated value lies within a kind's tolerance of its prediction
+# Whether a simulated value lies within a kind's tolerance of its prediction. A relative
+# tolerance of a zero prediction and a ratio of values that are not both positive can't
+# be judged, so they fail.
 proc tapcal::check::within {kind predicted simulated} {
     variable kinds
     if {![dict exists $kinds $kind]} {
@@ -39,7 +43,7 @@ proc tapcal::check::within {kind predicted simulated} {
     switch -- $rule {
         rel {
             if {$predicted == 0} {
-                return [expr {$simulated == 0}]
+                return 0
             }
             return [expr {abs($simulated - $predicted) <= $limit * abs($predicted)}]
         }
@@ -52,6 +56,9 @@ proc tapcal::check::within {kind predicted simulated} {
             }
             return [expr {$simulated / $predicted <= $limit && $predicted / $simulated <= $limit}]
         }
+        bound {
+            return [expr {abs($simulated) <= $limit}]
+        }
     }
 }
 
@@ -61,16 +68,22 @@ proc tapcal::check::excess {kind predicted simulated} {
     lassign [dict get $kinds $kind] rule limit
     switch -- $rule {
         rel {
-            return [expr {abs($simulated - $predicted) / ($limit * max(abs($predicted), 1e-30))}]
+            if {$predicted == 0} {
+                return Inf
+            }
+            return [expr {abs($simulated - $predicted) / ($limit * abs($predicted))}]
         }
         abs {
             return [expr {abs($simulated - $predicted) / $limit}]
         }
         ratio {
             if {$predicted <= 0 || $simulated <= 0} {
-                return inf
+                return Inf
             }
             return [expr {log(max($simulated / $predicted, $predicted / $simulated)) / log($limit)}]
+        }
+        bound {
+            return [expr {abs($simulated) / $limit}]
         }
     }
 }
@@ -94,11 +107,11 @@ proc tapcal::check::worst {rows} {
 # and its overlap, the ramp switch its overlap.
 proc tapcal::check::pedestal {spec sizes corner slope point} {
     set vdd [dict get $corner vdd]
-    set on [tapcal::devices::at_vgs $corner nfet [dict get $sizes dis_l] $vdd]
-    set overlap [tapcal::devices::overlap $corner nfet [dict get $sizes dis_l]]
+    set on [tapcal::devices::at_vgs $corner nfet [dict get $sizes dis_l] $vdd {} {} [dict get $sizes dis_w]]
+    set overlap [tapcal::devices::overlap $corner nfet [dict get $sizes dis_l] [dict get $sizes dis_w]]
     set reset [expr {[dict get $sizes dis_w] * ($overlap * $vdd
         + 0.5 * ([dict get $on cgg] - 2.0 * $overlap) * ($vdd - [dict get $on vth]))}]
-    set steer [expr {[dict get $sizes steer_w] * [tapcal::devices::overlap $corner pfet [dict get $sizes steer_l]] * $vdd}]
+    set steer [expr {[dict get $sizes steer_w] * [tapcal::devices::overlap $corner pfet [dict get $sizes steer_l] [dict get $sizes steer_w]] * $vdd}]
     set capacitance [tapcal::kit::mim_capacitance [tapcal::kit::mim_side [dict get $sizes c_slave]] [dict get $corner cap]]
     return [expr {-($reset + $steer) / $capacitance + $slope * [lead $spec $corner $point]}]
 }
@@ -121,7 +134,7 @@ proc tapcal::check::predictions {spec sizes corner} {
         set slope [expr {[dict get $point current] / $capacitance}]
         dict set point slope $slope
         dict set point pedestal [pedestal $spec $sizes $corner $slope $point]
-        dict set point inl 0.0
+        dict set point inl [lindex [dict get $tapcal::check::kinds inl] 1]
         lappend rows $ratio $point
     }
     return $rows
@@ -172,10 +185,20 @@ proc tapcal::check::command {arguments} {
             lappend rows [row $name inl inl $ratio [dict get $predicted $ratio inl] [dict get $ramp inl_pct]]
         }
     }
+    verdict $rows
+}
+
+# The table, and a failure when any figure lies outside its tolerance
+proc tapcal::check::verdict {rows} {
     print $rows
-    set misses [lmap row $rows {expr {[dict get $row pass] ? [continue] : $row}}]
-    if {[llength $misses]} {
-        tapcal::fail "[llength $misses] of [llength $rows] figures lie outside their tolerance"
+    set misses 0
+    foreach row $rows {
+        if {![dict get $row pass]} {
+            incr misses
+        }
+    }
+    if {$misses} {
+        tapcal::fail "$misses of [llength $rows] figures lie outside their tolerance"
     }
 }
 
@@ -190,15 +213,27 @@ proc tapcal::check::print {rows} {
     foreach row $rows {
         dict with row {
             lassign [dict get $kinds $kind] rule limit
-            puts [format "%-8s %-12s %5s %12.4g %12.4g %-10s %s" $corner $figure $ratio $predicted $simulated \
+            if {$rule eq "bound"} {
+                set shown "at most $limit"
+            } else {
+                set shown [format %.4g $predicted]
+            }
+            puts [format "%-8s %-12s %5s %12s %12.4g %-10s %s" $corner $figure $ratio $shown $simulated \
                 "$rule $limit" [expr {$pass ? "ok" : "MISS"}]]
         }
     }
     foreach kind [dict keys $kinds] {
-        set worst [worst [lmap row $rows {expr {[dict get $row kind] eq $kind ? $row : [continue]}}]]
+        set same {}
+        foreach row $rows {
+            if {[dict get $row kind] eq $kind} {
+                lappend same $row
+            }
+        }
+        set worst [worst $same]
         if {[llength $worst]} {
             puts [format "worst %-9s %s %s at %s, %.2f of its tolerance" $kind [dict get $worst figure] \
                 [dict get $worst ratio] [dict get $worst corner] [dict get $worst excess]]
         }
     }
+    puts "The INL of a ramp is not predicted. It is held under a bound, a tenth of the design goal of 0.1% FS."
 }

@@ -11,11 +11,15 @@ proc tapcal::kit::check {name} {
     }
 }
 
-proc tapcal::kit::folder {} {
-    if {![info exists ::env(PDK_ROOT)]} {
-        tapcal::fail "PDK_ROOT is not set"
+proc tapcal::kit::pdk_root {} {
+    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
+        return $::env(PDK_ROOT)
     }
-    set folder [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+    return /opt/pdk
+}
+
+proc tapcal::kit::folder {} {
+    set folder [file join [pdk_root] sky130A libs.tech combined]
     if {![file isfile [file join $folder sky130.lib.spice]]} {
         tapcal::fail "$folder/sky130.lib.spice: no such file"
     }
@@ -126,7 +130,10 @@ proc tapcal::kit::section {file name} {
     return $lines
 }
 
-# The kit pairs its passive corners with typical transistors only, so they are swapped in here
+# The kit pairs its passive corners with typical transistors only, so they are swapped in
+# here. The resistor and the capacitor parameters move on their own. The legacy discrete
+# files exist only for both passives off typical, so a mixed corner keeps the typical ones,
+# which hold no device that we use.
 proc tapcal::kit::models {corner {mismatch 0}} {
     set name [dict get $corner process]
     if {$mismatch} {
@@ -135,11 +142,17 @@ proc tapcal::kit::models {corner {mismatch 0}} {
     set lines [section [file join [folder] sky130.lib.spice] $name]
     set res [dict get $corner res]
     set cap [dict get $corner cap]
+    set map {}
     if {$res ne "typ"} {
-        set lines [string map [list res_nom res_$res cap_nom cap_$cap \
-            res_typical__cap_typical res_${res}__cap_$cap] $lines]
+        lappend map parameters_res_nom parameters_res_$res
     }
-    return $lines
+    if {$cap ne "typ"} {
+        lappend map parameters_cap_nom parameters_cap_$cap
+    }
+    if {$res ne "typ" && $cap ne "typ"} {
+        lappend map res_typical__cap_typical res_${res}__cap_$cap
+    }
+    return [string map $map $lines]
 }
 
 proc tapcal::kit::header {corner {seed {}}} {

@@ -44,8 +44,8 @@ proc tapcal::measure::rising {time wave level {from 0}} {
         set after [lindex $wave $i]
         if {$before < $level && $after >= $level} {
             set fraction [expr {($level - $before) / ($after - $before)}]
-            set t0 [lindex $time $i-1]
-            return [list [expr {$t0 + $fraction * ([lindex $time $i] - $t0)}] $i]
+            set previous [lindex $time $i-1]
+            return [list [expr {$previous + $fraction * ([lindex $time $i] - $previous)}] $i]
         }
     }
     return {}
@@ -99,42 +99,55 @@ proc tapcal::measure::fit {points} {
         set after [lindex $points [expr {2 * min($i + 1, $count - 1)}]]
         lappend weights [expr {($after - $before) / 2.0}]
     }
-    set sw 0.0; set st 0.0; set sv 0.0
-    foreach {t v} $points w $weights {
-        set sw [expr {$sw + $w}]
-        set st [expr {$st + $w * $t}]
-        set sv [expr {$sv + $w * $v}]
+
+    set weight_sum 0.0
+    set time_sum 0.0
+    set value_sum 0.0
+    foreach {t v} $points weight $weights {
+        set weight_sum [expr {$weight_sum + $weight}]
+        set time_sum [expr {$time_sum + $weight * $t}]
+        set value_sum [expr {$value_sum + $weight * $v}]
     }
-    set tm [expr {$st / $sw}]
-    set vm [expr {$sv / $sw}]
-    set stt 0.0; set stv 0.0
-    foreach {t v} $points w $weights {
-        set stt [expr {$stt + $w * ($t - $tm) ** 2}]
-        set stv [expr {$stv + $w * ($t - $tm) * ($v - $vm)}]
+    set time_mean [expr {$time_sum / $weight_sum}]
+    set value_mean [expr {$value_sum / $weight_sum}]
+
+    set spread 0.0
+    set covariance 0.0
+    foreach {t v} $points weight $weights {
+        set spread [expr {$spread + $weight * ($t - $time_mean) ** 2}]
+        set covariance [expr {$covariance + $weight * ($t - $time_mean) * ($v - $value_mean)}]
     }
-    set slope [expr {$stv / $stt}]
-    return [list $slope [expr {$vm - $slope * $tm}]]
+    set slope [expr {$covariance / $spread}]
+    return [list $slope [expr {$value_mean - $slope * $time_mean}]]
 }
 
 proc tapcal::measure::command {arguments} {
-    set what [lindex $arguments 0]
-    if {$what ne "ramp"} {
+    if {[lindex $arguments 0] ne "ramp"} {
         tapcal::fail "usage: tapcal measure ramp ?-fullscale V? FILE ..."
     }
     set arguments [lrange $arguments 1 end]
-    set options {{fullscale.arg 0.9 "full scale of the ramp, V"}}
-    if {[catch {array set option [cmdline::getoptions arguments $options]} message]} {
-        tapcal::fail $message
+
+    # options
+    set fullscale 0.9
+    while {[set status [cmdline::getopt arguments {fullscale.arg} option value]] != 0} {
+        if {$status > 0} {
+            set fullscale $value
+        } elseif {$option eq "fullscale"} {
+            tapcal::fail "option '-fullscale' needs a value"
+        } else {
+            tapcal::fail "unknown option '-$option'"
+        }
     }
-    if {![tapcal::is_number $option(fullscale)] || $option(fullscale) <= 0} {
-        tapcal::fail "full scale '$option(fullscale)' is not a positive number"
+    if {![tapcal::is_number $fullscale] || $fullscale <= 0} {
+        tapcal::fail "-fullscale '$fullscale' is not a positive number"
     }
     if {![llength $arguments]} {
         tapcal::fail "no ramp file given"
     }
+
     foreach file $arguments {
         lassign [read_waves $file] time run ramp
-        set result [ramp $time $run $ramp $option(fullscale) [tapcal::relative [file normalize $file]]]
+        set result [ramp $time $run $ramp $fullscale [tapcal::relative [file normalize $file]]]
         puts "* [file tail $file]"
         foreach name {slope_v_per_us pedestal_mv inl_pct} {
             puts [format "%s = %.6g" $name [dict get $result $name]]

@@ -1,4 +1,4 @@
-# ngspice runs: one folder and one thread each, in parallel up to the core count
+# Runs ngspice in parallel, with one thread and a separate folder per run
 
 namespace eval tapcal::ngspice {
     variable init {set num_threads=1

@@ -1,6 +1,74 @@
 # Sizing of the ramp channel from hand equations and the gm/ID tables
 
-namespace eval tapcal::size {}
+namespace eval tapcal::size {
+    # what the sizing reads from spec.tcl, and the range of each: integer, table (a length of
+    # the device tables), or a closed range of numbers
+    variable needs {
+        vdd          {range 1.62 1.98}
+        vref         {range 0.2 1.5}
+        tclk         {range 1e-9 1e-5}
+        count        {integer 2 1024}
+        rst_time     {range 1e-9 1e-5}
+        c_ramp       {range 0.1e-12 100e-12}
+        trim_low     {range 0.1 1.0}
+        trim_high    {range 1.0 4.0}
+        src_gmid     {range 3 25}
+        src_area     {range 1 1e5}
+        src_stack    {integer 1 10}
+        casc_gmid    {range 3 25}
+        casc_l       table
+        src_margin   {range 0 0.5}
+        switch_l     table
+        switch_w     {range 0.42 100}
+        switch_drop  {range 0.001 0.2}
+        inv_nw       {range 0.42 10}
+        inv_pw       {range 0.42 10}
+        inv_l        {range 0.15 10}
+        bias_l       table
+        edge_time    {range 0.1e-9 50e-9}
+    }
+}
+
+# Every key present, a number and in its range, and no key that nothing reads
+proc tapcal::size::check_spec {spec file} {
+    variable needs
+    if {![dict exists $spec kit]} {
+        tapcal::fail "[tapcal::relative $file]: no spec(kit)"
+    }
+    dict for {key value} $spec {
+        if {$key ne "kit" && ![dict exists $needs $key]} {
+            tapcal::fail "[tapcal::where $file spec $key]: spec($key) is not a setting of the timer"
+        }
+    }
+    dict for {key rule} $needs {
+        if {![dict exists $spec $key]} {
+            tapcal::fail "[tapcal::relative $file]: no spec($key)"
+        }
+        set value [dict get $spec $key]
+        set where [tapcal::where $file spec $key]
+        if {![tapcal::is_number $value]} {
+            tapcal::fail "$where: spec($key) = '$value' is not a number"
+        }
+        lassign $rule kind low high
+        switch -- $kind {
+            table {
+                if {![llength [lmap length $tapcal::devices::lengths {expr {$length == $value ? 1 : [continue]}}]]} {
+                    tapcal::fail "$where: spec($key) = $value is not a length of the device tables ([join $tapcal::devices::lengths {, }])"
+                }
+            }
+            integer {
+                if {![string is integer -strict $value] || $value < $low || $value > $high} {
+                    tapcal::fail "$where: spec($key) = $value is not a whole number from $low to $high"
+                }
+            }
+            range {
+                if {$value < $low || $value > $high} {
+                    tapcal::fail "$where: spec($key) = $value is out of its range, $low to $high"
+                }
+            }
+        }
+    }
+}
 
 proc tapcal::size::nominal_current {spec} {
     dict with spec {
@@ -104,65 +172,47 @@ proc tapcal::size::report {spec sizes} {
     }
 }
 
-# Operating point of the channel at a fraction of the nominal current, from the tables
+# Operating point of the channel at a fraction of the nominal current, from the tables.
+# The cascode and the conducting steering switch are read at their own drain voltage and
+# body bias, which depend on each other, so they are found by a fixed number of passes.
 proc tapcal::size::predict {spec sizes corner ratio} {
     set current [expr {$ratio * [nominal_current $spec]}]
     set stack [dict get $spec src_stack]
     set longest [tcl::mathfunc::max {*}$tapcal::devices::lengths]
     set vdd [dict get $corner vdd]
+    set vref [dict get $spec vref]
 
     # the stack as one device of the longest table length, scaled in width
     set width [expr {[dict get $sizes src_w] * $longest / ([dict get $sizes src_l] * $stack)}]
-    set source [solve $corner pfet $longest [expr {$current / $width}]]
-    set bias [solve $corner pfet [dict get $sizes bias_l] [expr {$current / [dict get $sizes bias_w]}]]
+    set source [tapcal::devices::at_current $corner pfet $longest [expr {$current / $width}]]
+    set bias [tapcal::devices::at_current $corner pfet [dict get $sizes bias_l] [expr {$current / [dict get $sizes bias_w]}]]
     set vbc [expr {$vdd - [dict get $bias vgs]}]
 
-    # the cascode source sits above its well, so its threshold rises with the stack drop
+    # The conducting steering switch has its gate at ground, so its source, the cascode
+    # drain, sits one source-gate voltage above ground. Its drain is the dump node at vref.
     set casc_l [dict get $sizes casc_l]
-    set cascode [solve $corner pfet $casc_l [expr {$current / [dict get $sizes casc_w]}]]
-    set vds_src [expr {$vdd - $vbc - [dict get $cascode vgs]}]
-    for {set step 0} {$step < 20} {incr step} {
-        set shift [tapcal::devices::vth_shift $corner pfet $casc_l [dict get $cascode vgs] $vds_src]
-        set vds_src [expr {$vdd - $vbc - [dict get $cascode vgs] - $shift}]
-    }
-    set vsg_casc [expr {[dict get $cascode vgs] + $shift}]
-
-    # the conducting steering switch has its gate at ground, so its source, the cascode
-    # drain, settles a threshold above ground or just above the output, whichever is higher
     set steer_l [dict get $sizes steer_l]
-    set steer [solve $corner pfet $steer_l [expr {$current / [dict get $sizes steer_w]}]]
-    set node [dict get $steer vgs]
-    for {set step 0} {$step < 20} {incr step} {
-        set node [expr {[dict get $steer vgs] + [tapcal::devices::vth_shift $corner pfet $steer_l [dict get $steer vgs] [expr {$vdd - $node}]]}]
+    set vds_src [dict get $source vdsat]
+    set node [expr {$vref + 0.2}]
+    for {set pass 0} {$pass < 30} {incr pass} {
+        set steer [tapcal::devices::biased $corner pfet $steer_l [expr {$current / [dict get $sizes steer_w]}] \
+            [expr {max($node - $vref, [lindex $tapcal::devices::drains 0])}] [expr {$vdd - $node}] [dict get $sizes steer_w]]
+        set node [dict get $steer vgs]
+        set cascode [tapcal::devices::biased $corner pfet $casc_l [expr {$current / [dict get $sizes casc_w]}] \
+            [expr {$vdd - $vds_src - $node}] $vds_src [dict get $sizes casc_w]]
+        set vds_src [expr {$vdd - $vbc - [dict get $cascode vgs]}]
     }
-    set steer_vth [expr {[dict get $steer vth] + [tapcal::devices::vth_shift $corner pfet $steer_l [dict get $steer vgs] [expr {$vdd - $node}]]}]
-    set cascode_node [expr {max($node, [dict get $spec vref])}]
+    set vds_casc [expr {$vdd - $vds_src - $node}]
+
+    # highest output before the cascode leaves saturation
     set vout_max [expr {$vdd - $vds_src - [dict get $cascode vdsat]}]
 
     return [dict create current $current vsg_src [dict get $source vgs] vdsat_src [dict get $source vdsat] \
         gm_src [expr {[dict get $source gm] * $width}] \
-        vsg_casc $vsg_casc vdsat_casc [dict get $cascode vdsat] \
+        vsg_casc [dict get $cascode vgs] vdsat_casc [dict get $cascode vdsat] \
         gm_casc [expr {[dict get $cascode gm] * [dict get $sizes casc_w]}] \
-        gds_casc [expr {[tapcal::devices::gds_at $corner pfet $casc_l [dict get $cascode vgs] \
-            [expr {$vdd - $vds_src - $cascode_node}]] * [dict get $sizes casc_w]}] \
-        vbc $vbc vds_src $vds_src vout_max $vout_max steer_node $node steer_vth $steer_vth \
-        margin_casc [expr {$vdd - $vds_src - $cascode_node - [dict get $cascode vdsat]}]]
+        gds_casc [expr {[dict get $cascode gds] * [dict get $sizes casc_w]}] \
+        vbc $vbc vds_src $vds_src vout_max $vout_max steer_node $node steer_vth [dict get $steer vth] \
+        margin_casc [expr {$vds_casc - [dict get $cascode vdsat]}]]
 }
 
-# The table row at which a width-normalised current flows, by bisection over gate voltage
-proc tapcal::size::solve {corner type length density} {
-    set low 0.0
-    set high 1.8
-    if {[dict get [tapcal::devices::at_vgs $corner $type $length $high] id] < $density} {
-        tapcal::fail "$type at L = $length can't carry [format %.3g $density] A/um at corner [dict get $corner name]"
-    }
-    for {set step 0} {$step < 60} {incr step} {
-        set middle [expr {($low + $high) / 2.0}]
-        if {[dict get [tapcal::devices::at_vgs $corner $type $length $middle] id] < $density} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    return [tapcal::devices::at_vgs $corner $type $length $high]
-}

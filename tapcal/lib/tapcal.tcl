@@ -10,7 +10,8 @@ namespace eval tapcal {
   netlist BLOCK               numeric netlists under build/netlist
   layout BLOCK                Magic layouts under build/mag and build/gds
   check BLOCK                 every prediction beside ngspice at every corner
-  measure ramp FILE ...       slope, pedestal and INL of ramps written by wrdata}
+  measure ramp ?-fullscale V? FILE ...
+                              slope, pedestal and INL of ramps written by wrdata}
 }
 
 proc tapcal::main {argv} {
@@ -25,15 +26,29 @@ proc tapcal::main {argv} {
         check check::command
         measure measure::command
     }
-    if {![dict exists $table $command]} {
+    if {$command eq ""} {
         puts stderr $usage
         return 2
     }
+    if {![dict exists $table $command]} {
+        puts stderr "tapcal: unknown command '$command'"
+        puts stderr $usage
+        return 2
+    }
+
+    # Every failure ends in one line. An error that Tapcal did not raise itself names the
+    # procedure it came from instead of printing the whole stack.
     if {[catch {[dict get $table $command] $arguments} message options]} {
+        set message [lindex [split [string trim $message] \n] 0]
         if {[dict get $options -errorcode] eq "TAPCAL"} {
             puts stderr "tapcal $command: $message"
         } else {
-            puts stderr "tapcal $command: internal error: [dict get $options -errorinfo]"
+            set where ""
+            regexp {\(procedure "([^"]+)" line (\d+)\)} [dict get $options -errorinfo] -> procedure line
+            if {[info exists procedure]} {
+                set where " (in $procedure, line $line)"
+            }
+            puts stderr "tapcal $command: internal error: $message$where"
         }
         return 1
     }
@@ -55,11 +70,7 @@ proc tapcal::load_spec {block {file {}}} {
         set file [path design $block spec.tcl]
     }
     set result [read_settings $file spec]
-    foreach {key value} $result {
-        if {![is_number $value] && $key ni {kit}} {
-            fail "[relative $file]: spec($key) = '$value' is not a number"
-        }
-    }
+    size::check_spec $result $file
     return $result
 }
 

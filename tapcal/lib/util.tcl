@@ -43,8 +43,12 @@ proc tapcal::write_file {name text} {
     file rename -force $temporary $name
 }
 
+# Finite numbers only, since Tcl reads NaN, Inf and 1e400 as doubles too
 proc tapcal::is_number {text} {
-    return [string is double -strict $text]
+    if {![string is double -strict $text] || [catch {expr {double($text)}} value]} {
+        return 0
+    }
+    return [expr {abs($value) < 1e308}]
 }
 
 # SPICE values with engineering suffixes, as 1.125u or 2p
@@ -95,4 +99,24 @@ proc tapcal::read_settings {file name} {
     set result [$interpreter eval [list array get ::$name]]
     interp delete $interpreter
     return $result
+}
+
+# Line of a settings file that sets name(key), for messages; 0 when none does
+proc tapcal::setting_line {file name key} {
+    set number 0
+    foreach line [split [read_file $file] \n] {
+        incr number
+        if {[regexp "^\\s*set\\s+:*${name}\\(\\s*[string map {. \\.} $key]\\s*\\)" $line]} {
+            return $number
+        }
+    }
+    return 0
+}
+
+proc tapcal::where {file name key} {
+    set line [setting_line $file $name $key]
+    if {$line} {
+        return [relative $file]:$line
+    }
+    return [relative $file]
 }

@@ -41,3 +41,36 @@ test kit-mim-2 {high and low capacitance corners move by +12.2 and -11.5%} {
     list [format %.3f [expr {[tapcal::kit::mim_capacitance 31.475 high] / $nominal}]] \
         [format %.3f [expr {[tapcal::kit::mim_capacitance 31.475 low] / $nominal}]]
 } {1.122 0.885}
+
+test kit-models-2 {a corner with typical resistors and high capacitors swaps the capacitor file alone} {
+    set lines [tapcal::kit::models {name x process tt vdd 1.8 temp 27 res typ cap high}]
+    list [llength [lsearch -all $lines *parameters_cap_high.spice]] [llength [lsearch -all $lines *parameters_cap_nom.spice]] \
+        [llength [lsearch -all $lines *parameters_res_nom.spice]] [llength [lsearch -all $lines *res_typical__cap_typical.spice]]
+} {1 0 1 1}
+
+test kit-models-3 {a corner with low resistors and typical capacitors swaps the resistor file alone} {
+    set lines [tapcal::kit::models {name x process ff vdd 1.8 temp 27 res low cap typ}]
+    list [llength [lsearch -all $lines *parameters_res_low.spice]] [llength [lsearch -all $lines *parameters_res_nom.spice]] \
+        [llength [lsearch -all $lines *parameters_cap_nom.spice]] [llength [lsearch -all $lines *res_typical__cap_typical.spice]]
+} {1 0 1 1}
+
+test kit-folder-1 {an empty PDK_ROOT is refused, naming the library it looked for} -body {
+    set saved $env(PDK_ROOT)
+    set env(PDK_ROOT) [tapcal::path build tests empty_kit]
+    file mkdir $env(PDK_ROOT)
+    try {
+        tapcal::kit::folder
+    } finally {
+        set env(PDK_ROOT) $saved
+    }
+} -returnCodes error -match glob -result {*empty_kit/sky130A/libs.tech/combined/sky130.lib.spice: no such file}
+
+test kit-folder-2 {without PDK_ROOT the kit is read from /opt/pdk} -body {
+    set saved $env(PDK_ROOT)
+    unset env(PDK_ROOT)
+    try {
+        tapcal::kit::pdk_root
+    } finally {
+        set env(PDK_ROOT) $saved
+    }
+} -result /opt/pdk

@@ -1,14 +1,17 @@
 # Ramp measurement against hand calculations on synthetic ramps
 
 # v = pedestal + s (t - t0) + b (t - t0)^2 after a run edge at t0, written as wrdata does
-proc synthetic {name slope bow pedestal {stop 3.2e-6}} {
+proc sample {t slope bow pedestal} {
     set start 300e-9
+    set run [expr {$t < $start - 2.5e-9 ? 0.0 : ($t > $start + 2.5e-9 ? 1.8 : 1.8 * ($t - $start + 2.5e-9) / 5e-9)}]
+    set v [expr {$t < $start ? 0.0 : $pedestal + $slope * ($t - $start) + $bow * ($t - $start) ** 2}]
+    return [format "%.10e %.10e %.10e %.10e" $t $run $t $v]
+}
+
+proc synthetic {name slope bow pedestal {stop 3.2e-6}} {
     set lines {}
     for {set i 0} {$i <= 3200} {incr i} {
-        set t [expr {$i * $stop / 3200.0}]
-        set run [expr {$t < $start - 2.5e-9 ? 0.0 : ($t > $start + 2.5e-9 ? 1.8 : 1.8 * ($t - $start + 2.5e-9) / 5e-9)}]
-        set v [expr {$t < $start ? 0.0 : $pedestal + $slope * ($t - $start) + $bow * ($t - $start) ** 2}]
-        lappend lines [format "%.10e %.10e %.10e %.10e" $t $run $t $v]
+        lappend lines [sample [expr {$i * $stop / 3200.0}] $slope $bow $pedestal]
     }
     set file [tapcal::path build tests $name.dat]
     tapcal::write_file $file [join $lines \n]\n
@@ -103,3 +106,107 @@ test measure-ramp-6 {the INL is the larger bump, in either order} {
     set late [dict get [measured [bumped bump_late 0.9e-3 -2.7e-3]] inl_pct]
     list [expr {abs($early - 0.3) < 0.01}] [expr {abs($late - 0.3) < 0.01}]
 } {1 1}
+
+# The synthetic ramp with its run scaled to a given swing
+proc swung {name swing} {
+    set file [synthetic $name 0.5625e6 0 0]
+    lassign [tapcal::measure::read_waves $file] time run ramp
+    tapcal::measure::ramp $time [lmap value $run {expr {$value / 1.8 * $swing}}] $ramp 0.9 $name
+}
+
+test measure-run-1 {a run swing just below 0.5 V fails} -body {
+    swung swing_low 0.499
+} -returnCodes error -result {swing_low: run never switches}
+
+test measure-run-2 {a run swing of exactly 0.5 V is enough} {
+    format %.5f [dict get [swung swing_exact 0.5] slope_v_per_us]
+} 0.56250
+
+test measure-run-3 {a run swing just above 0.5 V is enough} {
+    format %.5f [dict get [swung swing_high 0.501] slope_v_per_us]
+} 0.56250
+
+test measure-read-4 {a file of exactly 10 samples reads} {
+    llength [lindex [tapcal::measure::read_waves [file join $cases ramp_samples_10.dat]] 0]
+} 10
+
+test measure-read-5 {a file of 9 samples fails} -body {
+    tapcal::measure::read_waves [file join $cases ramp_samples_9.dat]
+} -returnCodes error -result {tests/cases/ramp_samples_9.dat: only 9 samples}
+
+test measure-read-6 {a repeated time point fails with its line} -body {
+    tapcal::measure::read_waves [file join $cases ramp_repeated_time.dat]
+} -returnCodes error -result {tests/cases/ramp_repeated_time.dat:9: time does not increase}
+
+test measure-read-7 {an Inf sample where the 90% crossing lands fails with its line} -body {
+    tapcal::measure::read_waves [file join $cases ramp_inf.dat]
+} -returnCodes error -result {tests/cases/ramp_inf.dat:16: 'Inf' is not a number}
+
+test measure-read-8 {a NaN sample fails with its line} -body {
+    tapcal::measure::read_waves [file join $cases ramp_nan.dat]
+} -returnCodes error -result {tests/cases/ramp_nan.dat:16: 'NaN' is not a number}
+
+test measure-window-1 {exactly 10 samples between 10 and 90% of full scale are enough} {
+    format %.4f [dict get [measured [file join $cases ramp_window_10.dat]] slope_v_per_us]
+} 0.7000
+
+test measure-window-2 {9 samples between 10 and 90% of full scale fail} -body {
+    measured [file join $cases ramp_window_9.dat]
+} -returnCodes error -match glob -result {*ramp_window_9.dat: only 9 samples between 10 and 90% of full scale}
+
+# Samples every 2 ns up to SPLIT and every 8 ns after it
+proc uneven {name slope bow split} {
+    set lines {}
+    set t 0.0
+    while {$t <= 3.2e-6} {
+        lappend lines [sample $t $slope $bow 0]
+        set t [expr {$t + ($t < $split ? 2e-9 : 8e-9)}]
+    }
+    set file [tapcal::path build tests $name.dat]
+    tapcal::write_file $file [join $lines \n]\n
+    return $file
+}
+
+# ngspice lengthens its step where the ramp is smooth. Without weights the dense first half
+# would pull the slope toward its own, about 1.7% high on this bow.
+test measure-ramp-7 {an unevenly sampled bowed ramp: slope at the window centre, within 0.2%} {
+    set slope 0.5625e6
+    set bow -5.0e10
+    set centre [expr {([crossing $slope $bow 0.09] + [crossing $slope $bow 0.81]) / 2.0}]
+    set hand [expr {($slope + 2.0 * $bow * $centre) * 1e-6}]
+    set result [measured [uneven uneven $slope $bow [expr {300e-9 + $centre}]]]
+    expr {abs([dict get $result slope_v_per_us] / $hand - 1.0) < 0.002}
+} 1
+
+# Exit code and output of the command line
+proc command_line {args} {
+    if {![catch {exec tclsh [tapcal::path tapcal tapcal] {*}$args 2>@1} output options]} {
+        return [list 0 $output]
+    }
+    lassign [dict get $options -errorcode] kind process code
+    if {$kind ne "CHILDSTATUS"} {
+        return -options $options $output
+    }
+    return [list $code [string trimright [string map {"child process exited abnormally" ""} $output]]]
+}
+
+test measure-command-2 {an unknown option fails, naming it} {
+    command_line measure ramp -bogus 1 [file join $cases ramp_window_10.dat]
+} {1 {tapcal measure: unknown option '-bogus'}}
+
+test measure-command-3 {-fullscale without a value fails} {
+    command_line measure ramp -fullscale
+} {1 {tapcal measure: option '-fullscale' needs a value}}
+
+test measure-command-4 {a full scale that is not a positive number fails, naming it} {
+    lmap value {abc 0 -1 Inf} {
+        command_line measure ramp -fullscale $value [file join $cases ramp_window_10.dat]
+    }
+} {{1 {tapcal measure: -fullscale 'abc' is not a positive number}} {1 {tapcal measure: -fullscale '0' is not a positive number}} {1 {tapcal measure: -fullscale '-1' is not a positive number}} {1 {tapcal measure: -fullscale 'Inf' is not a positive number}}}
+
+test measure-command-5 {a full scale of 1 V moves the window and keeps the slope} -body {
+    command_line measure ramp -fullscale 1.0 [file join $cases ramp_window_10.dat]
+} -match glob -result {0 {* ramp_window_10.dat
+slope_v_per_us = 0.7
+pedestal_mv = *
+inl_pct = *}}

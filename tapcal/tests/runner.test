@@ -56,3 +56,45 @@ test runner-run-4 {parallel runs each keep their own values} {
 test runner-values-4 {an empty log fails} -body {
     tapcal::ngspice::values "" empty.log {current_0}
 } -returnCodes error -result {empty.log: no value of current_0}
+
+# A deck from tests/cases run by the stand-in ngspice
+proc fake_run {name deck} {
+    global env cases
+    set saved $env(PATH)
+    set env(PATH) [file join $cases fake_ngspice]:$saved
+    try {
+        return [tapcal::ngspice::batch [list $name [tapcal::read_file [file join $cases $deck]]] 1]
+    } finally {
+        set env(PATH) $saved
+    }
+}
+
+test runner-fake-1 {a clean log with exit code 0 passes and its values are read} {
+    set results [fake_run test_fake_clean ngspice_fake_clean.sp]
+    dict get [tapcal::ngspice::values [dict get $results test_fake_clean] clean x] x
+} {1.0 0.0025}
+
+test runner-fake-2 {a nonzero exit code fails even with a clean log} -body {
+    fake_run test_fake_exit ngspice_fake_exit.sp
+} -returnCodes error -match glob -result {ngspice failed in build/runs/test_fake_exit (*); see build/runs/test_fake_exit/run.log}
+
+test runner-fake-3 {an error line fails a run that exits 0} -body {
+    fake_run test_fake_error ngspice_fake_error.sp
+} -returnCodes error -result {build/runs/test_fake_error/run.log: Error: unknown subckt: xbad}
+
+test runner-fake-4 {a failed measurement fails a run that exits 0} -body {
+    fake_run test_fake_failed ngspice_fake_failed.sp
+} -returnCodes error -result {build/runs/test_fake_failed/run.log: meas tran t90 when v(vout)=0.81 failed!}
+
+test runner-fake-5 {a missing model fails a run that exits 0} -body {
+    fake_run test_fake_model ngspice_fake_model.sp
+} -returnCodes error -result {build/runs/test_fake_model/run.log: warning, can't find model 'nokit_fet' from line}
+
+test runner-fake-6 {an interrupted simulation fails a run that exits 0} -body {
+    fake_run test_fake_interrupted ngspice_fake_interrupted.sp
+} -returnCodes error -result {build/runs/test_fake_interrupted/run.log: Simulation interrupted due to error!}
+
+test runner-fake-7 {an empty log with exit code 0 has no values} -body {
+    set results [fake_run test_fake_empty ngspice_fake_empty.sp]
+    tapcal::ngspice::values [dict get $results test_fake_empty] empty x
+} -returnCodes error -result {empty: no value of x}

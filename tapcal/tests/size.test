@@ -45,3 +45,53 @@ test netlist-fill-2 {a filled template has no placeholder left} {
     set text [tapcal::netlist::fill [file join $cases template_missing.tpl] {cell x width 1 length 0.5}]
     list [regexp {\{} $text] [regexp {w=1 l=0.5} $text]
 } {0 1}
+
+test size-spec-2 {a negative ramp capacitor fails, naming the file and line} -body {
+    tapcal::load_spec timer [file join $cases spec_negative_cap.tcl]
+} -returnCodes error -match glob -result {*spec_negative_cap.tcl:13: spec(c_ramp) = -2.0e-12 is out of its range*}
+
+test size-spec-3 {a missing reference voltage fails, naming the file} -body {
+    tapcal::load_spec timer [file join $cases spec_no_vref.tcl]
+} -returnCodes error -match glob -result {*spec_no_vref.tcl: no spec(vref)}
+
+test size-spec-4 {NaN fails as not a number, naming the file and line} -body {
+    tapcal::load_spec timer [file join $cases spec_nan.tcl]
+} -returnCodes error -match glob -result {*spec_nan.tcl:16: spec(src_gmid) = 'NaN' is not a number}
+
+test size-spec-5 {a length that the device tables do not hold fails} -body {
+    tapcal::load_spec timer [file join $cases spec_casc_length.tcl]
+} -returnCodes error -match glob -result {*spec_casc_length.tcl:20: spec(casc_l) = 3 is not a length of the device tables*}
+
+test size-spec-6 {a count that is not a whole number fails} -body {
+    tapcal::load_spec timer [file join $cases spec_count.tcl]
+} -returnCodes error -match glob -result {*spec_count.tcl:9: spec(count) = 16.5 is not a whole number*}
+
+test size-spec-7 {a misspelt key fails instead of being ignored} -body {
+    tapcal::load_spec timer [file join $cases spec_misspelt.tcl]
+} -returnCodes error -match glob -result {*spec_misspelt.tcl:23: spec(swtich_w) is not a setting of the timer}
+
+# Each numeric key set to the ends of its range passes, and just past either end fails
+test size-spec-8 {every range holds at its ends and fails just past them} {
+    set file [tapcal::path design timer spec.tcl]
+    set base [tapcal::load_spec timer]
+    set wrong {}
+    dict for {key rule} $tapcal::size::needs {
+        lassign $rule kind low high
+        if {$kind eq "table"} {
+            continue
+        }
+        set step [expr {$kind eq "integer" ? 1 : 1e-6 * max(abs($low), abs($high), 1e-12)}]
+        foreach value [list $low $high] {
+            if {[catch {tapcal::size::check_spec [dict replace $base $key $value] $file}]} {
+                lappend wrong "$key = $value fails"
+            }
+        }
+        foreach value [list [expr {$low - $step}] [expr {$high + $step}]] {
+            if {![catch {tapcal::size::check_spec [dict replace $base $key $value] $file}]} {
+                lappend wrong "$key = $value passes"
+            }
+        }
+    }
+    set wrong
+} {}
+

@@ -1,0 +1,59 @@
+# The command line: unknown commands and arguments, and one line for every failure
+
+proc tapcal_exec {args} {
+    set code [catch {exec tclsh [tapcal::path tapcal tapcal] {*}$args 2>@1} output options]
+    set status 0
+    if {$code} {
+        set status [lindex [dict get $options -errorcode] 2]
+        regsub {\nchild process exited abnormally$} $output {} output
+    }
+    return [list $status $output]
+}
+
+test cli-command-1 {an unknown command fails, naming it} -body {
+    tapcal_exec nokit_command
+} -match glob -result {2 {tapcal: unknown command 'nokit_command'*usage: tapcal*}}
+
+test cli-command-2 {no command prints the usage and fails} -body {
+    tapcal_exec
+} -match glob -result {2 {usage: tapcal*}}
+
+test cli-devices-1 {an unknown argument of devices fails, naming it} -body {
+    tapcal_exec devices bogus
+} -result {1 {tapcal devices: unknown argument 'bogus' (usage: tapcal devices ?-force?)}}
+
+test cli-size-1 {an extra argument of size fails} -body {
+    tapcal_exec size timer bogus
+} -result {1 {tapcal size: usage: tapcal size BLOCK}}
+
+# An empty kit must not reuse the cached device tables, and nothing may be written
+test cli-size-2 {size with PDK_ROOT on an empty folder fails and leaves the sizes alone} -body {
+    set empty [tapcal::path build tests empty_kit]
+    file mkdir $empty
+    set sizes [tapcal::path design timer sizes.tcl]
+    set before [list [file mtime $sizes] [tapcal::read_file $sizes]]
+    set saved $env(PDK_ROOT)
+    set env(PDK_ROOT) $empty
+    try {
+        set result [tapcal_exec size timer]
+    } finally {
+        set env(PDK_ROOT) $saved
+    }
+    list {*}$result [expr {[list [file mtime $sizes] [tapcal::read_file $sizes]] eq $before}]
+} -match glob -result {1 {tapcal size: *empty_kit/sky130A/libs.tech/combined/sky130.lib.spice: no such file} 1}
+
+test cli-error-1 {an internal error prints one line naming the procedure} -setup {
+    rename tapcal::netlist::command saved_netlist_command
+    proc tapcal::netlist::command {arguments} {
+        error "list index out of range\nwhile reading something"
+    }
+} -body {
+    list [tapcal::main {netlist timer}]
+} -cleanup {
+    rename tapcal::netlist::command {}
+    rename saved_netlist_command tapcal::netlist::command
+} -result 1 -errorOutput "tapcal netlist: internal error: list index out of range (in netlist::command, line 2)\n"
+
+test cli-error-2 {an error that Tapcal raises prints its message on one line} -body {
+    list [tapcal::main {netlist nokit_block}]
+} -result 1 -errorOutput "tapcal netlist: unknown block 'nokit_block' (known: channel, timer)\n"

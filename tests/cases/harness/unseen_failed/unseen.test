@@ -1,0 +1,4 @@
+test harness-x-1 {a passing test} {expr 1} 1
+
+# tcltest's own command, which the runner does not see
+::tcltest::plain_test harness-x-2 {a failing test} {expr 1} 2

@@ -1,0 +1,3 @@
+fake run that prints nothing and exits 0
+* exit: 0
+.end

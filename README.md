@@ -24,7 +24,7 @@ CI runs `.ci/run`, which installs what is missing, checks that every tool is pre
 | Verilator and Icarus Verilog | the controller, when it is built |
 | `signoff` | the project's sign-off command, installed on the machine |
 
-The sky130A kit is read from `$PDK_ROOT` (default `/opt/pdk`).
+Tapcal reads the sky130A kit from `$PDK_ROOT`, or from `/opt/pdk` when it is not set. The device tables in `build/devices/` are kept with the ngspice version and a checksum of every model file and of the sweep deck, and they are swept again when any of these changes.
 
 ## Sign-off
 
@@ -32,7 +32,7 @@ The sky130A kit is read from `$PDK_ROOT` (default `/opt/pdk`).
 
 ## Tests
 
-`tapcal/tests/all.tcl` runs every Tcl test and ends on `N passed, N failed`. A test that fails now and stays in is listed with its reason in `tapcal/tests/misses.txt`. It is printed as a listed miss and does not fail the run, while a listed test that passes does, so that the list stays true.
+`tapcal/tests/all.tcl` runs every Tcl test and ends on `N passed, N failed`. A test that fails now and stays in is listed with its reason in `tapcal/tests/misses.txt`. It is printed as a listed miss and does not fail the run, while a listed test that passes does, so that the list stays true. A skipped test, a test name used twice, an error while a test file is read and a missing `misses.txt` each fail the run. `-testdir FOLDER` runs the test files and `misses.txt` of another folder, which is how `harness.test` checks the runner itself on the small cases in `tests/cases/harness/`.
 
 ## Layout of the repository
 
@@ -42,5 +42,5 @@ The sky130A kit is read from `$PDK_ROOT` (default `/opt/pdk`).
 | `design/timer/` | `spec.tcl` (targets), the channel template, `sizes.tcl` (written by `tapcal size`) and the layout generator |
 | `benches/` | ngspice decks: `ramp.sp` is the sign-off bench, `channel_op.sp` is Tapcal's characterisation |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | test inputs written here (`cases/`), files taken from elsewhere (`fixtures/`) and deliberate test bugs (`faults/`) |
+| `tests/` | test inputs written here (`cases/`). Files taken from elsewhere go in `fixtures/` and deliberate test bugs in `faults/`, and neither holds anything yet |
 | `doc/` | the design review table and the datasheets |
