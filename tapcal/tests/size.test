@@ -46,29 +46,47 @@ test netlist-fill-2 {a filled template has no placeholder left} {
     list [regexp {\{} $text] [regexp {w=1 l=0.5} $text]
 } {0 1}
 
+# The committed spec with one setting changed, dropped (value -) or renamed, written under
+# build/tests. Returns the file and a message with that line's number written as LINE.
+proc spec_variant {name key value {rename {}}} {
+    set lines [split [tapcal::read_file [tapcal::path design timer spec.tcl]] \n]
+    set index [lsearch -regexp $lines "^set spec\\($key\\) "]
+    if {$value eq "-"} {
+        set lines [lreplace $lines $index $index]
+    } elseif {$rename ne ""} {
+        lset lines $index [string map [list "spec($key)" "spec($rename)"] [lindex $lines $index]]
+    } else {
+        lset lines $index "set spec($key) $value"
+    }
+    set file [tapcal::path build tests spec_$name.tcl]
+    tapcal::write_file $file [join $lines \n]
+    catch {tapcal::load_spec timer $file} message
+    return [string map [list [file tail $file]:[expr {$index + 1}]: [file tail $file]:LINE:] $message]
+}
+
 test size-spec-2 {a negative ramp capacitor fails, naming the file and line} -body {
-    tapcal::load_spec timer [file join $cases spec_negative_cap.tcl]
-} -returnCodes error -match glob -result {*spec_negative_cap.tcl:13: spec(c_ramp) = -2.0e-12 is out of its range*}
+    spec_variant negative_cap c_ramp -2.0e-12
+} -match glob -result {*spec_negative_cap.tcl:LINE: spec(c_ramp) = -2.0e-12 is out of its range, 0.1e-12 to 100e-12}
 
 test size-spec-3 {a missing reference voltage fails, naming the file} -body {
-    tapcal::load_spec timer [file join $cases spec_no_vref.tcl]
-} -returnCodes error -match glob -result {*spec_no_vref.tcl: no spec(vref)}
+    spec_variant no_vref vref -
+} -match glob -result {*spec_no_vref.tcl: no spec(vref)}
 
 test size-spec-4 {NaN fails as not a number, naming the file and line} -body {
-    tapcal::load_spec timer [file join $cases spec_nan.tcl]
-} -returnCodes error -match glob -result {*spec_nan.tcl:16: spec(src_gmid) = 'NaN' is not a number}
+    spec_variant nan src_gmid NaN
+} -match glob -result {*spec_nan.tcl:LINE: spec(src_gmid) = 'NaN' is not a number}
 
 test size-spec-5 {a length that the device tables do not hold fails} -body {
-    tapcal::load_spec timer [file join $cases spec_casc_length.tcl]
-} -returnCodes error -match glob -result {*spec_casc_length.tcl:20: spec(casc_l) = 3 is not a length of the device tables*}
+    spec_variant casc_length casc_l 3
+} -match glob -result {*spec_casc_length.tcl:LINE: spec(casc_l) = 3 is not a length of the device tables*}
 
 test size-spec-6 {a count that is not a whole number fails} -body {
-    tapcal::load_spec timer [file join $cases spec_count.tcl]
-} -returnCodes error -match glob -result {*spec_count.tcl:9: spec(count) = 16.5 is not a whole number*}
+    spec_variant count count 16.5
+} -match glob -result {*spec_count.tcl:LINE: spec(count) = 16.5 is not a whole number from 2 to 1024}
 
 test size-spec-7 {a misspelt key fails instead of being ignored} -body {
-    tapcal::load_spec timer [file join $cases spec_misspelt.tcl]
-} -returnCodes error -match glob -result {*spec_misspelt.tcl:23: spec(swtich_w) is not a setting of the timer}
+    spec_variant misspelt switch_w 1 swtich_w
+} -match glob -result {*spec_misspelt.tcl:LINE: spec(swtich_w) is not a setting of the timer}
 
 # Each numeric key set to the ends of its range passes, and just past either end fails
 test size-spec-8 {every range holds at its ends and fails just past them} {
