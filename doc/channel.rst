@@ -53,22 +53,27 @@ The layout is 62.73 x 49.51 um (3,105 um2) for each channel. The capacitor sits 
 Predictions against simulation
 ------------------------------
 
-``tapcal check channel`` puts each prediction beside ngspice at every CI corner and at 0.72, 1.0 and 1.45 times the nominal current, on the schematic netlist. The table below gives the worst figure of each kind from the run at commit 44aaa00, as a fraction of its tolerance (1.0 would fail).
+``tapcal check channel`` puts each prediction beside ngspice at every CI corner and at 0.72, 1.0 and 1.45 times the nominal current, on the schematic netlist. The table below gives the worst figure of each kind from ``make check`` at commit 0220b88, as a fraction of its tolerance (1.0 would fail).
 
 ==========  ========================================  ============  =====================
 Kind        Figures                                   Tolerance     Worst
 ==========  ========================================  ============  =====================
 current     output current                             3%            0.68 (ss_cold, 0.72)
 voltage     ``vsg_src``, ``vbc``, ``vds_src``         40 mV         0.33 (ff_cold, 0.72)
-margin      cascode saturation margin, ``vout_max``   80 mV         0.78 (ff_cold, 0.72)
-gm          cascode gm                                20%           0.02 (ss_cold, 1.45)
-gds         cascode gds                               factor 2      0.80 (ss_cold, 1.45)
+margin      cascode saturation margin                 30 mV         0.25 (ss_hot, 1.0)
+headroom    ``vout_max``                              80 mV         0.59 (ss_hot, 1.45)
+gm          cascode gm                                20%           0.11 (ss_cold, 0.72)
+gds         cascode gds                               factor 1.5    0.30 (tt, 1.45)
 slope       slope of the ramp                         3%            0.70 (ss_cold, 0.72)
-pedestal    ramp intercept at the start edge          0.5 mV        0.83 (ff_cold, 0.72)
-INL         10 to 90% of full scale                   0.01% FS      0.04 (ss_hot, 0.72)
+pedestal    ramp intercept at the start edge          0.5 mV        0.65 (ff_cold, 0.72)
+INL         10 to 90% of full scale, a bound          0.01% FS      0.04 (ss_hot, 0.72)
 ==========  ========================================  ============  =====================
 
-The pedestal model adds the charge that the reset switch and the ramp switch inject as their gates swing to the lead of the steering edge. The dump switch opens as soon as ``run`` rises past its small overdrive, about 2 ns ahead of the 50% point, so a faster ramp has a larger pedestal. The INL prediction is zero, because the cascode output resistance alone gives less than 1e-4% FS, and the tolerance bounds what the simulation may add.
+The device tables hold every length at 1 and 10 um of width, at six drain voltages from 0.05 to 0.9 V and four reverse body biases up to 0.9 V. The kit's models are binned in width, and a 1 um PMOS needs about 57 mV less gate drive than a 10 um one at the same current density, so each device is read from the table nearest its width. The cascode and the conducting steering switch are read at their own drain voltage and body bias, which depend on each other and are found in a fixed number of passes. Read this way, the steering switch's source lies within 6 mV of the simulation and the cascode gds within a factor of 1.13 at every corner (it was 1.74 when the tables held only the 10 um device at half the supply).
+
+The pedestal model adds the charge that the reset switch and the ramp switch inject as their gates swing to the lead of the steering edge. The dump switch opens as soon as ``run`` rises past its small overdrive, about 2 ns ahead of the 50% point, so a faster ramp has a larger pedestal. This model is first order. Its tolerance of 0.5 mV is wider than half of every pedestal it predicts, so it would pass a prediction off by a factor of 2, and the test ``check-factor2-2`` stays in as a listed miss.
+
+The INL is not predicted. A source of output conductance g bows a ramp of current I by 0.053 g FS / I over the fit window. With the conductance that ``benches/channel_op.sp`` measures at the dump node (4e-12 to 1.1e-11 S, and up to 6.4e-11 S at ss_hot) that is 2e-5 to 3e-5% FS, and about 2e-4% FS at ss_hot, while the simulated ramps show 1.8e-4 to 3.9e-4% FS. The rest comes from the voltage-dependent junction capacitance of the switches on ``vout``, which Tapcal does not model. ``tapcal check`` therefore holds the simulated INL under a bound of 0.01% FS, a tenth of the design goal, and prints it as a bound.
 
 Sign-off figures
 ----------------

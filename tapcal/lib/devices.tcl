@@ -402,17 +402,6 @@ proc tapcal::devices::biased {corner type length density drain body size} {
     return $result
 }
 
-# Threshold shift at a reverse body bias and half the supply on the drain
-proc tapcal::devices::vth_shift {corner type length vgs reverse} {
-    variable bodies
-    set plain [dict get [at_vgs $corner $type $length $vgs 0.9 0] vth]
-    set reverse [expr {min(max($reverse, 0.0), [lindex $bodies end])}]
-    lassign [bracket $bodies $reverse "a reverse body bias"] low high fraction
-    set below [dict get [at_vgs $corner $type $length $vgs 0.9 $low] vth]
-    set above [dict get [at_vgs $corner $type $length $vgs 0.9 $high] vth]
-    return [expr {$below + $fraction * ($above - $below) - $plain}]
-}
-
 # Gate overlap capacitance per um, taken as half the gate capacitance of an off device
 proc tapcal::devices::overlap {corner type length {size 10}} {
     return [expr {[dict get [at_vgs $corner $type $length 0.0 {} {} $size] cgg] / 2.0}]

@@ -30,8 +30,9 @@ proc tapcal::layout::command {arguments} {
     foreach cell {channel_m channel_s} {
         set params [params $cell $sizes]
         set log [tapcal::path build layout $cell.log]
-        set command [list sh -c {cd "$1" && exec magic -dnull -noconsole -rcfile "$2" "$3" "$4" > "$5" 2>&1 < /dev/null} \
-            sh [tapcal::root] $rc [tapcal::relative $script] [tapcal::relative $params] $log]
+        # the kit's magicrc finds the kit through PDK_ROOT, which may be unset here
+        set command [list sh -c {cd "$1" && PDK_ROOT="$6" exec magic -dnull -noconsole -rcfile "$2" "$3" "$4" > "$5" 2>&1 < /dev/null} \
+            sh [tapcal::root] $rc [tapcal::relative $script] [tapcal::relative $params] $log [tapcal::kit::pdk_root]]
         if {[catch {exec {*}$command} message]} {
             tapcal::fail "magic failed on $cell: [string trim $message]; see [tapcal::relative $log]"
         }

@@ -52,7 +52,7 @@ proc tapcal::size::check_spec {spec file} {
         lassign $rule kind low high
         switch -- $kind {
             table {
-                if {![llength [lmap length $tapcal::devices::lengths {expr {$length == $value ? 1 : [continue]}}]]} {
+                if {[catch {tapcal::devices::grid_value $tapcal::devices::lengths $value length}]} {
                     tapcal::fail "$where: spec($key) = $value is not a length of the device tables ([join $tapcal::devices::lengths {, }])"
                 }
             }

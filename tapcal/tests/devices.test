@@ -13,11 +13,12 @@ test devices-vgs-1 {a gate voltage outside the sweep fails} -body {
     tapcal::devices::at_vgs [tapcal::kit::corner tt] nfet 1 2.5
 } -returnCodes error -match glob -result {a gate voltage of 2.5 V is out of the table*}
 
-test devices-body-1 {reverse body bias raises the threshold, more for more bias} {
+test devices-body-1 {reverse body bias raises the gate voltage at a current, more for more bias} {
     set corner [tapcal::kit::corner tt]
-    set small [tapcal::devices::vth_shift $corner pfet 1 1.1 0.2]
-    set large [tapcal::devices::vth_shift $corner pfet 1 1.1 0.4]
-    list [expr {$small > 0.01}] [expr {$large > $small}]
+    set plain [dict get [tapcal::devices::biased $corner pfet 1 2e-7 0.3 0.0 5.88] vgs]
+    set small [dict get [tapcal::devices::biased $corner pfet 1 2e-7 0.3 0.2 5.88] vgs]
+    set large [dict get [tapcal::devices::biased $corner pfet 1 2e-7 0.3 0.4 5.88] vgs]
+    list [expr {$small - $plain > 0.01}] [expr {$large > $small}]
 } {1 1}
 
 test devices-width-1 {a device is read from the table nearest its width on a log scale, from either side} {
