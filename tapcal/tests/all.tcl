@@ -9,6 +9,7 @@ namespace eval suite {
 }
 lappend auto_path [file join [file dirname $suite::here] lib]
 package require tapcal
+source [file join $suite::here helpers.tcl]
 fconfigure stdout -buffering line
 
 # The closing line is the last thing printed, however the run ends

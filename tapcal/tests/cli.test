@@ -1,29 +1,19 @@
 # The command line: unknown commands and arguments, and one line for every failure
 
-proc tapcal_exec {args} {
-    set code [catch {exec tclsh [tapcal::path tapcal tapcal] {*}$args 2>@1} output options]
-    set status 0
-    if {$code} {
-        set status [lindex [dict get $options -errorcode] 2]
-        regsub {\nchild process exited abnormally$} $output {} output
-    }
-    return [list $status $output]
-}
-
 test cli-command-1 {an unknown command fails, naming it} -body {
-    tapcal_exec nokit_command
+    command_line nokit_command
 } -match glob -result {2 {tapcal: unknown command 'nokit_command'*usage: tapcal*}}
 
 test cli-command-2 {no command prints the usage and fails} -body {
-    tapcal_exec
+    command_line
 } -match glob -result {2 {usage: tapcal*}}
 
 test cli-devices-1 {an unknown argument of devices fails, naming it} -body {
-    tapcal_exec devices bogus
+    command_line devices bogus
 } -result {1 {tapcal devices: unknown argument 'bogus' (usage: tapcal devices ?-force?)}}
 
 test cli-size-1 {an extra argument of size fails} -body {
-    tapcal_exec size timer bogus
+    command_line size timer bogus
 } -result {1 {tapcal size: usage: tapcal size BLOCK}}
 
 # An empty kit must not reuse the cached device tables, and nothing may be written
@@ -35,7 +25,7 @@ test cli-size-2 {size with PDK_ROOT on an empty folder fails and leaves the size
     set saved $env(PDK_ROOT)
     set env(PDK_ROOT) $empty
     try {
-        set result [tapcal_exec size timer]
+        set result [command_line size timer]
     } finally {
         set env(PDK_ROOT) $saved
     }

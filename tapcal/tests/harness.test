@@ -6,18 +6,8 @@ proc harness_run {folder args} {
     if {[info exists ::env(TAPCAL_HARNESS_CHILD)]} {
         error "the runner ran the whole suite instead of the case folder"
     }
-    set runner [file join [tapcal::root] tapcal tests all.tcl]
-    set status 0
-    set command [list env TAPCAL_HARNESS_CHILD=1 [info nameofexecutable] $runner \
-        -testdir [file join $::cases harness $folder] {*}$args]
-    if {[catch {exec {*}$command 2>@1} output options]} {
-        set errorcode [dict get $options -errorcode]
-        if {[lindex $errorcode 0] ne "CHILDSTATUS"} {
-            return -options $options $output
-        }
-        set status [lindex $errorcode 2]
-        regsub {\nchild process exited abnormally$} $output {} output
-    }
+    lassign [child_run env TAPCAL_HARNESS_CHILD=1 [info nameofexecutable] [file join [tapcal::root] tapcal tests all.tcl] \
+        -testdir [file join $::cases harness $folder] {*}$args] status output
     return [list $status [split $output \n]]
 }
 

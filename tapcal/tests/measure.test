@@ -178,18 +178,6 @@ test measure-ramp-7 {an unevenly sampled bowed ramp: slope at the window centre,
     expr {abs([dict get $result slope_v_per_us] / $hand - 1.0) < 0.002}
 } 1
 
-# Exit code and output of the command line
-proc command_line {args} {
-    if {![catch {exec tclsh [tapcal::path tapcal tapcal] {*}$args 2>@1} output options]} {
-        return [list 0 $output]
-    }
-    lassign [dict get $options -errorcode] kind process code
-    if {$kind ne "CHILDSTATUS"} {
-        return -options $options $output
-    }
-    return [list $code [string trimright [string map {"child process exited abnormally" ""} $output]]]
-}
-
 test measure-command-2 {an unknown option fails, naming it} {
     command_line measure ramp -bogus 1 [file join $cases ramp_window_10.dat]
 } {1 {tapcal measure: unknown option '-bogus'}}
