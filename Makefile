@@ -27,7 +27,7 @@ layout: netlist
 	$(call stage,layout,$(TAPCAL) layout timer)
 
 check: devices netlist
-	$(call stage,check,$(TAPCAL) check channel)
+	$(call stage,check,$(TAPCAL) check timer)
 
 tcltest: devices netlist
 	$(call stage,tcltest,tclsh tapcal/tests/all.tcl | tee build/tcltest.txt)

@@ -1,21 +1,25 @@
-* Ramp bench: channel_s at 0.72, 1.0 and 1.45 times the nominal current
-.include $ROOT/build/netlist/channel_s.spice
+* Ramp bench: source and ramp_s at 0.72, 1.0 and 1.45 times the nominal current
+.include $ROOT/build/netlist/source.spice
+.include $ROOT/build/netlist/ramp_s.spice
 .include $ROOT/build/netlist/sizes.spice
-.include $ROOT/benches/channel_bias.sp
-.param inom=1.125u vref=0.9
+.include $ROOT/benches/source_bias.sp
+.param vref=0.9
 
 Vdd vdd 0 {vdd}
 Vref vref 0 {vref}
+Vmaster vout_m 0 0
 Vrst rst 0 pwl(0 {vdd} 200n {vdd} 205n 0)
 Vrun run 0 pwl(0 0 300n 0 305n {vdd})
-Vsample sample 0 0
 
-Xbias_lo vdd vbp_lo vbc_lo channel_bias ratio=0.72
-Xlo vdd 0 vbp_lo vbc_lo rst run sample vout_lo vref vref channel_s
-Xbias_nom vdd vbp_nom vbc_nom channel_bias ratio=1.0
-Xnom vdd 0 vbp_nom vbc_nom rst run sample vout_nom vref vref channel_s
-Xbias_hi vdd vbp_hi vbc_hi channel_bias ratio=1.45
-Xhi vdd 0 vbp_hi vbc_hi rst run sample vout_hi vref vref channel_s
+Xbias_lo vdd vbp_lo vbt_lo vbc_lo source_bias ratio=0.72
+Xsource_lo vdd 0 vbp_lo vbt_lo vbc_lo 0 run vout_m vout_lo vref source
+Xramp_lo vdd 0 rst 0 vout_lo vref ramp_s
+Xbias_nom vdd vbp_nom vbt_nom vbc_nom source_bias ratio=1.0
+Xsource_nom vdd 0 vbp_nom vbt_nom vbc_nom 0 run vout_m vout_nom vref source
+Xramp_nom vdd 0 rst 0 vout_nom vref ramp_s
+Xbias_hi vdd vbp_hi vbt_hi vbc_hi source_bias ratio=1.45
+Xsource_hi vdd 0 vbp_hi vbt_hi vbc_hi 0 run vout_m vout_hi vref source
+Xramp_hi vdd 0 rst 0 vout_hi vref ramp_s
 
 * Each ramp runs until it passes 90% of full scale, which takes 2.6 us at the low end.
 .control

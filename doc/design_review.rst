@@ -1,12 +1,12 @@
 Design review
 =============
 
-The timer plan was reviewed before any design work by reviewers who had only the requirements and the plan. Every finding came with a failing case worked through the plan's own numbers, and the plan was changed as each row below says.
+The timer plan was reviewed before any design work by reviewers who had only the requirements and the plan. Every finding came with a failing case worked through the plan's own numbers or a short simulation, and the plan was changed as the fix column says. Later rounds found DR15 to DR26, and the headings below say which round found each row.
 
-The last column names the test or run that covers a finding. The ramp channel (``channel_m``, ``channel_s``, the ``ramp`` bench and ``tapcal check channel``) is the first part built, so most rows name the later part that will bring their test: the noise bench, the controller and loop model, the timer (trim, integrator, window, ``cal`` bench and faults), or the shaper and ``delaytest``.
+The last column names the test or run that covers a finding. The ramp core (the shared current source ``source``, the ramp cells ``ramp_m`` and ``ramp_s``, and ``core``, which replaced the two channel cells of the first build), the ``ramp`` bench, ``tapcal check timer`` and the CI stage times exist. Everything else comes with a later part: the noise bench, the controller ``timer_ctrl`` and the loop model, the trim path, the integrator, the window, the buffers, the ``cal`` bench and its faults, the shaper and ``delaytest``, or the crossings run. Where a later finding changed a fix, the row keeps the case as it was found and gives the fix of the current plan.
 
-First review
-------------
+First review of the plan
+------------------------
 
 .. list-table::
    :header-rows: 1
@@ -20,57 +20,57 @@ First review
    * - DR1
      - The gm stage and both window preamps sat straight on ``vout_m``. A 0.9 V ramp in 1.6 µs pulled 0.42 pC of gate charge from them against 1.8 pC into C. The loop calibrates charge, so the slave, which lacks that load, ran 12 to 24% fast. The gm pair alone gave 2.9%, and 20 fF of extra routing on ``vout_m`` gives 1%.
      - serious
-     - A sense switch connects ``vout_m`` only after the stop edge, and its far side is held at ``vref`` during the ramp. Both channels carry the switch and are drawn as mirror copies with equal routing.
-     - Partly covered now. Both channels already carry the sense switch and are drawn by one generator as mirror copies. The ``slope_error`` row at every corner and a ``tapcal check`` line that holds master and slave ramp charge within 0.1% come with the timer.
+     - A sense switch connects ``vout_m`` only after the stop edge, and its far side is held at ``vref`` during the ramp. ``ramp_m`` and ``ramp_s`` are drawn as mirror copies with equal routing, and ``ramp_s`` carries the same switch unused. Since DR18 both ramps take the same shared current, and since DR16 ``buffer_m`` gives the master the same buffer input as the slave.
+     - The shared source's ``tapcal check`` line that ramps the master and then the slave with the same current in successive windows and holds their end voltages within 0.1%. The ``cal`` bench brings ``slope_error`` at every corner.
    * - DR2
      - A matched mirror of about 490 µm² per device put some 8 pF on a gate driven by 4.5 µS, giving a time constant near 1.8 µs. The next ramp started 200 ns after ``integr`` and saw 41% of the update. A loop model then gave ``ready`` at cycle 11 instead of 4 for g = 0.8, and at cycle 19 for g = 1.6.
      - serious
-     - The mirror gate is driven from a buffer, four idle clocks follow ``integr`` (a 24-clock cycle), and Tapcal's loop model includes the mirror pole.
-     - The controller and loop model bring the model with the mirror pole and its agreement with the transistor-level run within one cycle. The timer brings ``ready_cycles`` at every corner and a ``.tran`` check that the mirror gate settles to 0.05% in 400 ns.
+     - Idle clocks follow ``integr`` (a 24-clock cycle), and Tapcal's loop model includes the pole. The planned gate buffer was dropped after DR19. The fixed stack's gate is now static, and only a small trim device's gate moves, settling in the six clocks between the fall of ``integr`` and the next ramp.
+     - The trim path brings a ``.tran`` check of that settling. The controller and loop model bring the model's agreement with the transistor-level run within one cycle, and the ``cal`` bench brings ``ready_cycles`` at every corner.
    * - DR3
      - With C_m halved to 1.0 pF the trim rests at its floor, the master ends near 1.2 V with ``above`` set in every cycle, and ``ready`` never rises. The slope ramp waited for ``ready``, so its measure failed and the run was void, which sign-off counts as no catch. A shared ``channel`` cell would also have halved the slave.
      - serious
-     - The ``cal`` bench starts the slave ramp at cycle 20 whether or not ``ready`` has risen, and prints ``ready_cycles`` = 22 when it never rises. ``c_master`` and ``c_slave`` are separate sizes. The fault's build reruns netlist and layout but not sizing.
-     - The timer brings the ``[[fault]]`` entry ``half_size_mim``, which must fail ``spec:slope_error`` (about -28% at tt).
+     - ``c_master`` and ``c_slave`` are separate sizes, and the fault's build reruns netlist and layout but not sizing. The ``cal`` bench runs 22 cycles, ramps the slave in cycle 21 whether or not ``ready`` has risen, and prints ``ready_cycles`` = 22 when it never rises. After DR23 the slope is fitted over a fixed time window, so a slow slave still gives a figure.
+     - The ``cal`` bench brings the ``[[fault]]`` entry ``half_size_mim``, which must fail ``spec:slope_error`` (about -28% at tt).
    * - DR4
      - The loop settles at the gm stage's zero, which the old bounds let sit 3.5 mV from ``vref``, while a window edge could be as close as 2.0 mV. With a gm offset of +2.5 mV and the upper latch 1.2 mV low, ``above`` is set in every cycle and ``ready`` never rises. The chance of this is about 4% in each 12-sample set, and nearer the edge noise makes ``ready`` chatter.
      - serious
-     - The window latches read the gm stage's own output against ±gm_e·delta, and the gm stage is auto-zeroed during ``rst_m``. The settled error plus 4 sigma of master noise must stay below the lowest delta.
-     - The timer brings ``ready_cycles_mismatch`` and a case in ``tests/cases/`` that adds a +3 sigma gm offset in the bench and must still see ``ready``.
+     - The window latches read the gm stage's own output against ±gm_e·delta, and the gm stage is auto-zeroed during ``rst_m``. The settled error plus 4 sigma of master noise must stay below the lowest delta (2.0 mV).
+     - The window and the ``cal`` bench bring ``ready_cycles_mismatch`` and a case in ``tests/cases/`` that adds a +3 sigma gm offset in the bench and must still see ``ready``.
    * - DR5
      - A minimum-length PMOS on ``vctrl`` leaks 2.2 nA when off at ff and 125 C. Leakage acts like injection, so the settled error grows to about 20 mV (2.2% of slope, outside the window) at the ff 125 C crossing and to about 1.2 mV at ss_hot.
      - serious
-     - No minimum-length device touches ``vctrl``. Injection and leakage together leave at most 0.3 mV of settled error at every corner and crossing.
-     - The timer brings a ``tapcal check`` ``.op`` leakage line at ff and 125 C. The crossings run covers the rest.
+     - No minimum-length device touches ``vctrl`` (L of 0.5 µm or more, or a T-switch whose middle is held). Injection and leakage together leave at most 0.3 mV of settled error at every corner and crossing. DR22 extended the rule to the auto-zero storage.
+     - The integrator brings a ``tapcal check`` ``.op`` leakage line at ff and 125 C. The crossings run covers the rest.
    * - DR6
      - The old slope-error table added up to 1.09%, over the specification's 1% limit, and even a root sum plus bounds gave 0.82% against the 0.5% goal. It also left out the MiM ratio term (0.063% rather than 0.05%), the loop residual at the measured cycle and the ``vctrl`` noise. With those the worst case was about 1.4%.
      - serious
-     - Random terms are combined as a root sum and systematic terms are added. The mirror grows to about 1,700 µm² per device, the gm stage is auto-zeroed and the pedestal bound drops to 0.6 mV. The worst case is now 0.58% (the architecture, section Error budgets).
-     - The timer brings ``slope_error_mismatch`` (12 samples) and Tapcal's budget report compared with the spread of the samples.
+     - Random terms are combined as a root sum and systematic terms are added. The gm stage is auto-zeroed and the pedestal bound drops to 0.6 mV. The plan first grew the mirror to about 1,700 µm² per device for a worst case of 0.58%. DR18 then measured separate sources to be worse than that and replaced them with one shared source, and DR25 raised the loop residual. The worst case is now 0.53% (the architecture, section Error budgets).
+     - The shared source's 24-seed kit Monte Carlo of the master-then-slave ramp, whose sigma is printed beside Tapcal's prediction. The ``cal`` bench brings ``slope_error_mismatch`` (12 samples) and Tapcal's budget report compared with the spread of the samples.
    * - DR7
      - The loop returns the master's end-point noise to the slave with a variance weight of g / (2 - g), which is 2 at g = 1.6. The noise sampled on C_int is the gm stage's and not kT/C_int. At g = 1.6 the output noise came to about 0.55 mV, where the old formula gave 0.26 mV.
      - serious
-     - The noise bench uses the closed-loop variance with every sigma taken from ``.noise``, and g is kept at 1.2 or below.
-     - The noise part brings ``noise`` at every corner and one transient run with ``trnoise`` sources compared with the formula.
+     - The noise bench uses the closed-loop variance with every sigma taken from ``.noise``, and g is kept at 1.2 or below. The formula now also carries the noise of ``buffer_s`` and the trim device's flicker noise (the architecture, section Error budgets).
+     - The shared source's ``tapcal check`` line of its noise at full scale against ``.noise``. The noise bench brings ``noise`` at every corner and one transient run with ``trnoise`` sources compared with the formula.
    * - DR8
      - g scales as 1/(U_T² C²), so a g of 0.8 at tt falls to about 0.35 at ss_hot and ``ready`` takes 12 to 14 cycles there. The trim pair's slope drops further near the ends of its range.
      - minor
-     - Both stages are degenerated or biased from a constant-gm cell, and g stays between 0.35 and 1.2 over the used part of the trim range.
-     - The controller and loop model bring the per-corner g report of ``tapcal size``, together with the timer, which brings ``ready_cycles`` at ss_hot.
+     - Both stages are biased from a constant-gm cell, or the error is sampled on a capacitor. Since DR25, g stays between 0.5 and 1.2 over the used part of the trim range, and ``ready`` must come within 12 cycles at every corner.
+     - The controller and loop model bring the per-corner g report of ``tapcal size``. The ``cal`` bench brings ``ready_cycles`` at ss_hot.
    * - DR9
      - At the low end of the tuning range 0.73 µA for 1.6 µs into 2.0 to 2.26 pF reaches only 0.52 to 0.66 V. That is short of 0.81 V (90% of FS), so the INL measure failed.
      - minor
-     - Each ramp in the ``ramp`` bench runs until it passes 90% of FS, which takes 2.6 µs at the low end.
+     - Each ramp in the ``ramp`` bench runs until it passes 90% of FS, which takes 2.6 µs at the low end. Once the bench holds the timer it drives ``run_s`` itself for 2.9 µs (DR24).
      - Covered now by ``ramp_inl`` at every CI corner after extraction.
    * - DR10
      - With a tuning floor of 0.65 and ``ibias`` 20% low, the floor becomes 0.52. That is below the 0.56 a half-size master needs at high capacitance, so the planted fault could be trimmed out.
      - minor
-     - The range is 0.72 to 1.45 of the nominal current. It covers the corners with a ±20% bias spread and still leaves the half-size capacitor outside.
-     - The timer brings the tuning-range report of ``tapcal size`` per corner, together with the trim.
+     - The range is 0.72 to 1.45 of the nominal current. It covers the corners with a ±20% bias spread and still leaves the half-size capacitor outside. The shared source bounds it by construction, with a fixed stack at 0.72 and a trim device that adds up to 0.73.
+     - The ``ramp`` bench runs at both ends of the range now. The trim path brings the tuning-range report of ``tapcal size`` per corner.
    * - DR11
      - The shaper's 50% delay is 232 ns, which is 14.5% of FS and not above 15% as the plan said. A 1.8 mV pedestal adds 3.2 ns, or 1.4% of that reading.
      - minor
-     - ``delaytest`` subtracts a zero-length slave reading before converting.
+     - ``delaytest`` subtracted a zero-length slave reading. DR21 found that reading unusable near 0 V, so the delay is now converted from two slave readings of 2 and 8 clocks.
      - The shaper and ``delaytest`` bring ``delay50_error``.
    * - DR12
      - With a 20 MΩ feedback resistor, 4kT/R_f alone gives 173 e at 27 C with CR-RC shaping, and the input pair's flicker noise adds at least 63 e. The total comes to about 215 e, which meets the 300 e row but not the 200 e goal.
@@ -80,40 +80,125 @@ First review
    * - DR13
      - A mirror of 859 µm² at gm/ID 5.3 needs L near 59 µm. At ss and -40 C it leaves 0.27 V at the mirror input from 1.8 V, and only 0.09 V from 1.62 V.
      - minor
-     - The mirror runs at gm/ID near 7.5 with about 1,700 µm² per device, and its input node keeps at least 0.35 V at ss, -40 C and 1.62 V.
-     - The timer brings a ``tapcal check`` ``.op`` headroom line at ss, -40 C and 1.62 V.
+     - The mirror gave way to the shared source after DR18. The source's stack and cascode keep at least 50 mV of saturation margin at ss, -40 C, 1.62 V and 1.45 times nominal current, and so does every device of the bias generators.
+     - ``tapcal size timer`` sizes the shared source for that margin, and its ``tapcal check`` margin lines compare it with ``.op`` at that crossing. The trim path brings the same lines for the bias generators.
    * - DR14
      - About 40 ngspice processes, 24 of them 50 µs transients, fit in 45 minutes on 8 cores only if one extracted ``cal`` run takes less than about 8 minutes. Nothing measured that time.
      - minor
-     - CI prints the time of each stage, and the first channel run and the first timer run are timed.
-     - Covered now by the stage times that ``.ci/run`` prints and the time of one extracted ``ramp`` run. The time of the first extracted ``cal`` run comes with the timer.
+     - CI prints the time of each stage, and the first channel run and the first timer run are timed. A later CI machine may have only 2 cores, so one extracted ``cal`` run must now take under 3.5 minutes.
+     - Covered now by the stage times that ``.ci/run`` prints and by one extracted ``ramp`` run (5 s). The time of the first extracted ``cal`` run comes with the timer.
 
 Second review
 -------------
 
-A second review read the plan and the specification again and simulated nothing. It found three cases. None of them is fixed in the circuits built so far, so the status column gives the rule that the later part must follow, and each rule also stands in the reason of its row in ``signoff/pending``.
+The second review read the plan and the specification again and simulated nothing.
 
 .. list-table::
    :header-rows: 1
    :widths: 6 38 8 26 22
 
-   * - Case
+   * - ID
      - Failing case
      - Severity
-     - Status
+     - Fix
      - Covered by
-   * - 1
-     - The master ends 10% high. The sense switch closes and the window latches are strobed on the same rising edge of ``sample``, before the gm stage has responded, so ``above`` and ``below`` both read 0 and ``ready`` can rise on an uncalibrated loop. The falling edge of ``sample`` was not defined at all.
+   * - DR15
+     - A master ends at 0.99 V, 10% high. Until clock 18.5 the far side of the sense switch sits at ``vref``, so the gm stage sees no error. The rising edge of ``sample`` closed the switch and strobed the latches at once, so ``above`` and ``below`` both read 0, and after two such cycles ``ready`` rose on an uncalibrated loop. The falling edge of ``sample`` was not defined.
      - serious
-     - Not built yet. The controller and window must close the sense switch at clock 18.5 and strobe the latches on the rising edge of ``integr``. ``sample`` stays high until ``integr`` has fallen, and is low before ``rst_m``. This replaces the strobe on ``sample`` in the architecture, sections Ports of timer and One master cycle.
-     - The controller's Icarus check of the phase edges, and a ``cal`` bench case with the master 10% high that must not raise ``ready``.
-   * - 2
-     - Any load on ``vout_s`` changes the slave slope, and the loop cannot correct it because it only sees the master. A load of 50 fF gives 1 - 2.00/2.05 = 2.4%, and a discharged 0.5 pF sampler connected after the stop edge takes 20% off the reading.
+     - The sense switch closes at clock 18.5, the latches are strobed on the rising edge of ``integr`` (clock 19), and ``sample`` falls at clock 20.5, after ``integr`` and before ``rst_m`` (the architecture, sections Ports of timer and One master cycle).
+     - The controller brings an Icarus check of these edges. The ``cal`` bench brings a case with the master held 10% high that must not raise ``ready``.
+   * - DR16
+     - Any load on ``vout_s`` changes the slave slope, and the loop cannot correct it because it sees only the master. A load of 50 fF gives 1 - 2.00/2.05 = 2.4%, and a discharged 0.5 pF sampler connected after the stop edge takes 20% off the reading. On the landed channel at tt, ``tests/cases/vout_load.sp`` measures 2.44% for 50 fF on the bare slave ramp node.
      - serious
-     - Still open and listed. The shortest simulation held the case: ``tests/cases/vout_load.sp`` runs two slave channels at tt, one with 50 fF on ``vout``, and their slopes differ by 2.44% (the test ``review-case2-load``). The channel drawn now has no output buffer. With the timer we will design a buffer on ``vout_s``, an identical buffer input on the master ramp node and a specified maximum external load, and the ``cal``, ``ramp``, ``noise`` and ``delay`` benches will apply that load.
-     - The row ``slope_error_loaded`` of ``signoff/timer.toml`` (``slope_error`` with 50 fF on ``vout_s``), pending under ``timer:spec:slope_error*`` until the ``cal`` bench and the buffer exist. The test ``review-case2-load`` stays in as a listed miss until then.
-   * - 3
-     - The slope row is measured at cycle 20, so a ``ready`` that comes too early passes every binding row. For example, with the window stuck low, g = 0.35 and a 10% start error, ``ready`` rises at cycle 2 with 4.2% error left, and the loop has long settled by cycle 20.
+     - ``buffer_s`` drives ``vout_s``, which may carry at most 1 pF and settles to 0.05% of FS 500 ns after the stop edge. A twin ``buffer_m`` loads the master ramp node alike, and the master is still sensed on its bare node. The benches put 1 pF on ``vout_s``.
+     - Open until ``buffer_s`` exists, and the test ``review-case2-load`` stays a listed miss until then. The sign-off row ``slope_error_loaded`` (``slope_error`` with 50 fF on ``vout_s``) stays pending until the ``cal`` bench and the buffer exist. The buffers also bring a test that 0 and 1 pF on ``vout_s`` give slopes within 0.05%.
+   * - DR17
+     - The slope was measured only at cycle 20, so a ``ready`` that came too early passed every binding row. With both window latches stuck low, g = 0.35 and a 10% start error, ``ready`` rises at cycle 2 with 4.2% of error left, and the loop has long settled by the measure.
      - serious
-     - Not built yet. The ``cal`` bench must also run a slave ramp in the first master cycle after ``ready`` rises, and print as ``slope_error_pct`` whichever of that ramp's error and the cycle-20 error is larger in magnitude. When ``ready`` never rises only the cycle-20 ramp counts.
-     - ``slope_error`` in the timer's ``cal`` bench.
+     - The ``cal`` bench also ramps the slave in the first cycle after ``ready`` and prints as ``slope_error_pct`` the error of larger magnitude. When ``ready`` never rises only the cycle-21 ramp counts. Since DR26 the measure cycle follows ``ready`` directly.
+     - The ``cal`` bench brings ``slope_error``, and the planted fault ``ready_early`` must fail it.
+
+Measurements of the first ramp channel
+--------------------------------------
+
+The first landed ramp channel was measured with a 24-sample kit Monte Carlo, at corners outside CI and at both supply ends.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR18
+     - The master and slave channels ran from one bias, each with its own source stack of 1,700 µm². 24 kit Monte Carlo samples at tt gave a slope-ratio sigma of 0.18% at nominal current (0.155% at 1.45 times), which is 0.54% at three sigma against the 0.30% budgeted. The worst case went from 0.58% to about 0.8%. The common gate of both stacks and the mirror input also carried about 25 pF, which the plan meant to settle with a buffer.
+     - serious
+     - One shared source is steered into either capacitor, and the slave ramps only in measure cycles. Only the two capacitors must then match (0.063% at three sigma). The worst case fell to 0.47%, and is 0.53% since DR25.
+     - The shared source's kit Monte Carlo of the master ramp followed by the slave ramp (24 fixed seeds), whose sigma is printed beside Tapcal's prediction from the MiM mismatch and the switch terms. The ``cal`` bench brings ``slope_error_mismatch``.
+
+Reviews of later changes
+------------------------
+
+Each later change of the plan was read by a reviewer who had no part in it, with small ngspice runs where a number was quick to get.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR19
+     - Three 1,700 µm² stacks put 25.5 pF on the mirror gate (ngspice ``.ac``, tt). Settling to 0.05% in 400 ns needs 485 µS. That is at least 21.6 µA at 125 C in the kindest single-pole case and about 43 µA for 60 degrees of phase margin, against a 15 µA goal and a 50 µA limit.
+     - serious
+     - The shared source (DR18) keeps the large fixed stack's gate static. Only a small trim device's gate moves, within the six clocks from the fall of ``integr`` to the next ramp, and Tapcal's loop model includes that pole.
+     - The trim path brings a ``.tran`` check of its settling. The controller and loop model bring the model's agreement with the transistor-level run within one cycle, and the ``cal`` bench brings ``idd_ua`` at every corner.
+   * - DR20
+     - A buffer with a 95 ns time constant on 1 pF met the 500 ns settling rule but lagged the ramp by 53 mV (78 mV at 1.45 times nominal), and still by 4 to 6 mV at the 10% point. The fit then read -0.21% at nominal. At 1.45 times nominal it read -0.70% slope with 0.73% FS INL, which fails ``ramp_inl``.
+     - serious
+     - The time constant is at most 40 ns with 1 pF at the slowest corner (about -0.03% slope and 0.07% FS INL). That needs about 25 µS, some 2 µA per buffer.
+     - The buffers bring ``ramp`` at 1.45 times nominal with 1 pF at ss_hot, and a ``tapcal check`` line of the buffer's time constant against ``.ac``.
+   * - DR21
+     - A five-transistor follower (lvt PMOS pair, NMOS mirror) sat 37 to 50 mV high at 0 V input at five corners, and 11 to 14 mV high at 0.13 V. A delay converted against a zero-length reading then read 181 ns for 232 ns (-22%), and -29% at ff 125 C.
+     - serious
+     - The delay is converted from two non-zero readings (2 and 8 clocks). The buffer's error stays within ±0.2 mV of its mid-scale value from 0.09 to 0.9 V at every corner with 1 pF.
+     - The buffers bring a ``.dc`` sweep of ``buffer_s`` at every corner in ``tapcal check``. The shaper and ``delaytest`` bring ``delay50_error`` at ss_hot.
+   * - DR22
+     - A minimum-length off PMOS with 0.9 V across it leaked 6.4 nA at ff 125 C (1.8 pA at L = 0.5 µm). On 1 pF of offset storage held from clock 2 to clock 20 that is 11.5 mV of droop, a 1.28% slope error at the ff 125 C crossing, and 0.52 mV at ss_hot. The window shares the offset, so ``ready`` still rises.
+     - serious
+     - The rule for ``vctrl`` (L of 0.5 µm or more, or a held T-switch) also covers the auto-zero storage. Its droop of at most 0.1 mV is a line of the systematic budget.
+     - The integrator brings a ``tapcal check`` ``.op`` leakage line on that node at ff and 125 C. The crossings run brings ``slope_error`` at the ff 125 C crossing.
+   * - DR23
+     - With ``half_size_mim`` the trim sits at its floor and the slave ramps at 0.405 V/µs. A 16-clock measure ramp stops at 0.648 V and never crosses 90% of FS, so the 10 to 90% fit fails and the run is void, as in DR3. At ss with the capacitor high (36% slow) the ramp reaches only 0.58 V.
+     - serious
+     - ``slope_error`` fits ``vout_s`` over a fixed time window, 0.16 to 1.44 µs after the start edge, so every slope gives a figure.
+     - The ``cal`` bench brings ``half_size_mim``, which must print about -28% at tt and fail ``slope_error``.
+   * - DR24
+     - At 0.72 times nominal the extracted slope is 0.38 V/µs at tt and 0.34 V/µs at ss_hot, so even the whole 20-clock slot ends at 0.68 to 0.76 V. At 16 clocks even the nominal ramp falls short at ss. The ``ramp_inl`` measures fail.
+     - serious
+     - The ``ramp`` bench forces ``vctrl`` and drives ``run_s`` itself for 2.9 µs. The slot bounds only the benches that the controller drives.
+     - The ``ramp`` bench at ss_cold and 0.72 times nominal, which runs in CI now and keeps driving ``run_s`` itself once it holds the timer.
+   * - DR25
+     - ``ready`` needs the window to hold for consecutive cycles, and with two such cycles the slave of the next cycle carries (1 - g)²·delta. At g = 0.35 and delta = 5.4 mV that is 2.28 mV (0.25%) against the 0.05% budgeted, so the worst case rose to about 0.67%.
+     - serious
+     - g is held between 0.5 and 1.2 (constant-gm bias, or the error sampled on a capacitor), and ``ready`` needs three flag-free cycles. The budget line is (1 - g)³·delta, at most 0.68 mV (0.075%), and the worst case is 0.53%.
+     - The ``cal`` bench brings a run at ss_hot with delta at +3 sigma, compared with Tapcal's budget line.
+   * - DR26
+     - A ``window_stuck`` fault leaves 28%·(1 - g)^n after n updates. With two cycles it fails the row only for g between about 0.4 and 0.8 and passes at g = 0.85. With a measure that lands one cycle late it passes at g = 0.7 as well.
+     - serious
+     - The fault is ``ready_early``, a controller that raises ``ready`` after the first update while the gm stage still slews. ``ready`` is updated at clock 20 and a ``measure`` request is taken at the next clock 0, so the measure cycle is the one right after ``ready``.
+     - The controller brings ``ready_early`` as a ``[[fault]]`` entry and an Icarus case that the measure cycle follows ``ready`` directly. The loop model predicts the fault's error per corner.
+
+The same reviews raised some smaller points, and each is now in the plan:
+
+* One extra held cycle adds g times the settled error (0.04%), which is now a line of the systematic budget.
+* A small trim device adds flicker noise comparable to the fixed stack's, and the ``noise`` row carries it.
+* The pedestal line bounds the master's net start and stop edge error, because the slave's fit sees neither edge.
+* The two buffers need 7 to 8 µA together, which leaves the 15 µA supply goal no margin.
+* When ``ready`` rose in the last cycles of the ``cal`` bench no measure cycle followed it. The bench now counts only the final ramp in that case and runs 22 cycles (52.8 µs).
+* Six clocks, not four, lie between the fall of ``integr`` and the next ramp.
+* The input capacitance of the loaded and the unloaded buffer differed by 0.15 fC of ramp charge at tt (0.008%), inside its budget line.

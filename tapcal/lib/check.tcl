@@ -2,9 +2,11 @@
 
 namespace eval tapcal::check {
     variable ratios {0.72 1.0 1.45}
+    variable seeds 24
 
-    # Tolerance of each kind of figure: relative, absolute, a ratio either way, or a bound
-    # that the simulation must stay under where nothing is predicted
+    # Tolerance of each kind of figure: relative, absolute, a ratio either way, a bound that
+    # the simulation must stay under where nothing is predicted, or a floor that it must
+    # stay above. The bound of the noise at full scale is the spec's src_noise.
     variable kinds {
         current    {rel 0.03}
         gm         {rel 0.20}
@@ -13,17 +15,26 @@ namespace eval tapcal::check {
         margin     {abs 0.03}
         headroom   {abs 0.08}
         slope      {rel 0.03}
-        pedestal   {abs 0.5e-3}
+        pedestal   {abs 0.3e-3}
+        noise      {rel 0.20}
+        sigma      {ratio 1.5}
         inl        {bound 0.01}
+        match      {bound 0.1}
+        full_scale {bound 0.25e-3}
+        saturation {min 0.05}
     }
     variable figures {
         current     current
-        vsg_src     voltage
+        vsg_fix     voltage
+        vsg_trim    voltage
         vbc         voltage
         vds_src     voltage
+        steer_node  voltage
         gm_casc     gm
-        margin_casc margin
         gds_casc    gds
+        margin_fix  margin
+        margin_trim margin
+        margin_casc margin
         vout_max    headroom
     }
 }
@@ -36,10 +47,10 @@ proc tapcal::check::within {kind predicted simulated} {
     if {![dict exists $kinds $kind]} {
         tapcal::fail "no tolerance for figures of kind '$kind'"
     }
-    if {![tapcal::is_number $predicted] || ![tapcal::is_number $simulated]} {
+    lassign [dict get $kinds $kind] rule limit
+    if {![tapcal::is_number $simulated] || ($rule ni {bound min} && ![tapcal::is_number $predicted])} {
         tapcal::fail "a $kind figure is not a number (predicted '$predicted', simulated '$simulated')"
     }
-    lassign [dict get $kinds $kind] rule limit
     switch -- $rule {
         rel {
             if {$predicted == 0} {
@@ -58,6 +69,9 @@ proc tapcal::check::within {kind predicted simulated} {
         }
         bound {
             return [expr {abs($simulated) <= $limit}]
+        }
+        min {
+            return [expr {$simulated >= $limit}]
         }
     }
 }
@@ -85,6 +99,12 @@ proc tapcal::check::excess {kind predicted simulated} {
         bound {
             return [expr {abs($simulated) / $limit}]
         }
+        min {
+            if {$simulated <= 0} {
+                return Inf
+            }
+            return [expr {$limit / $simulated}]
+        }
     }
 }
 
@@ -102,90 +122,247 @@ proc tapcal::check::worst {rows} {
     return $found
 }
 
-# Pedestal from the charge that the reset switch and the ramp switch inject as their gates
-# swing, plus the lead of the steering edge. The reset switch gives half its channel charge
-# and its overlap, the ramp switch its overlap.
-proc tapcal::check::pedestal {spec sizes corner slope point} {
+# Charge that the switches put on the ramp at the start edge, over the capacitance. The
+# reset switch gives half its channel and its overlap as its gate falls, and its channel is
+# read with no voltage across it, so the triode gate capacitance counts. The slave switch's
+# gate falls and the dump switch's rises, so their overlaps cancel. The dump switch opens
+# after the slave switch has closed, and half its channel goes to the cascode drain, which
+# passes it on to the ramp.
+proc tapcal::check::pedestal {spec sizes corner point} {
     set vdd [dict get $corner vdd]
-    set on [tapcal::devices::at_vgs $corner nfet [dict get $sizes dis_l] $vdd {} {} [dict get $sizes dis_w]]
-    set overlap [tapcal::devices::overlap $corner nfet [dict get $sizes dis_l] [dict get $sizes dis_w]]
-    set reset [expr {[dict get $sizes dis_w] * ($overlap * $vdd
-        + 0.5 * ([dict get $on cgg] - 2.0 * $overlap) * ($vdd - [dict get $on vth]))}]
-    set steer [expr {[dict get $sizes steer_w] * [tapcal::devices::overlap $corner pfet [dict get $sizes steer_l] [dict get $sizes steer_w]] * $vdd}]
-    set capacitance [tapcal::kit::mim_capacitance [tapcal::kit::mim_side [dict get $sizes c_slave]] [dict get $corner cap]]
-    return [expr {-($reset + $steer) / $capacitance + $slope * [lead $spec $corner $point]}]
+    set dis_w [dict get $sizes dis_w]
+    set on [tapcal::devices::at_vgs $corner nfet [dict get $sizes dis_l] $vdd [lindex $tapcal::devices::drains 0] 0 $dis_w]
+    set overlap [tapcal::devices::overlap $corner nfet [dict get $sizes dis_l] $dis_w]
+    set reset [expr {$dis_w * ($overlap * $vdd + 0.5 * ([dict get $on cgg] - 2.0 * $overlap) * ($vdd - [dict get $on vth]))}]
+    set channel [steer_channel $spec $sizes $corner $point]
+    return [expr {(0.5 * $channel - $reset) / [capacitance $sizes $corner]}]
 }
 
-# The dump switch opens once run rises past its overdrive, well ahead of the 50% point,
-# and the current it stops then collects on the cascode drain until the ramp switch closes.
-proc tapcal::check::lead {spec corner point} {
+# Channel charge of a conducting steering switch, gate at ground and source at the node
+proc tapcal::check::steer_channel {spec sizes corner point} {
+    set width [dict get $sizes steer_w]
+    set length [dict get $sizes steer_l]
+    set node [dict get $point steer_node]
     set vdd [dict get $corner vdd]
-    set overdrive [expr {max(0.0, [dict get $point steer_node] - [dict get $point steer_vth])}]
-    return [expr {(0.5 - $overdrive / $vdd) * [dict get $spec edge_time]}]
+    set drain [expr {max($node - [dict get $spec vref], [lindex $tapcal::devices::drains 0])}]
+    set on [tapcal::devices::biased $corner pfet $length [expr {[dict get $point current] / $width}] $drain [expr {$vdd - $node}] $width]
+    set overlap [tapcal::devices::overlap $corner pfet $length $width]
+    return [expr {$width * max(0.0, [dict get $on cgg] - 2.0 * $overlap) * max(0.0, $node - [dict get $on vth])}]
 }
 
-proc tapcal::check::predictions {spec sizes corner} {
-    variable ratios
+proc tapcal::check::capacitance {sizes corner} {
+    return [tapcal::kit::mim_capacitance [tapcal::kit::mim_side [dict get $sizes c_slave]] [dict get $corner cap]]
+}
+
+# One sigma (%) of the slave's end voltage against the master's, from the kit's matching
+# constants. Each term is a difference of two like devices. The capacitors give the most.
+# The cascode drain sits one source-gate voltage of the conducting switch above ground, so
+# a threshold step between the two ramp switches moves its charge into one ramp and not
+# the other. The ramp and reset switches give their channel charge.
+proc tapcal::check::mismatch {spec sizes corner} {
+    set matching [tapcal::kit::matching]
+    set point [tapcal::size::predict $spec $sizes $corner 1.0]
+    set side [tapcal::kit::mim_side [dict get $sizes c_slave]]
+    set edge [dict get [tapcal::kit::mim [dict get $corner cap]] edge]
+    set capacitor [expr {[dict get $matching cap] / ($side + $edge)}]
+    set charge [expr {[capacitance $sizes $corner] * [dict get $spec vref]}]
+
+    set steer_w [dict get $sizes steer_w]
+    set steer_l [dict get $sizes steer_l]
+    set steer_sigma [expr {[dict get $matching pfet] / sqrt($steer_w * $steer_l)}]
+    set channel [steer_channel $spec $sizes $corner $point]
+    set overlap [tapcal::devices::overlap $corner pfet $steer_l $steer_w]
+    set casc_overlap [tapcal::devices::overlap $corner pfet [dict get $sizes casc_l] [dict get $sizes casc_w]]
+    set node [expr {[dict get $sizes casc_w] * $casc_overlap + 3.0 * $steer_w * $overlap + $channel}]
+
+    set dis_w [dict get $sizes dis_w]
+    set dis_l [dict get $sizes dis_l]
+    set on [tapcal::devices::at_vgs $corner nfet $dis_l [dict get $corner vdd] [lindex $tapcal::devices::drains 0] 0 $dis_w]
+    set dis_overlap [tapcal::devices::overlap $corner nfet $dis_l $dis_w]
+    set reset [expr {0.5 * $dis_w * ([dict get $on cgg] - 2.0 * $dis_overlap) * [dict get $matching nfet] / sqrt($dis_w * $dis_l)}]
+
+    set sum [expr {$capacitor ** 2}]
+    foreach term [list [expr {$node * $steer_sigma}] [expr {0.5 * $channel * $steer_sigma}] $reset] {
+        set sum [expr {$sum + ($term / $charge) ** 2}]
+    }
+    return [expr {100.0 * sqrt(2.0 * $sum)}]
+}
+
+# A bow of the ramp from the output conductance g of a source of current I: the
+# quadratic part of the ramp over the fit window from 10 to 90% of full scale lies at
+# most 0.8^2 / 12 g FS / I from the best line. The cascode and the conducting steering
+# switch each divide the conductance below them by their own gain.
+proc tapcal::check::bow {spec point} {
+    set output [expr {[dict get $point gds_source] * [dict get $point gds_casc] / [dict get $point gm_casc]
+        * [dict get $point gds_steer] / [dict get $point gm_steer]}]
+    return [expr {100.0 * 0.64 / 12.0 * $output * [dict get $spec vref] / [dict get $point current]}]
+}
+
+proc tapcal::check::predictions {spec sizes corner ratios} {
     set rows {}
-    set capacitance [tapcal::kit::mim_capacitance [tapcal::kit::mim_side [dict get $sizes c_slave]] [dict get $corner cap]]
+    set capacitance [capacitance $sizes $corner]
     foreach ratio $ratios {
         set point [tapcal::size::predict $spec $sizes $corner $ratio]
-        set vdd [dict get $corner vdd]
-        set slope [expr {[dict get $point current] / $capacitance}]
-        dict set point slope $slope
-        dict set point pedestal [pedestal $spec $sizes $corner $slope $point]
-        dict set point inl [lindex [dict get $tapcal::check::kinds inl] 1]
+        dict set point slope [expr {[dict get $point current] / $capacitance}]
+        dict set point pedestal [pedestal $spec $sizes $corner $point]
+        dict set point inl [bow $spec $point]
         lappend rows $ratio $point
     }
     return $rows
 }
 
+# The CI corners and the headroom corner, each with a label for its runs and rows
+proc tapcal::check::corners {spec} {
+    set result {}
+    foreach corner [tapcal::kit::ci_corners] {
+        dict set corner label [dict get $corner name]
+        dict set corner ci 1
+        lappend result $corner
+    }
+    set corner [tapcal::size::headroom_corner $spec]
+    dict set corner label [dict get $corner name]_[string map {. v} [dict get $corner vdd]]
+    dict set corner ci 0
+    lappend result $corner
+    return $result
+}
+
+# Noise power density of the source's own devices in each plot of a noise run
+proc tapcal::check::source_noise {file count} {
+    set plots [tapcal::noise::read_raw $file]
+    if {[llength $plots] != $count} {
+        tapcal::fail "[tapcal::relative $file]: [llength $plots] noise plots, not $count"
+    }
+    set result {}
+    foreach plot $plots {
+        set values [dict get $plot values]
+        if {![dict exists $values frequency]} {
+            tapcal::fail "[tapcal::relative $file]: a plot has no frequency"
+        }
+        set frequencies [dict get $values frequency]
+        set psd [lrepeat [llength $frequencies] 0.0]
+        set devices 0
+        foreach name [dict get $plot variables] {
+            if {[string match onoise.m.xsource.* $name]} {
+                set psd [lmap a $psd b [dict get $values $name] {expr {$a + $b * $b}}]
+                incr devices
+            }
+        }
+        if {$devices != 7} {
+            tapcal::fail "[tapcal::relative $file]: $devices devices of the source in a plot, not 7"
+        }
+        lappend result [list $frequencies $psd]
+    }
+    return $result
+}
+
+proc tapcal::check::deviation {values} {
+    set count [llength $values]
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [expr {sqrt($sum / ($count - 1))}]
+}
+
 proc tapcal::check::command {arguments} {
     variable ratios
     variable figures
+    variable seeds
+    variable kinds
     set spec [tapcal::block_spec check $arguments]
+    dict set kinds full_scale [list bound [dict get $spec src_noise]]
     set sizes [tapcal::size::read]
-    foreach cell {channel_s} {
+    foreach cell {source ramp_m ramp_s core} {
         if {![file isfile [tapcal::path build netlist $cell.spice]]} {
             tapcal::fail "build/netlist/$cell.spice: no netlist; run tapcal netlist first"
         }
     }
+    set period [expr {[dict get $spec count] * [dict get $spec tclk]}]
 
-    # one operating-point run and one ramp run at each corner
+    # operating point, noise, ramp and master-then-slave runs at each corner, and the
+    # master-then-slave run over fixed seeds of the kit's mismatch at tt
     set jobs {}
-    foreach corner [tapcal::kit::ci_corners] {
-        set name [dict get $corner name]
+    foreach corner [corners $spec] {
+        set label [dict get $corner label]
         set header [tapcal::kit::header $corner]
-        lappend jobs check_op_$name [tapcal::ngspice::deck [tapcal::path benches channel_op.sp] $header]
-        lappend jobs check_ramp_$name [tapcal::ngspice::deck [tapcal::path benches ramp.sp] $header]
+        set calibrated($label) [format %.4f [tapcal::size::calibrated_ratio $spec $sizes $corner]]
+        lappend jobs check_op_$label [tapcal::ngspice::deck [tapcal::path benches source_op.sp] $header]
+        set deck [tapcal::ngspice::deck [tapcal::path benches source_noise.sp] $header]
+        lappend jobs check_noise_$label [string map [list {$CALIBRATED} $calibrated($label)] $deck]
+        lappend jobs check_ramp_$label [tapcal::ngspice::deck [tapcal::path benches ramp.sp] $header]
+        lappend jobs check_core_$label [tapcal::ngspice::deck [tapcal::path benches core_ramp.sp] $header]
+    }
+    set typical [tapcal::kit::corner tt]
+    for {set seed 1} {$seed <= $seeds} {incr seed} {
+        lappend jobs check_seed_$seed [tapcal::ngspice::deck [tapcal::path benches core_ramp.sp] [tapcal::kit::header $typical $seed]]
     }
     set logs [tapcal::ngspice::batch $jobs]
 
     set rows {}
-    foreach corner [tapcal::kit::ci_corners] {
-        set name [dict get $corner name]
-        set predicted [predictions $spec $sizes $corner]
+    foreach corner [corners $spec] {
+        set label [dict get $corner label]
+        set noise_ratios [list {*}$ratios $calibrated($label)]
+        set predicted [predictions $spec $sizes $corner $noise_ratios]
         set wanted {}
         foreach index {0 1 2} {
             foreach figure [dict keys $figures] {
                 lappend wanted ${figure}_$index
             }
         }
-        set simulated [tapcal::ngspice::values [dict get $logs check_op_$name] build/runs/check_op_$name/run.log $wanted]
+        set simulated [tapcal::ngspice::values [dict get $logs check_op_$label] build/runs/check_op_$label/run.log $wanted]
+        set spectra [source_noise [tapcal::path build runs check_noise_$label noise.raw] [llength $noise_ratios]]
+        set capacitance [capacitance $sizes $corner]
         foreach ratio $ratios index {0 1 2} tag {0p72 1p00 1p45} {
             foreach {figure kind} $figures {
-                lappend rows [row $name $figure $kind $ratio [dict get $predicted $ratio $figure] \
-                    [lindex [dict get $simulated ${figure}_$index] 0]]
+                set value [dict get $predicted $ratio $figure]
+                if {$value eq ""} {
+                    continue
+                }
+                lappend rows [row $label $figure $kind $ratio $value [lindex [dict get $simulated ${figure}_$index] 0]]
             }
-            set file [tapcal::path build runs check_ramp_$name ramp_$tag.dat]
+            set file [tapcal::path build runs check_ramp_$label ramp_$tag.dat]
             lassign [tapcal::measure::read_waves $file] time run ramp
             set ramp [tapcal::measure::ramp $time $run $ramp [dict get $spec vref] [tapcal::relative $file]]
-            lappend rows [row $name slope slope $ratio [expr {[dict get $predicted $ratio slope] * 1e-6}] [dict get $ramp slope_v_per_us]]
-            lappend rows [row $name pedestal pedestal $ratio [dict get $predicted $ratio pedestal] [expr {[dict get $ramp pedestal_mv] * 1e-3}]]
-            lappend rows [row $name inl inl $ratio [dict get $predicted $ratio inl] [dict get $ramp inl_pct]]
+            lappend rows [row $label slope slope $ratio [expr {[dict get $predicted $ratio slope] * 1e-6}] [dict get $ramp slope_v_per_us]]
+            lappend rows [row $label pedestal pedestal $ratio [dict get $predicted $ratio pedestal] [expr {[dict get $ramp pedestal_mv] * 1e-3}]]
+            lappend rows [row $label inl inl $ratio [dict get $predicted $ratio inl] [dict get $ramp inl_pct]]
         }
+
+        # noise at the three currents and at the one that calibrates this corner
+        foreach ratio $noise_ratios spectrum $spectra {
+            lassign $spectrum frequencies psd
+            set noise($ratio) [tapcal::noise::endpoint $frequencies $psd $period $capacitance]
+            lappend rows [row $label noise noise $ratio [dict get $predicted $ratio noise] $noise($ratio)]
+        }
+        if {[dict get $corner ci]} {
+            lappend rows [row $label full_scale full_scale $calibrated($label) {} $noise($calibrated($label))]
+        }
+        array unset noise
+
+        # master then slave with the same current, and the mean of both orders
+        set values [tapcal::ngspice::values [dict get $logs check_core_$label] build/runs/check_core_$label/run.log {match_pct asymmetry_pct}]
+        lappend rows [row $label master_slave match 1.0 {} [lindex [dict get $values match_pct] 0]]
+        lappend rows [row $label asymmetry match 1.0 {} [lindex [dict get $values asymmetry_pct] 0]]
     }
+
+    # saturation at the headroom corner, top of the range
+    set label [dict get [lindex [corners $spec] end] label]
+    set simulated [tapcal::ngspice::values [dict get $logs check_op_$label] build/runs/check_op_$label/run.log {margin_fix_2 margin_trim_2 margin_casc_2}]
+    foreach figure {margin_fix margin_trim margin_casc} {
+        lappend rows [row $label $figure saturation [lindex $ratios end] {} [lindex [dict get $simulated ${figure}_2] 0]]
+    }
+
+    # kit Monte Carlo of master against slave
+    set matches {}
+    for {set seed 1} {$seed <= $seeds} {incr seed} {
+        set job check_seed_$seed
+        lappend matches [lindex [dict get [tapcal::ngspice::values [dict get $logs $job] build/runs/$job/run.log match_pct] match_pct] 0]
+    }
+    lappend rows [row tt mismatch_sigma sigma 1.0 [mismatch $spec $sizes $typical] [deviation $matches]]
     verdict $rows
+    puts "master against slave over $seeds seeds of the kit's mismatch at tt: sigma [format %.4f [deviation $matches]]% simulated,\
+        [format %.4f [mismatch $spec $sizes $typical]]% predicted from the capacitors and switches"
 }
 
 # The table, and a failure when any figure lies outside its tolerance
@@ -213,10 +390,12 @@ proc tapcal::check::print {rows} {
     foreach row $rows {
         dict with row {
             lassign [dict get $kinds $kind] rule limit
-            if {$rule eq "bound"} {
-                set shown "at most $limit"
-            } else {
+            if {$predicted ne ""} {
                 set shown [format %.4g $predicted]
+            } elseif {$rule eq "min"} {
+                set shown "at least $limit"
+            } else {
+                set shown "at most $limit"
             }
             puts [format "%-8s %-12s %5s %12s %12.4g %-10s %s" $corner $figure $ratio $shown $simulated \
                 "$rule $limit" [expr {$pass ? "ok" : "MISS"}]]
@@ -235,5 +414,6 @@ proc tapcal::check::print {rows} {
                 [dict get $worst ratio] [dict get $worst corner] [dict get $worst excess]]
         }
     }
-    puts "The INL of a ramp is not predicted. It is held under a bound, a tenth of the design goal of 0.1% FS."
+    puts "The INL predicted is the bow from the source's output conductance alone. The simulated INL is held under a"
+    puts "bound, a tenth of the design goal of 0.1% FS, because the switches on the ramp node add more."
 }

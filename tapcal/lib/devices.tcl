@@ -8,8 +8,17 @@ namespace eval tapcal::devices {
     # kit's models are binned in width, so a 1 um switch differs from a 10 um device by
     # some 60 mV of threshold, and each device is read from the table nearest its width.
     variable widths {1 10}
-    variable drains {0.05 0.1 0.2 0.3 0.45 0.9}
+    variable drains {0.05 0.1 0.15 0.2 0.3 0.45 0.9}
     variable bodies {0 0.3 0.6 0.9}
+
+    # Drain current noise of each length and width, at one drain voltage and no body bias,
+    # at gate voltages from the first to the second in steps of the third
+    variable noise_drain 0.3
+    variable noise_gates {0.3 1.8 0.025}
+    variable noise_frequencies {}
+    for {set exponent 2} {$exponent <= 18} {incr exponent} {
+        lappend noise_frequencies [expr {10.0 ** ($exponent / 2.0)}]
+    }
 
     # the plain tables, at half the supply on the drain and no body bias
     variable points {nfet {nfet 0.9 0} pfet {pfet 0.9 0}}
@@ -96,7 +105,7 @@ proc tapcal::devices::files_of {corner} {
     set files {}
     foreach polarity {nfet pfet} {
         foreach width $widths {
-            lappend files [file_of $corner $polarity $width]
+            lappend files [file_of $corner $polarity $width] [noise_file_of $corner $polarity $width]
         }
     }
     return $files
@@ -125,7 +134,8 @@ proc tapcal::devices::key {corner} {
         tapcal::fail "can't read the model files of corner [dict get $corner name]: [lindex [split $sums \n] 0]"
     }
     set deck [lindex [exec md5sum << $text] 0]
-    return "ngspice $version\n$sums\n$deck deck\n"
+    set noise [lindex [exec md5sum << [noise_deck $corner]] 0]
+    return "ngspice $version\n$sums\n$deck deck\n$noise noise deck\n"
 }
 
 proc tapcal::devices::cached {corner key} {
@@ -139,6 +149,7 @@ proc tapcal::devices::cached {corner key} {
 
 proc tapcal::devices::command {arguments} {
     variable tables
+    variable noise_tables
     set force 0
     foreach argument $arguments {
         if {$argument ne "-force"} {
@@ -151,7 +162,7 @@ proc tapcal::devices::command {arguments} {
         set name [dict get $corner name]
         set keys($name) [key $corner]
         if {$force || ![cached $corner $keys($name)]} {
-            lappend jobs devices_$name [deck $corner]
+            lappend jobs devices_$name [deck $corner] noise_$name [noise_deck $corner]
             set wanted($name) $corner
         }
     }
@@ -159,14 +170,17 @@ proc tapcal::devices::command {arguments} {
         puts "device tables are cached in build/devices"
         return
     }
-    foreach {job text} [tapcal::ngspice::batch $jobs] {
-        set name [string range $job 8 end]
+    set logs [tapcal::ngspice::batch $jobs]
+    foreach name [array names wanted] {
         set corner $wanted($name)
-        tapcal::ngspice::values $text "build/runs/$job/run.log" sweep
+        tapcal::ngspice::values [dict get $logs devices_$name] "build/runs/devices_$name/run.log" sweep
+        tapcal::ngspice::values [dict get $logs noise_$name] "build/runs/noise_$name/run.log" sweep
         file delete [key_of $corner]
-        write_table $corner [tapcal::path build runs $job]
+        write_table $corner [tapcal::path build runs devices_$name]
+        write_noise_table $corner [tapcal::path build runs noise_$name]
         tapcal::write_file [key_of $corner] $keys($name)
         array unset tables $name,*
+        array unset noise_tables $name,*
         puts "wrote the [dict get $corner name] tables in build/devices"
     }
 }
@@ -405,4 +419,184 @@ proc tapcal::devices::biased {corner type length density drain body size} {
 # Gate overlap capacitance per um, taken as half the gate capacitance of an off device
 proc tapcal::devices::overlap {corner type length {size 10}} {
     return [expr {[dict get [at_vgs $corner $type $length 0.0 {} {} $size] cgg] / 2.0}]
+}
+
+# Noise of every length and width. Each drain reaches the output through its own zero-volt
+# source, so each device's own noise is the drain current noise that ngspice lists for it.
+proc tapcal::devices::noise_deck {corner} {
+    variable lengths
+    variable widths
+    variable noise_drain
+    variable noise_gates
+    set lines [list "* drain current noise, corner [dict get $corner name]" [tapcal::kit::header $corner]]
+    lappend lines "Vdd vdd 0 {vdd}" "Vgn gn 0 0" "Vgp gp 0 0" "Egp gpp 0 vdd gp 1"
+    lappend lines "Vdn dn 0 $noise_drain" "Vdp dp vdd -$noise_drain" "Vin in 0 0 ac 1"
+    set terms {}
+    set devices {}
+    set currents {}
+    foreach polarity {nfet pfet} {
+        set letter [string index $polarity 0]
+        foreach width $widths {
+            foreach length $lengths {
+                set name $letter[tag $length]w[tag $width]
+                if {$polarity eq "nfet"} {
+                    lappend lines "Vs$name dn a$name 0" "x$name a$name gn 0 0 [model $polarity] w=$width l=$length"
+                } else {
+                    lappend lines "Vs$name dp a$name 0" "x$name a$name gpp vdd vdd [model $polarity] w=$width l=$length"
+                }
+                lappend terms "i(Vs$name)"
+                lappend devices onoise.m.x$name.m[model $polarity]
+                lappend currents "i(Vs$name)"
+            }
+        }
+    }
+    lappend lines "Bout out 0 V = [join $terms { + }]"
+    lassign $noise_gates first last step
+    set gates {}
+    for {set index 0} {$first + $index * $step <= $last + 1e-9} {incr index} {
+        lappend gates [format %.4f [expr {$first + $index * $step}]]
+    }
+    lappend lines .control "set filetype=ascii" "set appendwrite"
+    lappend lines "foreach gate $gates" \
+        "  alter Vgn dc = \$gate" "  alter Vgp dc = \$gate" "  op" \
+        "  wrdata currents.dat [join $currents]" \
+        "  noise v(out) Vin dec 2 10 1e9 1" "  setplot noise1" \
+        "  write noise.raw $devices" "  destroy all" "end"
+    lappend lines "echo sweep = 1" .endc .end
+    return [join $lines \n]
+}
+
+proc tapcal::devices::noise_file_of {corner polarity width} {
+    return [tapcal::path build devices [dict get $corner name]_${polarity}_w[tag $width]_noise.csv]
+}
+
+# One row per device and gate voltage: current, then the noise power density of the drain
+# current at each frequency (A2/Hz)
+proc tapcal::devices::write_noise_table {corner folder} {
+    variable lengths
+    variable widths
+    variable noise_gates
+    variable noise_frequencies
+    set file [file join $folder currents.dat]
+    set steps {}
+    foreach line [split [string trim [tapcal::read_file $file]] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set row {}
+        foreach {scale value} $words {
+            if {![tapcal::is_number $value]} {
+                tapcal::fail "[tapcal::relative $file]: '$value' is not a number"
+            }
+            lappend row [expr {abs($value)}]
+        }
+        lappend steps $row
+    }
+    set plots [tapcal::noise::read_raw [file join $folder noise.raw]]
+    if {[llength $plots] != [llength $steps] || [llength $steps] < 10} {
+        tapcal::fail "[tapcal::relative $folder]: [llength $steps] operating points and [llength $plots] noise plots"
+    }
+    lassign $noise_gates first last step
+    set index 0
+    foreach polarity {nfet pfet} {
+        set letter [string index $polarity 0]
+        foreach width $widths {
+            set rows [list [join [list type l w vgs id {*}$noise_frequencies] ,]]
+            foreach length $lengths {
+                set name onoise.m.x$letter[tag $length]w[tag $width].m[model $polarity]
+                for {set number 0} {$number < [llength $steps]} {incr number} {
+                    set currents [lindex $steps $number]
+                    set values [dict get [lindex $plots $number] values]
+                    if {![dict exists $values $name] || ![dict exists $values frequency]} {
+                        tapcal::fail "[tapcal::relative $folder]/noise.raw: no $name in plot $number"
+                    }
+                    set frequencies [dict get $values frequency]
+                    if {[llength $frequencies] != [llength $noise_frequencies]} {
+                        tapcal::fail "[tapcal::relative $folder]/noise.raw: plot $number has [llength $frequencies] frequencies"
+                    }
+                    set row [list $polarity $length $width [format %.4f [expr {$first + $number * $step}]] [lindex $currents $index]]
+                    foreach density [dict get $values $name] {
+                        lappend row [expr {$density * $density}]
+                    }
+                    lappend rows [join $row ,]
+                }
+                incr index
+            }
+            tapcal::write_file [noise_file_of $corner $polarity $width] [join $rows \n]\n
+        }
+    }
+}
+
+proc tapcal::devices::load_noise {corner polarity width} {
+    variable noise_tables
+    variable noise_frequencies
+    set name [dict get $corner name]
+    if {[info exists noise_tables($name,$polarity,$width)]} {
+        return
+    }
+    set file [noise_file_of $corner $polarity $width]
+    if {![file isfile $file]} {
+        tapcal::fail "[tapcal::relative $file]: no noise table; run tapcal devices first"
+    }
+    set size [expr {5 + [llength $noise_frequencies]}]
+    set number 1
+    foreach line [lrange [split [string trim [tapcal::read_file $file]] \n] 1 end] {
+        incr number
+        set row [split $line ,]
+        if {[llength $row] != $size || [lindex $row 0] ne $polarity || [lindex $row 2] ne $width} {
+            tapcal::fail "[tapcal::relative $file]:$number: can't read '$line'"
+        }
+        foreach value [lrange $row 1 end] {
+            if {![tapcal::is_number $value]} {
+                tapcal::fail "[tapcal::relative $file]:$number: '$value' is not a number"
+            }
+        }
+        lappend noise_tables($name,$polarity,$width,[lindex $row 1]) [lrange $row 4 end]
+    }
+    if {$number < 2} {
+        tapcal::fail "[tapcal::relative $file]: no rows"
+    }
+    set noise_tables($name,$polarity,$width) 1
+}
+
+# Drain current noise (A2/Hz at each of noise_frequencies) of a device of the given width
+# at a current per um. Thermal and flicker noise both grow with the width at a fixed
+# density and length, so the table device is scaled by width. Rows around the density are
+# interpolated on log scales.
+proc tapcal::devices::noise {corner type length density size} {
+    variable noise_tables
+    variable lengths
+    set width [table_width $size]
+    load_noise $corner $type $width
+    set key [dict get $corner name],$type,$width,[grid_value $lengths $length "a length of"]
+    set target [expr {$density * $width}]
+    set previous {}
+    foreach row $noise_tables($key) {
+        set id [lindex $row 0]
+        if {$previous ne "" && $id >= $target && [lindex $previous 0] < $target && [lindex $previous 0] > 0} {
+            set fraction [expr {log($target / [lindex $previous 0]) / log($id / [lindex $previous 0])}]
+            set result {}
+            foreach a [lrange $previous 1 end] b [lrange $row 1 end] {
+                lappend result [expr {exp(log($a) + $fraction * (log($b) - log($a))) * $size / $width}]
+            }
+            return $result
+        }
+        set previous $row
+    }
+    tapcal::fail "no noise of $type at L = $length and [format %.3g $density] A/um at corner [dict get $corner name]"
+}
+
+# Drain current of a device at a gate voltage, drain voltage and reverse body bias,
+# interpolated on a log scale between the four grid points around them
+proc tapcal::devices::current_at {corner type length vgs drain body size} {
+    variable drains
+    variable bodies
+    lassign [bracket $drains $drain "a drain voltage"] drain_low drain_high along
+    lassign [bracket $bodies $body "a reverse body bias"] body_low body_high across
+    set total 0.0
+    foreach drain_point [list $drain_low $drain_high] drain_weight [list [expr {1.0 - $along}] $along] {
+        foreach body_point [list $body_low $body_high] body_weight [list [expr {1.0 - $across}] $across] {
+            set point [at_vgs $corner $type $length $vgs $drain_point $body_point $size]
+            set total [expr {$total + $drain_weight * $body_weight * log([dict get $point id])}]
+        }
+    }
+    return [expr {exp($total) * $size}]
 }

@@ -196,3 +196,18 @@ proc tapcal::kit::mim_capacitance {side {cap nom}} {
     set edge [expr {$side + [dict get $constants edge]}]
     return [expr {[dict get $constants area] * $edge * $edge}]
 }
+
+# Matching constants of the kit's mismatch models: one sigma of the MiM capacitance times
+# the square root of its area (um), and of the threshold voltage times the square root of
+# the gate area (V um)
+proc tapcal::kit::matching {} {
+    set file [file join [folder] continuous models_global.spice]
+    set text [tapcal::read_file $file]
+    foreach {key name} {cap sw_mm_cmim pfet sw_mm_vth0_sky130_fd_pr__pfet_01v8 nfet sw_mm_vth0_sky130_fd_pr__nfet_01v8} {
+        if {![regexp -line "^\\+\\s*$name\\s*=\\s*(\\S+)" $text -> value] || ![tapcal::is_number $value]} {
+            tapcal::fail "$file: no $name"
+        }
+        dict set result $key $value
+    }
+    return $result
+}

@@ -1,11 +1,18 @@
-# Magic layouts of the channels, drawn by design/timer/channel_layout.tcl
+# Magic layouts of the timer's cells, drawn by the generators in design/timer
 
-namespace eval tapcal::layout {}
+namespace eval tapcal::layout {
+    # Cell, generator and mirror flag, with the core last because it places the others
+    variable cells {
+        source source_layout.tcl 0
+        ramp_s ramp_layout.tcl   0
+        ramp_m ramp_layout.tcl   1
+        core   core_layout.tcl   0
+    }
+}
 
-proc tapcal::layout::params {cell sizes} {
-    set values [tapcal::netlist::channel_values $sizes $cell]
-    set lines [list "# resolved sizes of $cell, written by tapcal layout" "set cell $cell"]
-    lappend lines "set mirror [expr {$cell eq "channel_m"}]"
+proc tapcal::layout::params {cell mirror sizes} {
+    set values [tapcal::netlist::values $sizes $cell]
+    set lines [list "# resolved sizes of $cell, written by tapcal layout" "set cell $cell" "set mirror $mirror"]
     set pairs {}
     foreach key [lsort [dict keys $values]] {
         if {$key ni {cell c_master c_slave bias_w bias_l}} {
@@ -19,26 +26,38 @@ proc tapcal::layout::params {cell sizes} {
 }
 
 proc tapcal::layout::command {arguments} {
-    if {[llength $arguments] != 1} {
-        tapcal::fail "usage: tapcal layout BLOCK"
+    variable cells
+    set file ""
+    if {[llength $arguments] == 3 && [lindex $arguments 1] eq "-sizes"} {
+        set file [file normalize [lindex $arguments 2]]
+    } elseif {[llength $arguments] != 1} {
+        tapcal::fail "usage: tapcal layout BLOCK ?-sizes FILE?"
     }
     tapcal::block [lindex $arguments 0]
     tapcal::require_tool magic
-    set sizes [tapcal::size::read]
+    set sizes [tapcal::size::read $file]
     set rc [file join [file dirname [tapcal::kit::folder]] magic sky130A.magicrc]
-    set script [tapcal::path design timer channel_layout.tcl]
-    foreach cell {channel_m channel_s} {
-        set params [params $cell $sizes]
+    foreach {cell generator mirror} $cells {
+        set script [tapcal::path design timer $generator]
+        set params [params $cell $mirror $sizes]
         set log [tapcal::path build layout $cell.log]
+        set gds [tapcal::path build gds $cell.gds]
+        file delete $gds
+
         # the kit's magicrc finds the kit through PDK_ROOT, which may be unset here
         set command [list sh -c {cd "$1" && PDK_ROOT="$6" exec magic -dnull -noconsole -rcfile "$2" "$3" "$4" > "$5" 2>&1 < /dev/null} \
             sh [tapcal::root] $rc [tapcal::relative $script] [tapcal::relative $params] $log [tapcal::kit::pdk_root]]
         if {[catch {exec {*}$command} message]} {
+            set prefix "[file rootname $generator]: "
+            foreach line [split [tapcal::read_file $log] \n] {
+                if {[string first $prefix $line] == 0} {
+                    set message [string range $line [string length $prefix] end]
+                }
+            }
             tapcal::fail "magic failed on $cell: [string trim $message]; see [tapcal::relative $log]"
         }
-        set gds [tapcal::path build gds $cell.gds]
-        if {![file isfile $gds] || [file mtime $gds] < [file mtime $params]} {
-            tapcal::fail "magic wrote no fresh [tapcal::relative $gds]; see [tapcal::relative $log]"
+        if {![file isfile $gds]} {
+            tapcal::fail "magic wrote no [tapcal::relative $gds] for $cell; see [tapcal::relative $log]"
         }
         puts "wrote [tapcal::relative $gds]"
     }

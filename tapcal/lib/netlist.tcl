@@ -21,11 +21,23 @@ proc tapcal::netlist::fill {template values} {
     return [string map $map $text]
 }
 
-# Sizes of one channel, with its own capacitor drawn as a square
-proc tapcal::netlist::channel_values {sizes cell} {
-    set capacitance [dict get $sizes [expr {$cell eq "channel_m" ? "c_master" : "c_slave"}]]
-    set values [dict merge $sizes [dict create cell $cell c_side [tapcal::kit::mim_side $capacitance]]]
+# Sizes of one cell, with a ramp cell's own capacitor drawn as a square
+proc tapcal::netlist::values {sizes cell} {
+    set values [dict merge $sizes [dict create cell $cell]]
+    switch -- $cell {
+        ramp_m {
+            dict set values c_side [tapcal::kit::mim_side [dict get $sizes c_master]]
+        }
+        ramp_s {
+            dict set values c_side [tapcal::kit::mim_side [dict get $sizes c_slave]]
+        }
+    }
     return $values
+}
+
+# The cells of the timer and the template of each
+proc tapcal::netlist::cells {} {
+    return {source source ramp_m ramp ramp_s ramp core core}
 }
 
 proc tapcal::netlist::command {arguments} {
@@ -34,9 +46,8 @@ proc tapcal::netlist::command {arguments} {
     }
     tapcal::block [lindex $arguments 0]
     set sizes [tapcal::size::read]
-    set template [tapcal::path design timer channel.spice.tpl]
-    foreach cell {channel_m channel_s} {
-        set text [fill $template [channel_values $sizes $cell]]
+    foreach {cell template} [cells] {
+        set text [fill [tapcal::path design timer $template.spice.tpl] [values $sizes $cell]]
         set file [tapcal::path build netlist $cell.spice]
         tapcal::write_file $file $text
         puts "wrote [tapcal::relative $file]"
@@ -44,9 +55,11 @@ proc tapcal::netlist::command {arguments} {
 
     # sizes that the benches' bias devices copy
     set lines [list "* sizes for the benches, written by tapcal netlist"]
-    foreach key {src_w src_l bias_w bias_l} {
+    foreach key {fix_w fix_l trim_w trim_l bias_w bias_l} {
         lappend lines ".param $key=[dict get $sizes $key]"
     }
+    set spec [tapcal::load_spec timer]
+    lappend lines ".param inom=[tapcal::size::nominal_current $spec] trim_low=[dict get $spec trim_low]"
     set file [tapcal::path build netlist sizes.spice]
     tapcal::write_file $file [join $lines \n]\n
     puts "wrote [tapcal::relative $file]"

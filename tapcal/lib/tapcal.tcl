@@ -6,9 +6,9 @@ namespace eval tapcal {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable usage {usage: tapcal COMMAND ?options?
   devices ?-force?            gm/ID tables of the core devices at every corner
-  size BLOCK                  sizes from design/BLOCK/spec.tcl into design/timer/sizes.tcl
+  size BLOCK                  sizes from design/BLOCK/spec.tcl into design/BLOCK/sizes.tcl
   netlist BLOCK               numeric netlists under build/netlist
-  layout BLOCK                Magic layouts under build/mag and build/gds
+  layout BLOCK ?-sizes FILE?  Magic layouts under build/mag and build/gds, from another size file if given
   check BLOCK                 every prediction beside ngspice at every corner
   measure ramp ?-fullscale V? FILE ...
                               slope, pedestal and INL of ramps written by wrdata}
@@ -58,11 +58,11 @@ proc tapcal::main {argv} {
 # Blocks that the tool knows, and the spec file of each
 proc tapcal::block {name} {
     switch -- $name {
-        channel - timer {
+        timer {
             return timer
         }
     }
-    fail "unknown block '$name' (known: channel, timer)"
+    fail "unknown block '$name' (known: timer)"
 }
 
 proc tapcal::load_spec {block {file {}}} {

@@ -46,4 +46,12 @@ test cli-error-1 {an internal error prints one line naming the procedure} -setup
 
 test cli-error-2 {an error that Tapcal raises prints its message on one line} -body {
     list [tapcal::main {netlist nokit_block}]
-} -result 1 -errorOutput "tapcal netlist: unknown block 'nokit_block' (known: channel, timer)\n"
+} -result 1 -errorOutput "tapcal netlist: unknown block 'nokit_block' (known: timer)\n"
+
+test cli-layout-1 {layout with a garbled size file fails before Magic runs, naming the file} -body {
+    command_line layout timer -sizes [file join $cases sizes_garbled.tcl]
+} -match glob -result {1 {tapcal layout: *sizes_garbled.tcl: sizes(fix_l) = '19.0 9' is not a positive number}}
+
+test cli-layout-2 {layout with an unknown option fails with its usage} -body {
+    command_line layout timer -bogus x
+} -result {1 {tapcal layout: usage: tapcal layout BLOCK ?-sizes FILE?}}

@@ -60,7 +60,7 @@ test devices-type-1 {an unknown device type fails} -body {
 test devices-key-1 {the cache key names the ngspice version, each model file and the sweep deck} {
     set key [tapcal::devices::key [tapcal::kit::corner tt]]
     list [regexp {^ngspice \S+\n} $key] [regexp {[0-9a-f]{32}  \S+/parameters_fet_tt.spice} $key] \
-        [regexp {[0-9a-f]{32}  \S+/models_fet.spice} $key] [regexp {\n[0-9a-f]{32} deck\n$} $key]
+        [regexp {[0-9a-f]{32}  \S+/models_fet.spice} $key] [regexp {\n[0-9a-f]{32} deck\n[0-9a-f]{32} noise deck\n$} $key]
 } {1 1 1 1}
 
 test devices-key-2 {tables made from another kit, simulator or sweep are not reused} {
@@ -68,3 +68,60 @@ test devices-key-2 {tables made from another kit, simulator or sweep are not reu
     set key [tapcal::devices::key $corner]
     list [tapcal::devices::cached $corner $key] [tapcal::devices::cached $corner [string map {ngspice nokit_spice} $key]]
 } {1 0}
+
+# Noise tables
+
+test devices-noise-1 {at a row of the table the lookup gives that row, scaled by width} {
+    set corner [tapcal::kit::corner tt]
+    tapcal::devices::load_noise $corner pfet 10
+    set row [lindex $tapcal::devices::noise_tables(tt,pfet,10,20) 40]
+    set density [expr {[lindex $row 0] / 10.0}]
+    set psd [tapcal::devices::noise $corner pfet 20 $density 20]
+    list [expr {abs([lindex $psd 0] / (2.0 * [lindex $row 1]) - 1.0) < 1e-6}] \
+        [expr {abs([lindex $psd end] / (2.0 * [lindex $row end]) - 1.0) < 1e-6}]
+} {1 1}
+
+test devices-noise-2 {between rows the density lies between its neighbours, from either side} {
+    set corner [tapcal::kit::corner tt]
+    tapcal::devices::load_noise $corner pfet 10
+    set low [lindex $tapcal::devices::noise_tables(tt,pfet,10,20) 40]
+    set high [lindex $tapcal::devices::noise_tables(tt,pfet,10,20) 41]
+    set middle [expr {sqrt([lindex $low 0] * [lindex $high 0]) / 10.0}]
+    set value [lindex [tapcal::devices::noise $corner pfet 20 $middle 10] 10]
+    set a [lindex $low 11]
+    set b [lindex $high 11]
+    expr {$value > min($a, $b) && $value < max($a, $b)}
+} 1
+
+test devices-noise-3 {the thermal floor of a strongly inverted PMOS lies near 4 kT gm} {
+    set corner [tapcal::kit::corner tt]
+    set point [tapcal::devices::at_gmid $corner pfet 20 8]
+    set psd [tapcal::devices::noise $corner pfet 20 [dict get $point id] 1]
+    set ratio [expr {[lindex $psd 12] / (4.0 * 1.380649e-23 * 300.15 * [dict get $point gm])}]
+    expr {$ratio > 0.5 && $ratio < 1.5}
+} 1
+
+test devices-noise-4 {a density that no row reaches fails} -body {
+    tapcal::devices::noise [tapcal::kit::corner tt] pfet 20 1.0 10
+} -returnCodes error -match glob -result {no noise of pfet at L = 20*}
+
+test devices-noise-5 {a garbled noise table fails with its line} -body {
+    set corner [dict create name garbled]
+    file mkdir [tapcal::path build devices]
+    file copy -force [file join $cases noise_table_garbled.csv] [tapcal::devices::noise_file_of $corner pfet 10]
+    tapcal::devices::load_noise $corner pfet 10
+} -returnCodes error -match glob -result {*garbled_pfet_w10_noise.csv:3: 'x1e-24' is not a number}
+
+test devices-current-1 {at a grid point the current is the table's} {
+    set corner [tapcal::kit::corner tt]
+    set direct [tapcal::devices::at_vgs $corner pfet 20 1.0 0.2 0.3 10]
+    set value [tapcal::devices::current_at $corner pfet 20 1.0 0.2 0.3 20]
+    expr {abs($value / (20.0 * [dict get $direct id]) - 1.0) < 1e-9}
+} 1
+
+test devices-current-2 {the current falls with body bias and rises with drain voltage} {
+    set corner [tapcal::kit::corner tt]
+    set plain [tapcal::devices::current_at $corner pfet 20 1.0 0.2 0.0 10]
+    list [expr {[tapcal::devices::current_at $corner pfet 20 1.0 0.2 0.45 10] < $plain}] \
+        [expr {[tapcal::devices::current_at $corner pfet 20 1.0 0.4 0.0 10] > $plain}]
+} {1 1}

@@ -74,3 +74,24 @@ test kit-folder-2 {without PDK_ROOT the kit is read from /opt/pdk} -body {
         set env(PDK_ROOT) $saved
     }
 } -result /opt/pdk
+
+test kit-matching-1 {the matching constants are the kit's} {
+    tapcal::kit::matching
+} {cap 4.700e-03 pfet 5.856e-03 nfet 3.356e-03}
+
+# A kit folder whose global models lack the MiM constant
+test kit-matching-2 {a kit without a matching constant fails, naming it} -body {
+    set root [tapcal::path build tests kit_matching]
+    set folder [file join $root sky130A libs.tech combined]
+    file mkdir [file join $folder continuous]
+    tapcal::write_file [file join $folder sky130.lib.spice] "* empty\n"
+    tapcal::write_file [file join $folder continuous models_global.spice] \
+        ".param\n+ sw_mm_vth0_sky130_fd_pr__pfet_01v8 = 5.856e-03\n+ sw_mm_vth0_sky130_fd_pr__nfet_01v8 = 3.356e-03\n"
+    set saved [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : ""}]
+    set ::env(PDK_ROOT) $root
+    try {
+        tapcal::kit::matching
+    } finally {
+        set ::env(PDK_ROOT) $saved
+    }
+} -returnCodes error -match glob -result {*models_global.spice: no sw_mm_cmim}

@@ -6,7 +6,7 @@ test size-current-1 {the nominal current is C vref / (N Tclk)} {
 
 test size-read-1 {a size that is not a number fails} -body {
     tapcal::size::read [file join $cases sizes_garbled.tcl]
-} -returnCodes error -match glob -result {*sizes(src_l) = '19.0 9' is not a positive number}
+} -returnCodes error -match glob -result {*sizes(fix_l) = '19.0 9' is not a positive number}
 
 test size-read-2 {a missing size fails} -body {
     tapcal::size::read [file join $cases sizes_missing.tcl]
@@ -19,7 +19,7 @@ test size-spec-1 {a garbled spec fails with its line} -body {
 test size-committed-1 {the committed sizes are what tapcal size writes now} {
     tapcal::devices::command {}
     set spec [tapcal::load_spec timer]
-    set fresh [tapcal::size::channel $spec [tapcal::kit::corner tt]]
+    set fresh [tapcal::size::timer $spec]
     set committed [tapcal::size::read]
     set differ {}
     dict for {key value} $fresh {
@@ -30,12 +30,38 @@ test size-committed-1 {the committed sizes are what tapcal size writes now} {
     set differ
 } {}
 
-test size-stack-1 {the source stack has the area and gm/ID asked for} {
+test size-margin-1 {at the headroom corner the fixed and trim devices keep the margin asked for} {
+    set spec [tapcal::load_spec timer]
+    set point [tapcal::size::predict $spec [tapcal::size::read] [tapcal::size::headroom_corner $spec] [dict get $spec trim_high]]
+    list [expr {abs([dict get $point margin_fix] - [dict get $spec src_margin]) < 0.002}] \
+        [expr {abs([dict get $point margin_trim] - [dict get $spec src_margin]) < 0.002}]
+} {1 1}
+
+test size-noise-1 {the predicted noise at full scale stays under the spec's bound at every CI corner} {
     set spec [tapcal::load_spec timer]
     set sizes [tapcal::size::read]
-    set area [expr {[dict get $sizes src_w] * [dict get $sizes src_l] * [dict get $spec src_stack]}]
-    expr {abs($area / [dict get $spec src_area] - 1.0) < 0.01}
-} 1
+    set over {}
+    foreach corner [tapcal::kit::ci_corners] {
+        set noise [dict get [tapcal::size::predict $spec $sizes $corner [tapcal::size::calibrated_ratio $spec $sizes $corner]] noise]
+        if {$noise >= [dict get $spec src_noise]} {
+            lappend over [dict get $corner name]
+        }
+    }
+    set over
+} {}
+
+test size-stack-1 {a stack of two keeps the thermal floor and a quarter of the flicker above it} {
+    tapcal::size::stack_noise {10.0 5.0 1.0 1.0 2.0} 2
+} {3.25 2.0 1.0 1.0 2.0}
+
+# the calibrated current of a corner is its capacitance over the nominal one
+test size-ratio-1 {the current that calibrates a corner follows its capacitor} {
+    set spec [tapcal::load_spec timer]
+    set sizes [tapcal::size::read]
+    set side [tapcal::kit::mim_side 2.0e-12]
+    set ratio [tapcal::size::calibrated_ratio $spec $sizes [tapcal::kit::corner ss_hot]]
+    format %.4f [expr {$ratio / ([tapcal::kit::mim_capacitance $side high] / 2.0e-12)}]
+} 1.0000
 
 test netlist-fill-1 {a template with a size that is not given fails} -body {
     tapcal::netlist::fill [file join $cases template_missing.tpl] {cell x width 1}
@@ -73,8 +99,8 @@ test size-spec-3 {a missing reference voltage fails, naming the file} -body {
 } -match glob -result {*spec_no_vref.tcl: no spec(vref)}
 
 test size-spec-4 {NaN fails as not a number, naming the file and line} -body {
-    spec_variant nan src_gmid NaN
-} -match glob -result {*spec_nan.tcl:LINE: spec(src_gmid) = 'NaN' is not a number}
+    spec_variant nan casc_gmid NaN
+} -match glob -result {*spec_nan.tcl:LINE: spec(casc_gmid) = 'NaN' is not a number}
 
 test size-spec-5 {a length that the device tables do not hold fails} -body {
     spec_variant casc_length casc_l 3
@@ -95,7 +121,7 @@ test size-spec-8 {every range holds at its ends and fails just past them} {
     set wrong {}
     dict for {key rule} $tapcal::size::needs {
         lassign $rule kind low high
-        if {$kind eq "table"} {
+        if {$kind in {table corner}} {
             continue
         }
         set step [expr {$kind eq "integer" ? 1 : 1e-6 * max(abs($low), abs($high), 1e-12)}]
@@ -113,3 +139,26 @@ test size-spec-8 {every range holds at its ends and fails just past them} {
     set wrong
 } {}
 
+
+test size-spec-9 {a headroom corner that the limits do not name fails} -body {
+    spec_variant corner headroom_corner nokit_corner
+} -match glob -result {*spec_corner.tcl:LINE: spec(headroom_corner) = 'nokit_corner' is not a corner of signoff/timer.limits.toml}
+
+# The committed spec with a noise bound under what the sizing reaches, in a copy of the
+# project, so that the committed sizes stay as they are
+test size-noise-2 {tapcal size fails and writes nothing when the noise at full scale exceeds the spec's bound} {
+    set copy [tapcal::path build tests size_noise]
+    file delete -force $copy
+    file mkdir $copy/build $copy/design
+    foreach folder {tapcal signoff} {
+        file copy [tapcal::path $folder] $copy/$folder
+    }
+    file copy [tapcal::path design timer] $copy/design/timer
+    file copy [tapcal::path build devices] $copy/build/devices
+    set file $copy/design/timer/spec.tcl
+    tapcal::write_file $file [string map {"set spec(src_noise) 0.25e-3" "set spec(src_noise) 0.15e-3"} [tapcal::read_file $file]]
+    set before [tapcal::read_file $copy/design/timer/sizes.tcl]
+    lassign [child_run [info nameofexecutable] $copy/tapcal/tapcal size timer] code output
+    list $code [regexp {noise at full scale would be 0\.1\d\d mV at \S+, over the 0.150 mV} $output] \
+        [expr {[tapcal::read_file $copy/design/timer/sizes.tcl] eq $before}]
+} {1 1 1}

@@ -1,2 +1,2 @@
-set sizes(src_w) 29.675
-set sizes(src_l) {19.0 9}
+set sizes(fix_w) 27.67
+set sizes(fix_l) {19.0 9}

@@ -1,17 +1,20 @@
-* Second review, case 2: channel_s with and without 50 fF on its ramp node
-.include $ROOT/build/netlist/channel_s.spice
+* Design review, DR16: the slave ramp with and without 50 fF on its node
+.include $ROOT/build/netlist/source.spice
+.include $ROOT/build/netlist/ramp_s.spice
 .include $ROOT/build/netlist/sizes.spice
-.include $ROOT/benches/channel_bias.sp
-.param inom=1.125u vref=0.9
+.include $ROOT/benches/source_bias.sp
+.param vref=0.9
 
 Vdd vdd 0 {vdd}
 Vref vref 0 {vref}
+Vmaster vout_m 0 0
 Vrst rst 0 pwl(0 {vdd} 200n {vdd} 205n 0)
 Vrun run 0 pwl(0 0 300n 0 305n {vdd})
-Vsample sample 0 0
-Xbias vdd vbp vbc channel_bias ratio=1.0
-Xbare vdd 0 vbp vbc rst run sample vout_bare vref vref channel_s
-Xloaded vdd 0 vbp vbc rst run sample vout_loaded vref vref channel_s
+Xbias vdd vbp vbt vbc source_bias ratio=1.0
+Xsource_bare vdd 0 vbp vbt vbc 0 run vout_m vout_bare vref source
+Xramp_bare vdd 0 rst 0 vout_bare vref ramp_s
+Xsource_loaded vdd 0 vbp vbt vbc 0 run vout_m vout_loaded vref source
+Xramp_loaded vdd 0 rst 0 vout_loaded vref ramp_s
 Cload vout_loaded 0 50f
 
 .control

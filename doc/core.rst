@@ -1,0 +1,135 @@
+Ramp core
+=========
+
+The ramp core is the analog timer of "Built-In Self Test for Pipeline ADC's" (section 3.1, figure 2), with one change. In the paper the master and the slave have current sources of their own. Here one cascoded PMOS source (``source``) is steered into the master capacitor (``ramp_m``), the slave capacitor (``ramp_s``) or a dump node, so both ramps are made by the same current and only the two MiM capacitors have to match. ``core`` places the three cells side by side, with ``ramp_m`` drawn as the mirror copy of ``ramp_s``.
+
+Circuit
+-------
+
+The fixed stack (``XP1a``, ``XP1b``, two long PMOS devices in series) carries 0.72 times the nominal 1.125 uA from a static gate ``vbp``. The trim output device ``XP2`` sits in parallel with it and carries 0 to 0.73 times nominal from ``vbt``, which is the only gate that moves from cycle to cycle. One cascode ``XP3`` (gate ``vbc``) sits over both.
+
+Three equal steering switches (``XP4`` to ``vout_m``, ``XP5`` to ``vout_s``, ``XP6`` to ``vdump``) share the cascode drain. Each ramp switch is driven by a two-input NAND. The master's has its second input tied high and the slave's is blocked by ``run_m``, so the two drivers are alike and ``run_m`` wins when both runs are high. The dump switch is driven by a NAND of the two ramp switch gates, so it opens only after a ramp switch has closed and closes only after both have opened. The conducting switch has its gate at ground, so it holds the cascode drain one PMOS source-gate voltage above ground whichever node it feeds, and the drain barely moves at an edge.
+
+Each ramp cell holds its 2 pF ``cap_mim_m3_1`` capacitor, an NMOS discharge switch (``XN1``) and a transmission-gate sense switch (``XN2``, ``XP1``) to ``vsense``. The master's sense switch connects the ramp to the integrator after the stop edge. The slave carries the same switch, held open in ``core``, so that both ramp nodes see the same junctions.
+
+For now ``vbp``, ``vbt`` and ``vbc`` are pins. The benches make them with ``benches/source_bias.sp`` from currents through diode-connected copies of the fixed stack and the trim device, and through a long diode at the fixed current for the cascode gate, so ``vbc`` is static like ``vbp``.
+
+Ports
+-----
+
+============  =========  ==========================================================
+Pin           Direction  Function
+============  =========  ==========================================================
+``vdd``       supply     1.8 V
+``vss``       supply     ground, substrate and capacitor bottom plates
+``vbp``       input      gate of the fixed stack, static
+``vbt``       input      gate of the trim output device
+``vbc``       input      cascode gate, static
+``run_m``     input      current into the master capacitor while high, wins over ``run_s``
+``run_s``     input      current into the slave capacitor while high and ``run_m`` is low
+``rst_m``     input      discharges the master capacitor while high
+``rst_s``     input      discharges the slave capacitor while high
+``sample``    input      closes the master's sense switch while high
+``vout_m``    output     the master ramp
+``vout_s``    output     the slave ramp
+``vsense``    output     far side of the sense switches
+``vdump``     input      dump node, held near mid-scale
+============  =========  ==========================================================
+
+``source`` has the pins ``vdd``, ``vss``, ``vbp``, ``vbt``, ``vbc``, ``run_m``, ``run_s``, ``vout_m``, ``vout_s`` and ``vdump``. ``ramp_m`` and ``ramp_s`` have ``vdd``, ``vss``, ``rst``, ``sample``, ``vout`` and ``vsense``.
+
+Sizes
+-----
+
+``tapcal size timer`` writes ``design/timer/sizes.tcl`` from ``design/timer/spec.tcl`` and the device tables. The source is sized for noise and headroom, not for matching, because master and slave share it.
+
+The headroom corner is ss at -40 C and 1.62 V, at 1.45 times the nominal current. There the conducting steering switch holds the cascode drain at 1.26 V (the plan estimated 1.17 V), which leaves 0.36 V for the source devices and the cascode. The cascode runs at gm/ID 18. The fixed stack and the trim device get the rest, less a margin of 65 mV for each, and run at the lowest gm/ID that this allows, because the current noise grows with gm/ID. The 65 mV are the 50 mV that every device must keep plus 15 mV for the prediction. The steering switches stay at 1 um, because the kit's models change between the 1 and 10 um tables and a 2 um switch sat 26 mV away from its prediction.
+
+==============================  ===================  ==================================================
+Device                          W / L (um)           Sized for
+==============================  ===================  ==================================================
+fixed stack ``XP1a``, ``XP1b``  27.67 / 20, two      65 mV of margin at the headroom corner, least noise
+trim device ``XP2``             14.03 / 20           the same at 0.73 times nominal
+cascode ``XP3``                 5.50 / 1             gm/ID 18 at 1.45 times nominal
+steering ``XP4`` to ``XP6``     1 / 0.5
+discharge ``XN1``               1 / 0.5              five time constants in a fifth of ``rst``
+sense ``XN2``, ``XP1``          1 / 0.5
+logic                           0.42 and 0.84 / 0.15
+capacitor ``XC1``               31.47 x 31.47        2.0 pF at the nominal corner
+bench cascode diode             4.07 / 20            holds the source devices at their margin
+==============================  ===================  ==================================================
+
+Predictions against simulation
+------------------------------
+
+``tapcal check timer`` puts each prediction beside ngspice on the schematic netlists at every CI corner and at the headroom corner, at 0.72, 1.0 and 1.45 times the nominal current. The table below gives the worst figure of each kind from ``make check`` at commit COMMIT, as a fraction of its tolerance (1.0 would fail).
+
+==========  ==============================================  ============  ===========================
+Kind        Figures                                         Tolerance     Worst
+==========  ==============================================  ============  ===========================
+current     output current                                  3%            0.17 (headroom, 1.45)
+voltage     gate and node voltages                          40 mV         0.36 (ff_cold, 0.72)
+margin      saturation margins                              30 mV         0.44 (ss_hot, 0.72)
+headroom    highest ramp with the cascode saturated         80 mV         0.09 (ff_cold, 1.45)
+gm          cascode gm                                      20%           0.15 (ss_cold, 1.0)
+gds         cascode gds                                     factor 1.5    0.32 (ff_cold, 0.72)
+slope       slope of the ramp                               3%            0.19 (headroom, 1.45)
+pedestal    ramp intercept at the start edge                0.3 mV        0.45 (ff_cold, 1.45)
+noise       source noise at full scale                      20%           0.32 (headroom, 1.45)
+sigma       kit Monte Carlo of master against slave         factor 1.5    0.28 (tt)
+==========  ==============================================  ============  ===========================
+
+The nominal current comes out 2 to 3% under 1.125 uA, because the bench's diode copies run at a source-drain voltage near 1.3 V and the source at 0.2 V. The prediction carries this, and the loop trims it out in the timer.
+
+The pedestal is almost all the reset switch's charge. It is read with no voltage across the switch, where its gate capacitance is the triode one, a third more than in saturation. At 0.3 mV the tolerance is under half of every pedestal predicted (0.90 to 1.39 mV), so a prediction off by a factor of 2 fails (``check-factor2-2``).
+
+The INL of the ramp is held under a bound of 0.01% FS, a tenth of the design goal. The figure printed beside it is the bow from the source's output conductance alone, 0.00004 to 0.0007% FS. The simulated INL is 0.0002 to 0.0004% FS.
+
+Headroom
+--------
+
+At ss, -40 C and 1.62 V and 1.45 times the nominal current every device of the source stays saturated (``make check`` at commit COMMIT).
+
+=========================  =========  =========
+Device                     Predicted  Simulated
+=========================  =========  =========
+fixed stack (lower device)  65 mV      57 mV
+trim device                 65 mV      66 mV
+cascode                     61 mV      66 mV
+=========================  =========  =========
+
+The stack's simulated margin is that of its lower device, which leaves saturation first. The prediction treats the stack as one device of twice the length.
+
+Noise
+-----
+
+The source's own share of the slave's end-point noise at full scale is its current noise weighted by (T / C sinc(pi f T))^2 and integrated from 10 Hz to 1 GHz, with T = 1.6 us. ``benches/source_noise.sp`` holds the slave ramp at 0.9 V and takes each device's own noise from ``.noise``, so the bench's bias copies are left out. Tapcal predicts it from a noise table of every length and width in ``build/devices``. A series stack keeps the thermal floor of one device of the same gm and has a quarter of its flicker noise. The current is the one that calibrates each corner's capacitor.
+
+=========  =======  ===============  ===============
+Corner     Current  Predicted (mV)   Simulated (mV)
+=========  =======  ===============  ===============
+tt         1.000    0.187            0.177
+ss_hot     1.122    0.184            0.176
+ff_cold    0.885    0.190            0.178
+ss_cold    1.122    0.168            0.159
+=========  =======  ===============  ===============
+
+All lie under the 0.25 mV that the source may take, and ``tapcal size`` fails without writing when a prediction does not. The kT/C of the reset and the loop's terms come with the noise bench.
+
+Master against slave
+--------------------
+
+``benches/core_ramp.sp`` ramps the master and then the slave in ``core`` with the same current for 1.6 us each, and reads each end 200 ns after its stop edge. On the schematic the two ends agree within 0.0017% at every CI corner and at the headroom corner, against the 0.1% that ``tapcal check`` allows.
+
+The same bench over 24 fixed seeds of the kit's mismatch at tt gave a sigma of 0.0248% (``make check`` at commit COMMIT). Tapcal predicts 0.0221%, of which 0.0210% is the two capacitors (the kit's 0.47% um over the 31.62 um side, for each). The rest is the channel charge of the ramp and reset switches and the charge of the cascode drain, which sits one switch threshold higher for one ramp than for the other. The tolerance is a factor of 1.5, which fails a prediction off by a factor of 2, while 24 samples estimate a sigma within about 15% (one sigma).
+
+Sign-off figures
+----------------
+
+SIGNOFF
+
+Open points
+-----------
+
+* Any load on ``vout_s`` changes the slope one for one, and the loop can't see it (the design review, DR16). ``tests/cases/vout_load.sp`` shows 50 fF moving the slope by 2.44% at tt, and the test ``review-case2-load`` stays in as a listed miss until ``buffer_s`` exists.
+* The bias copies in ``benches/source_bias.sp`` stand in for the trim cell. Their own noise and mismatch are not counted here.

@@ -1,0 +1,318 @@
+# Raw files from ngspice, and the end-point noise of the ramp capacitor against hand values
+
+proc noise_read {name} {
+    tapcal::noise::read_raw [file join $::cases $name]
+}
+
+# Frequency and PSD (A^2/Hz) of a noise plot whose output is a current into 1 ohm
+proc noise_spectrum {plot name {every 1}} {
+    set frequencies {}
+    set psd {}
+    set index 0
+    foreach frequency [dict get $plot values frequency] density [dict get $plot values $name] {
+        if {$index % $every == 0} {
+            lappend frequencies $frequency
+            lappend psd [expr {$density ** 2}]
+        }
+        incr index
+    }
+    return [list $frequencies $psd]
+}
+
+# K / f^n at POINTS a decade from f1 to f2, both ends included
+proc noise_power_law {k n f1 f2 points} {
+    set count [expr {round($points * log10($f2 / $f1))}]
+    set frequencies {}
+    set psd {}
+    for {set i 0} {$i <= $count} {incr i} {
+        set frequency [expr {$f1 * ($f2 / $f1) ** (double($i) / $count)}]
+        lappend frequencies $frequency
+        lappend psd [expr {$k / $frequency ** $n}]
+    }
+    return [list $frequencies $psd]
+}
+
+proc noise_within {value hand tolerance} {
+    expr {abs($value / $hand - 1.0) < $tolerance}
+}
+
+# A plain midpoint sum with the exact sinc^2 over the whole range, for comparison. Its steps
+# are 1/(40 T) at most, which resolves every lobe.
+proc noise_reference {frequencies psd time capacitance} {
+    set pi [expr {acos(-1.0)}]
+    set sum 0.0
+    set segment 1
+    set f [lindex $frequencies 0]
+    set stop [lindex $frequencies end]
+    while {$f < $stop} {
+        set next [expr {min($stop, $f + 1.0 / (40.0 * $time), $f * 1.01)}]
+        set middle [expr {($f + $next) / 2.0}]
+        while {[lindex $frequencies $segment] < $middle} {
+            incr segment
+        }
+        set a [lindex $frequencies $segment-1]
+        set b [lindex $frequencies $segment]
+        set fraction [expr {log($middle / $a) / log($b / $a)}]
+        set density [expr {exp((1.0 - $fraction) * log([lindex $psd $segment-1]) + $fraction * log([lindex $psd $segment]))}]
+        set phase [expr {$pi * $middle * $time}]
+        set sum [expr {$sum + $density * (sin($phase) / $phase) ** 2 * ($next - $f)}]
+        set f $next
+    }
+    return [expr {$time / $capacitance * sqrt($sum)}]
+}
+
+# Reading
+
+test noise-read-1 {the committed ngspice file holds its noise plot and the appended total} {
+    set plots [noise_read noise_good.raw]
+    lassign $plots spectrum total
+    list [llength $plots] [dict get $spectrum name] [dict get $spectrum variables] \
+        [llength [dict get $spectrum values frequency]] [lindex [dict get $spectrum values frequency] end] \
+        [lindex [dict get $spectrum values onoise_spectrum] 0] [dict get $total name] \
+        [dict get $total values v(onoise_total)]
+} {2 {Noise Spectral Density Curves} {frequency onoise.m.x1.msky130_fd_pr__pfet_01v8 onoise.m.x2.msky130_fd_pr__pfet_01v8 onoise_spectrum} 81 1000000000.000004 3.878244686612503e-12 {Integrated Noise} 3.328432535307684e-9}
+
+test noise-read-2 {the small file reads with exactly No. Points and No. Variables} {
+    set plot [lindex [noise_read noise_small.raw] 0]
+    list [dict get $plot values frequency] [dict get $plot values onoise.m.x2.msky130_fd_pr__pfet_01v8]
+} {{10.0 100.0 1000.0} {1.033392080366202e-12 3.289406746464236e-13 1.105994801261297e-13}}
+
+# ngspice writes the files again here and they must match the committed ones
+test noise-read-3 {the committed files are what ngspice writes now} {
+    set deck [tapcal::ngspice::deck [file join $cases noise_deck.sp] [tapcal::kit::header [tapcal::kit::corner tt]]]
+    tapcal::ngspice::run case_noise_deck $deck
+    set differ {}
+    foreach name {noise_good.raw noise_small.raw} {
+        set fresh [tapcal::noise::read_raw [tapcal::path build runs case_noise_deck $name]]
+        set committed [noise_read $name]
+        foreach new $fresh old $committed {
+            if {[dict get $new variables] ne [dict get $old variables]} {
+                lappend differ "$name: variables"
+                continue
+            }
+            foreach variable [dict get $new variables] {
+                foreach a [dict get $new values $variable] b [dict get $old values $variable] {
+                    if {$a eq "" || $b eq "" || abs($a - $b) > 1e-9 * abs($b)} {
+                        lappend differ "$name: $variable"
+                        break
+                    }
+                }
+            }
+        }
+    }
+    foreach name {noise_complex.raw noise_binary.raw} {
+        set file [tapcal::path build runs case_noise_deck $name]
+        if {![file isfile $file]} {
+            lappend differ "$name: not written"
+        }
+    }
+    set differ
+} {}
+
+test noise-read-4 {a missing file fails} -body {
+    noise_read noise_missing.raw
+} -returnCodes error -result {tests/cases/noise_missing.raw: no such file}
+
+test noise-read-5 {an empty file has no plot} -body {
+    noise_read noise_empty.raw
+} -returnCodes error -result {tests/cases/noise_empty.raw: no plot}
+
+test noise-read-6 {fewer points than No. Points fail where the plot ends} -body {
+    noise_read noise_points_short.raw
+} -returnCodes error -result {tests/cases/noise_points_short.raw:23: the values hold 3 points, and No. Points is 4}
+
+test noise-read-7 {more points than No. Points fail at the extra point} -body {
+    noise_read noise_points_long.raw
+} -returnCodes error -result {tests/cases/noise_points_long.raw:21: more points than No. Points (2)}
+
+test noise-read-8 {a point short of a value fails at its line} -body {
+    noise_read noise_values_short.raw
+} -returnCodes error -result {tests/cases/noise_values_short.raw:17: No. Variables is 3, and point 1 has 2}
+
+test noise-read-9 {a point with an extra value fails at the value} -body {
+    noise_read noise_values_long.raw
+} -returnCodes error -result {tests/cases/noise_values_long.raw:20: point 1 has more values than No. Variables (3)}
+
+test noise-read-10 {fewer variables listed than No. Variables fail} -body {
+    noise_read noise_variables.raw
+} -returnCodes error -result {tests/cases/noise_variables.raw:12: 3 variables are listed, and No. Variables is 4}
+
+test noise-read-11 {a value that is not a finite real number fails with its line} {
+    lmap name {noise_garbled.raw noise_nan.raw noise_inf.raw noise_comma.raw} {
+        catch {noise_read $name} message
+        set message
+    }
+} {{tests/cases/noise_garbled.raw:19: '3.28940674646x236e-13' is not a real number} {tests/cases/noise_nan.raw:19: 'nan' is not a real number} {tests/cases/noise_inf.raw:19: 'inf' is not a real number} {tests/cases/noise_comma.raw:19: '3.289406746464236e-13,0.000000000000000e+00' is not a real number}}
+
+test noise-read-12 {a complex plot written by ngspice fails at its flags} -body {
+    noise_read noise_complex.raw
+} -returnCodes error -result {tests/cases/noise_complex.raw:5: plot 'AC Analysis' is complex, and only real plots are read}
+
+test noise-read-13 {a binary file written by ngspice fails} -body {
+    noise_read noise_binary.raw
+} -returnCodes error -result {tests/cases/noise_binary.raw:12: binary values, so the file must be written with 'set filetype=ascii'}
+
+test noise-read-14 {truncated files fail, wherever they are cut} {
+    lmap name {noise_header.raw noise_truncated.raw noise_inside.raw noise_cut.raw} {
+        catch {noise_read $name} message
+        set message
+    }
+} {{tests/cases/noise_header.raw:8: the file ends before the values of the plot that starts on line 1} {tests/cases/noise_truncated.raw:19: the file ends after 2 of 3 points} {tests/cases/noise_inside.raw:22: the file ends inside point 2} {tests/cases/noise_cut.raw:23: the last line has no end, so the file is truncated}}
+
+test noise-read-15 {every failure is a Tapcal error} {
+    lmap name {noise_missing.raw noise_empty.raw noise_complex.raw noise_cut.raw} {
+        catch {noise_read $name} message options
+        dict get $options -errorcode
+    }
+} {TAPCAL TAPCAL TAPCAL TAPCAL}
+
+# End point. The hand values use T = 1.6 us and C = 2 pF, so T / C = 8e5 ohm.
+
+# White noise: S T / (2 C^2) = 1e-25 * 0.8e-6 / 4e-24, so 0.14142 mV.
+test noise-endpoint-1 {white noise from 10 Hz to 1 GHz against sqrt(S T / 2) / C, within 0.5%} {
+    set hand 1.4142e-4
+    set spectra [list {{10 1e9} {1e-25 1e-25}} [noise_power_law 1e-25 0 10 1e9 2] [noise_power_law 1e-25 0 10 1e9 50]]
+    lmap spectrum $spectra {
+        noise_within [tapcal::noise::endpoint {*}$spectrum 1.6e-6 2e-12] $hand 0.005
+    }
+} {1 1 1}
+
+# The same with the two missing tails taken off: 2 T f1 = 3.2e-5 of the variance below 10 Hz
+# and 1 / (pi^2 T f2) = 6.33e-5 above 1 GHz. This checks the fine steps, which 0.5% can't.
+test noise-endpoint-2 {white noise against the hand value less its tails, within 1e-6} {
+    set pi [expr {acos(-1.0)}]
+    set hand [expr {1.4142136e-4 * sqrt(1.0 - 2.0 * 1.6e-6 * 10 - 1.0 / ($pi ** 2 * 1.6e-6 * 1e9))}]
+    noise_within [tapcal::noise::endpoint {10 1e9} {1e-25 1e-25} 1.6e-6 2e-12] $hand 1e-6
+} 1
+
+# With sinc^2 integrated by parts, the band from 0.5 / T to 1 / T holds
+# (Si(2 pi) - Si(pi)) / pi + 2 / pi^2 = (1.41815 - 1.85194) / pi + 0.20264 = 0.064564 of 1 / T.
+# A factor of 2 on T inside the sinc moves the band onto other lobes and changes this
+# several times over.
+test noise-endpoint-3 {a band from 0.5 / T to 1 / T against the integral of sinc^2, within 0.5%} {
+    set hand [expr {8e5 * sqrt(1e-25 * 0.064564 / 1.6e-6)}]
+    set result [tapcal::noise::endpoint {312.5e3 625e3} {1e-25 1e-25} 1.6e-6 2e-12]
+    list [format %.4g $hand] [noise_within $result $hand 0.005]
+} {5.082e-05 1}
+
+test noise-endpoint-4 {white noise scales with sqrt(T) and 1 / C} {
+    set base [tapcal::noise::endpoint {10 1e9} {1e-25 1e-25} 1.6e-6 2e-12]
+    set longer [tapcal::noise::endpoint {10 1e9} {1e-25 1e-25} 3.2e-6 2e-12]
+    set larger [tapcal::noise::endpoint {10 1e9} {1e-25 1e-25} 1.6e-6 4e-12]
+    list [noise_within [expr {$longer / $base}] [expr {sqrt(2.0)}] 0.001] \
+        [noise_within [expr {$larger / $base}] 0.5 1e-9]
+} {1 1}
+
+# Far below 1 / T the weight is (T / C)^2, so K / f from 10 Hz to 1 kHz gives
+# (T / C) sqrt(K ln 100) = 8e5 * sqrt(1e-20 * 4.6052) = 0.17168 mV.
+test noise-endpoint-5 {1/f noise from 10 Hz to 1 kHz against (T / C) sqrt(K ln(f2 / f1)), within 0.5%} {
+    set hand 1.7168e-4
+    set spectra [list {{10 1e3} {1e-21 1e-23}} [noise_power_law 1e-20 1 10 1e3 2] [noise_power_law 1e-20 1 10 1e3 50]]
+    lmap spectrum $spectra {
+        noise_within [tapcal::noise::endpoint {*}$spectrum 1.6e-6 2e-12] $hand 0.005
+    }
+} {1 1 1}
+
+# With T doubled, 1/f noise far below 1 / T doubles, while white noise grows by sqrt(2) only.
+test noise-endpoint-6 {1/f noise far below 1 / T scales with T / C} {
+    set base [tapcal::noise::endpoint {10 1e3} {1e-21 1e-23} 1.6e-6 2e-12]
+    set longer [tapcal::noise::endpoint {10 1e3} {1e-21 1e-23} 3.2e-6 2e-12]
+    set larger [tapcal::noise::endpoint {10 1e3} {1e-21 1e-23} 1.6e-6 4e-12]
+    list [noise_within [expr {$longer / $base}] 2.0 1e-4] [noise_within [expr {$larger / $base}] 0.5 1e-9]
+} {1 1}
+
+# K / f^2 with K = 1e-20 from 10 Hz to 1 kHz gives 8e5 * sqrt(1e-20 * (0.1 - 0.001)) = 25.171 uV.
+# Linear interpolation between the same two points would give about 7 times that.
+test noise-endpoint-7 {two points of a 1/f^2 spectrum below 1 / T give the exact integral} {
+    set result [tapcal::noise::endpoint {10 1e3} {1e-22 1e-26} 1.6e-6 2e-12]
+    noise_within $result 2.5171e-5 1e-4
+} 1
+
+# Above the switch-over the weight is (T / C)^2 / (2 (pi f T)^2). K / f^2 with K = 1e-9 from
+# 100 MHz to 1 GHz gives sqrt(K / (6 pi^2 C^2) (f1^-3 - f2^-3)) = 2.0537 uV.
+test noise-endpoint-8 {two points of a 1/f^2 spectrum above the switch-over give the exact integral} {
+    set result [tapcal::noise::endpoint {1e8 1e9} {1e-25 1e-27} 1.6e-6 2e-12]
+    noise_within $result 2.0537e-6 1e-4
+} 1
+
+test noise-endpoint-9 {the switch-over from 10 to 80 lobes moves the result by less than 0.5%} {
+    set plot [lindex [noise_read noise_good.raw] 0]
+    set spectra [list {{10 1e9} {1e-25 1e-25}} {{10 1e9} {1e-21 1e-29}} [noise_spectrum $plot onoise_spectrum]]
+    set worst 0.0
+    foreach spectrum $spectra {
+        set base [tapcal::noise::endpoint {*}$spectrum 1.6e-6 2e-12]
+        foreach lobes {10 20 80} {
+            set result [tapcal::noise::endpoint {*}$spectrum 1.6e-6 2e-12 $lobes]
+            set worst [expr {max($worst, abs($result / $base - 1.0))}]
+        }
+    }
+    expr {$worst < 0.005}
+} 1
+
+# The spectrum is close to K / f + S, with K = 1.5e-22 A^2 (f times the PSD at 10 Hz) and
+# S = 1.107e-26 A^2/Hz (at 1 GHz). The white part gives sqrt(S T / 2) / C = 47.05 uV. For the
+# 1/f part, the integral of sinc^2(pi f T) / f from f1 up is ln(1 / (pi f1 T)) + 3/2 - gamma - ln 2
+# = 9.898 + 0.230 = 10.128, so (T / C) sqrt(10.128 K) = 31.18 uV. Together they give 56.44 uV.
+test noise-endpoint-10 {the ngspice spectrum against the hand value, within 1%, and a plain midpoint sum} {
+    set plot [lindex [noise_read noise_good.raw] 0]
+    set spectrum [noise_spectrum $plot onoise_spectrum]
+    set result [tapcal::noise::endpoint {*}$spectrum 1.6e-6 2e-12]
+    list [noise_within $result 56.44e-6 0.01] [noise_within $result [noise_reference {*}$spectrum 1.6e-6 2e-12] 0.001]
+} {1 1}
+
+# The pfets' 1/f corner is near 100 kHz, where log-log interpolation of the sum of the two
+# slopes misses most, so 2 points a decade are held to 1% only.
+test noise-endpoint-11 {the ngspice spectrum at 2 points a decade against 10, within 1%} {
+    set plot [lindex [noise_read noise_good.raw] 0]
+    set dense [tapcal::noise::endpoint {*}[noise_spectrum $plot onoise_spectrum] 1.6e-6 2e-12]
+    set sparse [tapcal::noise::endpoint {*}[noise_spectrum $plot onoise_spectrum 5] 1.6e-6 2e-12]
+    noise_within $sparse $dense 0.01
+} 1
+
+# A PSD of exactly 0 passes. Log-log interpolation has no meaning next to it, so that segment
+# is linear. S rising from 0 at 10 Hz to 1e-25 at 1 kHz gives 8e5 * sqrt(1e-25 * 990 / 2) = 5.6285 uV.
+test noise-endpoint-12 {a PSD of exactly 0 passes, with a linear segment next to it} {
+    list [tapcal::noise::endpoint {10 1e3} {0 0} 1.6e-6 2e-12] \
+        [noise_within [tapcal::noise::endpoint {10 1e3} {0 1e-25} 1.6e-6 2e-12] 5.6285e-6 1e-4]
+} {0.0 1}
+
+# Error code and message, or passes
+proc noise_failure {frequencies psd {time 1.6e-6} {capacitance 2e-12} {lobes 40}} {
+    if {[catch {tapcal::noise::endpoint $frequencies $psd $time $capacitance $lobes} message options]} {
+        return "[dict get $options -errorcode]: $message"
+    }
+    return passes
+}
+
+test noise-endpoint-13 {point counts: 1 point fails, 2 pass, unequal lists fail} {
+    list [noise_failure {10} {1e-25}] [noise_failure {10 1e3} {1e-25 1e-25}] \
+        [noise_failure {10 1e2 1e3} {1e-25 1e-25}] [noise_failure {10 1e3} {1e-25 1e-25 1e-25}] \
+        [noise_failure {} {}]
+} {{TAPCAL: a spectrum needs at least 2 points, and this one has 1} passes {TAPCAL: 3 frequencies and 2 PSD values} {TAPCAL: 2 frequencies and 3 PSD values} {TAPCAL: a spectrum needs at least 2 points, and this one has 0}}
+
+test noise-endpoint-14 {frequencies must rise and be positive numbers} {
+    list [noise_failure {10 10} {1e-25 1e-25}] [noise_failure {10 10.000001} {1e-25 1e-25}] \
+        [noise_failure {10 1e3 100} {1e-25 1e-25 1e-25}] [noise_failure {0 1e3} {1e-25 1e-25}] \
+        [noise_failure {-10 1e3} {1e-25 1e-25}] [noise_failure {1e-3 1e3} {1e-25 1e-25}] \
+        [noise_failure {10 abc} {1e-25 1e-25}] [noise_failure {10 Inf} {1e-25 1e-25}]
+} {{TAPCAL: frequencies do not increase at 10 Hz} passes {TAPCAL: frequencies do not increase at 100 Hz} {TAPCAL: frequency '0' is not a positive number} {TAPCAL: frequency '-10' is not a positive number} passes {TAPCAL: frequency 'abc' is not a positive number} {TAPCAL: frequency 'Inf' is not a positive number}}
+
+test noise-endpoint-15 {a PSD must be a number and not negative} {
+    list [noise_failure {10 1e3} {1e-25 -1e-40}] [noise_failure {10 1e3} {1e-25 1e-40}] \
+        [noise_failure {10 1e3} {abc 1e-25}] [noise_failure {10 1e3} {NaN 1e-25}] \
+        [noise_failure {10 1e3} {1e-25 Inf}]
+} {{TAPCAL: PSD '-1e-40' at 1e3 Hz is negative} passes {TAPCAL: PSD 'abc' at 10 Hz is not a number} {TAPCAL: PSD 'NaN' at 10 Hz is not a number} {TAPCAL: PSD 'Inf' at 1e3 Hz is not a number}}
+
+test noise-endpoint-16 {T and C must be positive numbers} {
+    set spectrum {{10 1e3} {1e-25 1e-25}}
+    list [noise_failure {*}$spectrum 0 2e-12] [noise_failure {*}$spectrum -1.6e-6 2e-12] \
+        [noise_failure {*}$spectrum abc 2e-12] [noise_failure {*}$spectrum 1e-15 2e-12] \
+        [noise_failure {*}$spectrum 1.6e-6 0] [noise_failure {*}$spectrum 1.6e-6 -2e-12] \
+        [noise_failure {*}$spectrum 1.6e-6 Inf] [noise_failure {*}$spectrum 1.6e-6 1e-18]
+} {{TAPCAL: T '0' is not a positive number} {TAPCAL: T '-1.6e-6' is not a positive number} {TAPCAL: T 'abc' is not a positive number} passes {TAPCAL: C '0' is not a positive number} {TAPCAL: C '-2e-12' is not a positive number} {TAPCAL: C 'Inf' is not a positive number} passes}
+
+test noise-endpoint-17 {the switch-over must be a whole number of lobes, 1 or more} {
+    set spectrum {{10 1e3} {1e-25 1e-25}}
+    list [noise_failure {*}$spectrum 1.6e-6 2e-12 0] [noise_failure {*}$spectrum 1.6e-6 2e-12 1] \
+        [noise_failure {*}$spectrum 1.6e-6 2e-12 2.5]
+} {{TAPCAL: lobes '0' is not a positive whole number} passes {TAPCAL: lobes '2.5' is not a positive whole number}}

@@ -1,6 +1,6 @@
 # Tapcal
 
-Tapcal sizes analog blocks on SKY130 from hand equations, writes their netlists and Magic layouts, and checks every prediction it makes against ngspice. Its first customer is the auto-calibrating analog timer of "Built-In Self Test for Pipeline ADC's" (section 3.1). The ramp channel of that timer is built now, and the rest of the timer, its controller and the charge-sensitive amplifier follow.
+Tapcal sizes analog blocks on SKY130 from hand equations, writes their netlists and Magic layouts, and checks every prediction it makes against ngspice. Its first customer is the auto-calibrating analog timer of "Built-In Self Test for Pipeline ADC's" (section 3.1). The ramp core of that timer is built now: one shared current source (`source`) steered into a master and a slave ramp cell (`ramp_m`, `ramp_s`), placed together as `core`. The rest of the timer, its controller and the charge-sensitive amplifier follow.
 
 ## Set-up and use
 
@@ -8,7 +8,7 @@ Two commands do everything on a fresh machine, from the project's root:
 
 | Command | What it does |
 | --- | --- |
-| `make` | the main job on the shipped design: device tables, sizing, netlists, layouts and `tapcal check channel`, which prints every prediction beside its simulation |
+| `make` | the main job on the shipped design: device tables, sizing, netlists, layouts and `tapcal check timer`, which prints every prediction beside its simulation and the kit Monte Carlo of master against slave |
 | `make test` | the Tcl tests, every netlist and layout built from source, one timed extracted `ramp` run, `signoff run signoff/timer.toml` whole, and the pending list |
 
 CI runs `.ci/run`, which installs what is missing, checks that every tool is present, and then runs `make test`.
@@ -24,7 +24,7 @@ CI runs `.ci/run`, which installs what is missing, checks that every tool is pre
 | Verilator and Icarus Verilog | the controller, when it is built |
 | `signoff` | the project's sign-off command, installed on the machine |
 
-Tapcal reads the sky130A kit from `$PDK_ROOT`, or from `/opt/pdk` when it is not set. The device tables in `build/devices/` are kept with the ngspice version and a checksum of every model file and of the sweep deck, and they are swept again when any of these changes.
+Tapcal reads the sky130A kit from `$PDK_ROOT`, or from `/opt/pdk` when it is not set. The device tables in `build/devices/` (DC sweeps, and the drain current noise of each length and width) are kept with the ngspice version and a checksum of every model file and of both sweep decks, and they are swept again when any of these changes.
 
 ## Sign-off
 
@@ -39,8 +39,8 @@ Tapcal reads the sky130A kit from `$PDK_ROOT`, or from `/opt/pdk` when it is not
 | Folder | Contents |
 | --- | --- |
 | `tapcal/` | the tool (`tapcal/tapcal`), its package in `lib/` and its tests in `tests/` |
-| `design/timer/` | `spec.tcl` (targets), the channel template, `sizes.tcl` (written by `tapcal size`) and the layout generator |
-| `benches/` | ngspice decks: `ramp.sp` is the sign-off bench, `channel_op.sp` is Tapcal's characterisation |
+| `design/timer/` | `spec.tcl` (targets), the templates of `source`, `ramp_m` and `ramp_s`, and `core`, `sizes.tcl` (written by `tapcal size`) and the layout generators |
+| `benches/` | ngspice decks: `ramp.sp` is the sign-off bench. `source_op.sp`, `source_noise.sp` and `core_ramp.sp` are Tapcal's characterisation, and `source_bias.sp` makes the source's gate voltages from currents for all of them |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | test inputs written here (`cases/`). Files taken from elsewhere go in `fixtures/` and deliberate test bugs in `faults/`, and neither holds anything yet |
-| `doc/` | the design review table and the datasheets |
+| `doc/` | the design review table and the datasheets (`core.rst` for the ramp core) |
