@@ -45,24 +45,24 @@ Sizes
 
 The headroom corner is ss at -40 C and 1.62 V, at 1.45 times the nominal current. There the conducting steering switch holds the cascode drain at 1.26 V (the plan estimated 1.17 V), which leaves 0.36 V for the source devices and the cascode. The cascode runs at gm/ID 18. The fixed stack and the trim device get the rest, less a margin of 65 mV for each, and run at the lowest gm/ID that this allows, because the current noise grows with gm/ID. The 65 mV are the 50 mV that every device must keep plus 15 mV for the prediction. The steering switches stay at 1 um, because the kit's models change between the 1 and 10 um tables and a 2 um switch sat 26 mV away from its prediction.
 
-==============================  ===================  ==================================================
-Device                          W / L (um)           Sized for
-==============================  ===================  ==================================================
-fixed stack ``XP1a``, ``XP1b``  27.67 / 20, two      65 mV of margin at the headroom corner, least noise
-trim device ``XP2``             14.03 / 20           the same at 0.73 times nominal
-cascode ``XP3``                 5.50 / 1             gm/ID 18 at 1.45 times nominal
-steering ``XP4`` to ``XP6``     1 / 0.5
-discharge ``XN1``               1 / 0.5              five time constants in a fifth of ``rst``
-sense ``XN2``, ``XP1``          1 / 0.5
-logic                           0.42 and 0.84 / 0.15
-capacitor ``XC1``               31.47 x 31.47        2.0 pF at the nominal corner
-bench cascode diode             4.07 / 20            holds the source devices at their margin
-==============================  ===================  ==================================================
+===============================  =======================  ==================================================
+Device                           W / L (um)               Sized for
+===============================  =======================  ==================================================
+fixed stack ``XP1a``, ``XP1b``   27.67 / 20, two          65 mV of margin at the headroom corner, least noise
+trim device ``XP2``              14.03 / 20               the same at 0.73 times nominal
+cascode ``XP3``                  5.50 / 1                 gm/ID 18 at 1.45 times nominal
+steering ``XP4`` to ``XP6``      1 / 0.5
+discharge ``XN1``                1 / 0.5                  five time constants in a fifth of ``rst``
+sense ``XN2``, ``XP1``           1 / 0.5
+logic                            0.42 and 0.84 / 0.15
+capacitor ``XC1``                31.47 x 31.47            2.0 pF at the nominal corner
+bench cascode diode              4.07 / 20                holds the source devices at their margin
+===============================  =======================  ==================================================
 
 Predictions against simulation
 ------------------------------
 
-``tapcal check timer`` puts each prediction beside ngspice on the schematic netlists at every CI corner and at the headroom corner, at 0.72, 1.0 and 1.45 times the nominal current. The table below gives the worst figure of each kind from ``make check`` at commit COMMIT, as a fraction of its tolerance (1.0 would fail).
+``tapcal check timer`` puts each prediction beside ngspice on the schematic netlists at every CI corner and at the headroom corner, at 0.72, 1.0 and 1.45 times the nominal current. The table below gives the worst figure of each kind from ``make check`` at commit a50054d, as a fraction of its tolerance (1.0 would fail).
 
 ==========  ==============================================  ============  ===========================
 Kind        Figures                                         Tolerance     Worst
@@ -76,27 +76,27 @@ gds         cascode gds                                     factor 1.5    0.32 (
 slope       slope of the ramp                               3%            0.19 (headroom, 1.45)
 pedestal    ramp intercept at the start edge                0.3 mV        0.45 (ff_cold, 1.45)
 noise       source noise at full scale                      20%           0.32 (headroom, 1.45)
-sigma       kit Monte Carlo of master against slave         factor 1.5    0.28 (tt)
+sigma       kit Monte Carlo of master against slave         factor 1.5    0.23 (tt)
 ==========  ==============================================  ============  ===========================
 
 The nominal current comes out 2 to 3% under 1.125 uA, because the bench's diode copies run at a source-drain voltage near 1.3 V and the source at 0.2 V. The prediction carries this, and the loop trims it out in the timer.
 
 The pedestal is almost all the reset switch's charge. It is read with no voltage across the switch, where its gate capacitance is the triode one, a third more than in saturation. At 0.3 mV the tolerance is under half of every pedestal predicted (0.90 to 1.39 mV), so a prediction off by a factor of 2 fails (``check-factor2-2``).
 
-The INL of the ramp is held under a bound of 0.01% FS, a tenth of the design goal. The figure printed beside it is the bow from the source's output conductance alone, 0.00004 to 0.0007% FS. The simulated INL is 0.0002 to 0.0004% FS.
+The INL of the ramp is held under a bound of 0.01% FS, a tenth of the design goal. The figure printed beside it is the bow from the source's output conductance alone, 0.00004 to 0.0007% FS. The simulated INL is 0.0001 to 0.0004% FS.
 
 Headroom
 --------
 
-At ss, -40 C and 1.62 V and 1.45 times the nominal current every device of the source stays saturated (``make check`` at commit COMMIT).
+At ss, -40 C and 1.62 V and 1.45 times the nominal current every device of the source stays saturated (``make check`` at commit a50054d).
 
-=========================  =========  =========
-Device                     Predicted  Simulated
-=========================  =========  =========
+==========================  =========  =========
+Device                      Predicted  Simulated
+==========================  =========  =========
 fixed stack (lower device)  65 mV      57 mV
 trim device                 65 mV      66 mV
 cascode                     61 mV      66 mV
-=========================  =========  =========
+==========================  =========  =========
 
 The stack's simulated margin is that of its lower device, which leaves saturation first. The prediction treats the stack as one device of twice the length.
 
@@ -121,15 +121,53 @@ Master against slave
 
 ``benches/core_ramp.sp`` ramps the master and then the slave in ``core`` with the same current for 1.6 us each, and reads each end 200 ns after its stop edge. On the schematic the two ends agree within 0.0017% at every CI corner and at the headroom corner, against the 0.1% that ``tapcal check`` allows.
 
-The same bench over 24 fixed seeds of the kit's mismatch at tt gave a sigma of 0.0248% (``make check`` at commit COMMIT). Tapcal predicts 0.0221%, of which 0.0210% is the two capacitors (the kit's 0.47% um over the 31.62 um side, for each). The rest is the channel charge of the ramp and reset switches and the charge of the cascode drain, which sits one switch threshold higher for one ramp than for the other. The tolerance is a factor of 1.5, which fails a prediction off by a factor of 2, while 24 samples estimate a sigma within about 15% (one sigma).
+The same bench over 24 fixed seeds of the kit's mismatch at tt gave a sigma of 0.0248% (``make check`` at commit a50054d). Tapcal predicts 0.0221%, of which 0.0210% is the two capacitors (the kit's 0.47% um over the 31.62 um side, for each). The rest is the channel charge of the ramp and reset switches and the charge of the cascode drain, which sits one switch threshold higher for one ramp than for the other. The tolerance is a factor of 1.5, which fails a prediction off by a factor of 2, while 24 samples estimate a sigma within about 15% (one sigma).
+
+Layout
+------
+
+=============  ================  ========
+Cell           Size (um)         Area
+=============  ================  ========
+``source``     99.06 x 28.03     2,777 um2
+``ramp_m``     35.13 x 31.87     1,120 um2
+``ramp_s``     35.13 x 31.87     1,120 um2
+``core``       172.12 x 34.47    5,933 um2
+=============  ================  ========
+
+The generators are ``design/timer/source_layout.tcl``, ``ramp_layout.tcl`` and ``core_layout.tcl``, with the drawing and routing they share in ``draw.tcl``. ``source`` is drawn about its vertical centre line. The master's switch, NAND and inverter are the mirror copies of the slave's, the cascode drain runs down the centre line, and the fixed stack and trim device sit in the two flanks, each split in halves so that both flanks match. The flanks are covered by a metal2 plate tied to ``vdd``, which ``vout_m`` and ``vout_s`` cross on metal4. ``ramp_m`` is the sideways copy of ``ramp_s``. Each has its switches under the capacitor, wired in metal1 and metal2 only.
+
+Note the pin layers when ``core`` is placed. ``vbc`` leaves at the top edge on metal3, ``vout_m`` and ``vout_s`` are on metal4 in the gaps between the cells, and the other pins are on the bottom edge.
+
+Extracted, each ramp node carries 101.5 fF of wiring, within 0.01 fF of the other, of which 93.4 fF lie inside the ramp cell under the capacitor's top plate. No digital net couples more than 0.084 fF into ``vbp``, ``vbt``, ``vbc`` or the source's inner nodes, and each master net's coupling equals its slave twin's within 0.003 fF.
 
 Sign-off figures
 ----------------
 
-SIGNOFF
+The ``ramp`` bench (``benches/ramp.sp``) runs ``source`` and ``ramp_s`` at 0.72, 1.0 and 1.45 times the nominal current. Each ramp runs for 2.9 us from the start edge, long enough to pass 90% of full scale at the low end. ``tapcal measure ramp`` fits a least-squares line between 10 and 90% of full scale (0.09 to 0.81 V) and prints its slope, its value at the start edge (the pedestal) and the largest distance of the ramp from it (the INL). The figures come from ``signoff run signoff/timer.toml`` at commit a50054d on the extracted layout (``build/signoff/timer/spec/ramp/CORNER/post.log``).
+
+=========  =====  ============  =============  ==========
+Corner     Ratio  Slope (V/us)  Pedestal (mV)  INL (% FS)
+=========  =====  ============  =============  ==========
+tt         0.72   0.3776        -1.44          0.0008
+tt         1.0    0.5292        -1.58          0.0014
+tt         1.45   0.7684        -1.79          0.0011
+ss_hot     0.72   0.3405        -0.98          0.0008
+ss_hot     1.0    0.4763        -0.97          0.0014
+ss_hot     1.45   0.6907        -0.93          0.0012
+ff_cold    0.72   0.4217        -1.03          0.0007
+ff_cold    1.0    0.5925        -0.96          0.0013
+ff_cold    1.45   0.8608        -0.85          0.0010
+ss_cold    0.72   0.3363        -0.91          0.0010
+ss_cold    1.0    0.4711        -0.89          0.0017
+ss_cold    1.45   0.6831        -0.83          0.0014
+=========  =====  ============  =============  ==========
+
+The INL is far inside the specification's limit of 0.5% of full scale and the design goal of 0.1%. The extracted slopes lie about 3.4% below the schematic ones at tt, because the extraction adds the wiring of the ramp node, and both ramps carry the same. The loop calibrates the absolute slope.
 
 Open points
 -----------
 
 * Any load on ``vout_s`` changes the slope one for one, and the loop can't see it (the design review, DR16). ``tests/cases/vout_load.sp`` shows 50 fF moving the slope by 2.44% at tt, and the test ``review-case2-load`` stays in as a listed miss until ``buffer_s`` exists.
-* The bias copies in ``benches/source_bias.sp`` stand in for the trim cell. Their own noise and mismatch are not counted here.
+* The bias copies in ``benches/source_bias.sp`` stand in for the trim cell. Their own noise and mismatch are not counted here, and the bias lines recover from an edge's kick in 0.5 to 1.6 us through them. The trim cell sets both.
+* The kit's models change between the 1 and 10 um device tables, so a device between them is predicted less well. The steering switches stay at 1 um for this reason.

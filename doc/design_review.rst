@@ -21,7 +21,7 @@ First review of the plan
      - The gm stage and both window preamps sat straight on ``vout_m``. A 0.9 V ramp in 1.6 µs pulled 0.42 pC of gate charge from them against 1.8 pC into C. The loop calibrates charge, so the slave, which lacks that load, ran 12 to 24% fast. The gm pair alone gave 2.9%, and 20 fF of extra routing on ``vout_m`` gives 1%.
      - serious
      - A sense switch connects ``vout_m`` only after the stop edge, and its far side is held at ``vref`` during the ramp. ``ramp_m`` and ``ramp_s`` are drawn as mirror copies with equal routing, and ``ramp_s`` carries the same switch unused. Since DR18 both ramps take the same shared current, and since DR16 ``buffer_m`` gives the master the same buffer input as the slave.
-     - The shared source's ``tapcal check`` line that ramps the master and then the slave with the same current in successive windows and holds their end voltages within 0.1%. The ``cal`` bench brings ``slope_error`` at every corner.
+     - Partly covered now. ``tapcal check timer`` ramps the master and then the slave with the same current in successive windows and holds their end voltages within 0.1% on the schematic (0.0017% at most). The project's own sign-off row ``master_slave_asymmetry`` holds the mean of both orders within 0.1% on the extracted core (0.0033% at most at the four CI corners, commit a50054d). The ``cal`` bench brings ``slope_error`` at every corner.
    * - DR2
      - A matched mirror of about 490 µm² per device put some 8 pF on a gate driven by 4.5 µS, giving a time constant near 1.8 µs. The next ramp started 200 ns after ``integr`` and saw 41% of the update. A loop model then gave ``ready`` at cycle 11 instead of 4 for g = 0.8, and at cycle 19 for g = 1.6.
      - serious
@@ -46,12 +46,12 @@ First review of the plan
      - The old slope-error table added up to 1.09%, over the specification's 1% limit, and even a root sum plus bounds gave 0.82% against the 0.5% goal. It also left out the MiM ratio term (0.063% rather than 0.05%), the loop residual at the measured cycle and the ``vctrl`` noise. With those the worst case was about 1.4%.
      - serious
      - Random terms are combined as a root sum and systematic terms are added. The gm stage is auto-zeroed and the pedestal bound drops to 0.6 mV. The plan first grew the mirror to about 1,700 µm² per device for a worst case of 0.58%. DR18 then measured separate sources to be worse than that and replaced them with one shared source, and DR25 raised the loop residual. The worst case is now 0.53% (the architecture, section Error budgets).
-     - The shared source's 24-seed kit Monte Carlo of the master-then-slave ramp, whose sigma is printed beside Tapcal's prediction. The ``cal`` bench brings ``slope_error_mismatch`` (12 samples) and Tapcal's budget report compared with the spread of the samples.
+     - Partly covered now. The shared source's 24-seed kit Monte Carlo of the master-then-slave ramp gave 0.0202% against 0.0221% predicted. The ``cal`` bench brings ``slope_error_mismatch`` (12 samples) and Tapcal's budget report compared with the spread of the samples.
    * - DR7
      - The loop returns the master's end-point noise to the slave with a variance weight of g / (2 - g), which is 2 at g = 1.6. The noise sampled on C_int is the gm stage's and not kT/C_int. At g = 1.6 the output noise came to about 0.55 mV, where the old formula gave 0.26 mV.
      - serious
      - The noise bench uses the closed-loop variance with every sigma taken from ``.noise``, and g is kept at 1.2 or below. The formula now also carries the noise of ``buffer_s`` and the trim device's flicker noise (the architecture, section Error budgets).
-     - The shared source's ``tapcal check`` line of its noise at full scale against ``.noise``. The noise bench brings ``noise`` at every corner and one transient run with ``trnoise`` sources compared with the formula.
+     - Partly covered now. ``tapcal check timer`` holds the source's own noise at full scale against ``.noise`` within 20% (0.16 to 0.18 mV at the CI corners, under the 0.25 mV that the source may take). The noise bench brings ``noise`` at every corner and one transient run with ``trnoise`` sources compared with the formula.
    * - DR8
      - g scales as 1/(U_T² C²), so a g of 0.8 at tt falls to about 0.35 at ss_hot and ``ready`` takes 12 to 14 cycles there. The trim pair's slope drops further near the ends of its range.
      - minor
@@ -81,7 +81,7 @@ First review of the plan
      - A mirror of 859 µm² at gm/ID 5.3 needs L near 59 µm. At ss and -40 C it leaves 0.27 V at the mirror input from 1.8 V, and only 0.09 V from 1.62 V.
      - minor
      - The mirror gave way to the shared source after DR18. The source's stack and cascode keep at least 50 mV of saturation margin at ss, -40 C, 1.62 V and 1.45 times nominal current, and so does every device of the bias generators.
-     - ``tapcal size timer`` sizes the shared source for that margin, and its ``tapcal check`` margin lines compare it with ``.op`` at that crossing. The trim path brings the same lines for the bias generators.
+     - Covered now for the source. ``tapcal size timer`` sizes it for 65 mV of margin there, and ``tapcal check timer`` holds every device's simulated margin at 50 mV or more (57 mV for the stack, 66 mV for the trim device and the cascode, commit a50054d). The trim path brings the same lines for the bias generators.
    * - DR14
      - About 40 ngspice processes, 24 of them 50 µs transients, fit in 45 minutes on 8 cores only if one extracted ``cal`` run takes less than about 8 minutes. Nothing measured that time.
      - minor
@@ -136,7 +136,7 @@ The first landed ramp channel was measured with a 24-sample kit Monte Carlo, at 
      - The master and slave channels ran from one bias, each with its own source stack of 1,700 µm². 24 kit Monte Carlo samples at tt gave a slope-ratio sigma of 0.18% at nominal current (0.155% at 1.45 times), which is 0.54% at three sigma against the 0.30% budgeted. The worst case went from 0.58% to about 0.8%. The common gate of both stacks and the mirror input also carried about 25 pF, which the plan meant to settle with a buffer.
      - serious
      - One shared source is steered into either capacitor, and the slave ramps only in measure cycles. Only the two capacitors must then match (0.063% at three sigma). The worst case fell to 0.47%, and is 0.53% since DR25.
-     - The shared source's kit Monte Carlo of the master ramp followed by the slave ramp (24 fixed seeds), whose sigma is printed beside Tapcal's prediction from the MiM mismatch and the switch terms. The ``cal`` bench brings ``slope_error_mismatch``.
+     - Covered now by ``tapcal check timer``. A kit Monte Carlo of the master ramp followed by the slave ramp on the shared source (24 fixed seeds, tt) gave a sigma of 0.0202% against 0.0221% predicted from the MiM mismatch and the switch terms, within the factor of 1.5 allowed (commit a50054d). The ``cal`` bench brings ``slope_error_mismatch``.
 
 Reviews of later changes
 ------------------------
