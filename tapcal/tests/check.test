@@ -217,11 +217,11 @@ test check-bow-1 {the bow of an output conductance matches the hand value} {
 } 0.0048
 
 test check-noise-1 {a noise file that is not the source's fails} -body {
-    tapcal::check::source_noise [file join $cases noise_good.raw] 2
+    tapcal::check::source_noise [noise_deck_file noise_good.raw] 2
 } -returnCodes error -match glob -result {*devices of the source in a plot, not 7}
 
 test check-noise-2 {a noise file with too few plots fails} -body {
-    tapcal::check::source_noise [file join $cases noise_small.raw] 4
+    tapcal::check::source_noise [noise_deck_file noise_small.raw] 4
 } -returnCodes error -match glob -result {*noise plots, not 4}
 
 test check-corners-1 {the headroom corner follows the CI corners, at its own supply} {

@@ -1,7 +1,60 @@
 # Raw files from ngspice, and the end-point noise of the ramp capacitor against hand values
 
+# LINES with line NUMBER (counted from 1) replaced by the lines given, or deleted, as text
+proc noise_edit {lines number args} {
+    set index [expr {$number - 1}]
+    return [join [lreplace $lines $index $index {*}$args] \n]\n
+}
+
+# Garbled copies of the small file, made once under build/tests/noise
+proc noise_edits {} {
+    global noise_edited
+    if {[info exists noise_edited]} {
+        return
+    }
+    set small [tapcal::read_file [noise_deck_file noise_small.raw]]
+    set lines [lrange [split $small \n] 0 end-1]
+    if {[llength $lines] != 24 || [lrange $lines 5 6] ne {{No. Variables: 3} {No. Points: 3}}} {
+        error "noise_small.raw is not the plot of 3 variables and 3 points in 24 lines that the edits expect"
+    }
+    set value [lindex $lines 18]
+
+    # line 19 is the second value of point 1, and line 23 the last value of the file
+    set edits [dict create \
+        noise_points_short [noise_edit $lines 7 {No. Points: 4}]$small \
+        noise_points_long [noise_edit $lines 7 {No. Points: 2}] \
+        noise_values_short [noise_edit $lines 18] \
+        noise_values_long [noise_edit $lines 18 [lindex $lines 17] [lindex $lines 17]] \
+        noise_variables [noise_edit $lines 6 {No. Variables: 4}] \
+        noise_garbled [noise_edit $lines 19 [string replace $value 14 14 x]] \
+        noise_nan [noise_edit $lines 19 \tnan] \
+        noise_inf [noise_edit $lines 19 \tinf] \
+        noise_comma [noise_edit $lines 19 $value,0.000000000000000e+00] \
+        noise_header [join [lrange $lines 0 7] \n]\n \
+        noise_truncated [join [lrange $lines 0 19] \n]\n \
+        noise_inside [join [lrange $lines 0 21] \n]\n \
+        noise_cut [join [lrange $lines 0 21] \n]\n[string range [lindex $lines 22] 0 8] \
+        noise_empty {}]
+
+    set folder [tapcal::path build tests noise]
+    file delete -force $folder
+    dict for {name text} $edits {
+        tapcal::write_file [file join $folder $name.raw] $text
+    }
+    set noise_edited 1
+}
+
+# The deck's own files come from its run folder, and every other name from build/tests/noise
+proc noise_path {name} {
+    if {$name in {noise_good.raw noise_small.raw noise_binary.raw noise_complex.raw}} {
+        return [noise_deck_file $name]
+    }
+    noise_edits
+    return [tapcal::path build tests noise $name]
+}
+
 proc noise_read {name} {
-    tapcal::noise::read_raw [file join $::cases $name]
+    tapcal::noise::read_raw [noise_path $name]
 }
 
 # Frequency and PSD (A^2/Hz) of a noise plot whose output is a current into 1 ohm
@@ -63,7 +116,7 @@ proc noise_reference {frequencies psd time capacitance} {
 
 # Reading
 
-test noise-read-1 {the committed ngspice file holds its noise plot and the appended total} {
+test noise-read-1 {the good file holds its noise plot and the appended total} {
     set plots [noise_read noise_good.raw]
     lassign $plots spectrum total
     list [llength $plots] [dict get $spectrum name] [dict get $spectrum variables] \
@@ -77,91 +130,68 @@ test noise-read-2 {the small file reads with exactly No. Points and No. Variable
     list [dict get $plot values frequency] [dict get $plot values onoise.m.x2.msky130_fd_pr__pfet_01v8]
 } {{10.0 100.0 1000.0} {1.033392080366202e-12 3.289406746464236e-13 1.105994801261297e-13}}
 
-# ngspice writes the files again here and they must match the committed ones
-test noise-read-3 {the committed files are what ngspice writes now} {
-    set deck [tapcal::ngspice::deck [file join $cases noise_deck.sp] [tapcal::kit::header [tapcal::kit::corner tt]]]
-    tapcal::ngspice::run case_noise_deck $deck
-    set differ {}
-    foreach name {noise_good.raw noise_small.raw} {
-        set fresh [tapcal::noise::read_raw [tapcal::path build runs case_noise_deck $name]]
-        set committed [noise_read $name]
-        foreach new $fresh old $committed {
-            if {[dict get $new variables] ne [dict get $old variables]} {
-                lappend differ "$name: variables"
-                continue
-            }
-            foreach variable [dict get $new variables] {
-                foreach a [dict get $new values $variable] b [dict get $old values $variable] {
-                    if {$a eq "" || $b eq "" || abs($a - $b) > 1e-9 * abs($b)} {
-                        lappend differ "$name: $variable"
-                        break
-                    }
-                }
-            }
-        }
+test noise-read-3 {the deck writes all four of its files} {
+    lmap name {noise_good.raw noise_small.raw noise_binary.raw noise_complex.raw} {
+        file isfile [noise_deck_file $name]
     }
-    foreach name {noise_complex.raw noise_binary.raw} {
-        set file [tapcal::path build runs case_noise_deck $name]
-        if {![file isfile $file]} {
-            lappend differ "$name: not written"
-        }
-    }
-    set differ
-} {}
+} {1 1 1 1}
 
 test noise-read-4 {a missing file fails} -body {
     noise_read noise_missing.raw
-} -returnCodes error -result {tests/cases/noise_missing.raw: no such file}
+} -returnCodes error -result {build/tests/noise/noise_missing.raw: no such file}
 
 test noise-read-5 {an empty file has no plot} -body {
     noise_read noise_empty.raw
-} -returnCodes error -result {tests/cases/noise_empty.raw: no plot}
+} -returnCodes error -result {build/tests/noise/noise_empty.raw: no plot}
 
 test noise-read-6 {fewer points than No. Points fail where the plot ends} -body {
     noise_read noise_points_short.raw
-} -returnCodes error -result {tests/cases/noise_points_short.raw:23: the values hold 3 points, and No. Points is 4}
+} -returnCodes error -result {build/tests/noise/noise_points_short.raw:23: the values hold 3 points, and No. Points is 4}
 
 test noise-read-7 {more points than No. Points fail at the extra point} -body {
     noise_read noise_points_long.raw
-} -returnCodes error -result {tests/cases/noise_points_long.raw:21: more points than No. Points (2)}
+} -returnCodes error -result {build/tests/noise/noise_points_long.raw:21: more points than No. Points (2)}
 
 test noise-read-8 {a point short of a value fails at its line} -body {
     noise_read noise_values_short.raw
-} -returnCodes error -result {tests/cases/noise_values_short.raw:17: No. Variables is 3, and point 1 has 2}
+} -returnCodes error -result {build/tests/noise/noise_values_short.raw:17: No. Variables is 3, and point 1 has 2}
 
 test noise-read-9 {a point with an extra value fails at the value} -body {
     noise_read noise_values_long.raw
-} -returnCodes error -result {tests/cases/noise_values_long.raw:20: point 1 has more values than No. Variables (3)}
+} -returnCodes error -result {build/tests/noise/noise_values_long.raw:20: point 1 has more values than No. Variables (3)}
 
 test noise-read-10 {fewer variables listed than No. Variables fail} -body {
     noise_read noise_variables.raw
-} -returnCodes error -result {tests/cases/noise_variables.raw:12: 3 variables are listed, and No. Variables is 4}
+} -returnCodes error -result {build/tests/noise/noise_variables.raw:12: 3 variables are listed, and No. Variables is 4}
 
 test noise-read-11 {a value that is not a finite real number fails with its line} {
     lmap name {noise_garbled.raw noise_nan.raw noise_inf.raw noise_comma.raw} {
-        catch {noise_read $name} message
+        set file [noise_path $name]
+        catch {tapcal::noise::read_raw $file} message
         set message
     }
-} {{tests/cases/noise_garbled.raw:19: '3.28940674646x236e-13' is not a real number} {tests/cases/noise_nan.raw:19: 'nan' is not a real number} {tests/cases/noise_inf.raw:19: 'inf' is not a real number} {tests/cases/noise_comma.raw:19: '3.289406746464236e-13,0.000000000000000e+00' is not a real number}}
+} {{build/tests/noise/noise_garbled.raw:19: '3.28940674646x236e-13' is not a real number} {build/tests/noise/noise_nan.raw:19: 'nan' is not a real number} {build/tests/noise/noise_inf.raw:19: 'inf' is not a real number} {build/tests/noise/noise_comma.raw:19: '3.289406746464236e-13,0.000000000000000e+00' is not a real number}}
 
 test noise-read-12 {a complex plot written by ngspice fails at its flags} -body {
     noise_read noise_complex.raw
-} -returnCodes error -result {tests/cases/noise_complex.raw:5: plot 'AC Analysis' is complex, and only real plots are read}
+} -returnCodes error -result {build/runs/case_noise_deck/noise_complex.raw:5: plot 'AC Analysis' is complex, and only real plots are read}
 
 test noise-read-13 {a binary file written by ngspice fails} -body {
     noise_read noise_binary.raw
-} -returnCodes error -result {tests/cases/noise_binary.raw:12: binary values, so the file must be written with 'set filetype=ascii'}
+} -returnCodes error -result {build/runs/case_noise_deck/noise_binary.raw:12: binary values, so the file must be written with 'set filetype=ascii'}
 
 test noise-read-14 {truncated files fail, wherever they are cut} {
     lmap name {noise_header.raw noise_truncated.raw noise_inside.raw noise_cut.raw} {
-        catch {noise_read $name} message
+        set file [noise_path $name]
+        catch {tapcal::noise::read_raw $file} message
         set message
     }
-} {{tests/cases/noise_header.raw:8: the file ends before the values of the plot that starts on line 1} {tests/cases/noise_truncated.raw:19: the file ends after 2 of 3 points} {tests/cases/noise_inside.raw:22: the file ends inside point 2} {tests/cases/noise_cut.raw:23: the last line has no end, so the file is truncated}}
+} {{build/tests/noise/noise_header.raw:8: the file ends before the values of the plot that starts on line 1} {build/tests/noise/noise_truncated.raw:19: the file ends after 2 of 3 points} {build/tests/noise/noise_inside.raw:22: the file ends inside point 2} {build/tests/noise/noise_cut.raw:23: the last line has no end, so the file is truncated}}
 
 test noise-read-15 {every failure is a Tapcal error} {
     lmap name {noise_missing.raw noise_empty.raw noise_complex.raw noise_cut.raw} {
-        catch {noise_read $name} message options
+        set file [noise_path $name]
+        catch {tapcal::noise::read_raw $file} message options
         dict get $options -errorcode
     }
 } {TAPCAL TAPCAL TAPCAL TAPCAL}

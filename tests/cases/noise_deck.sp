@@ -1,5 +1,5 @@
-* Drain current noise of two pfets into a noiseless 1 ohm load, for the raw files of noise.test
-* noise-read-3 runs it in build/runs/case_noise_deck. The garbled raw files are edited copies of noise_small.raw.
+* Drain current noise of two pfets into a noiseless 1 ohm load, written as raw files for the tests
+* noise_deck_file in tapcal/tests/helpers.tcl runs it once a suite run, in build/runs/case_noise_deck. noise.test edits its garbled files from noise_small.raw.
 Vdd vdd 0 {vdd}
 Vin gate 0 dc 0.9 ac 1
 Vbias bias 0 1.0
