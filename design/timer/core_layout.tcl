@@ -62,9 +62,7 @@ proc core::build {params} {
     variable track_pitch
     variable port_depth
 
-    source $params
-    if {![info exists cell]} {error "$params does not set cell"}
-    draw::start $cell
+    draw::begin $params {cell}
 
     set cells [dict create]
     foreach name {ramp_m source ramp_s} {

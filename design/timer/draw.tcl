@@ -79,6 +79,21 @@ proc draw::via3 {x y} {
 
 # Magic names a cell after the whole path it is saved to, so we work inside
 # build/mag and clear this cell's files first, which load would read back.
+# A parameter file read into the caller, the names it must set checked, its sizes rounded
+# and its cell opened
+proc draw::begin {params names} {
+    uplevel 1 [list source $params]
+    foreach name $names {
+        if {![uplevel 1 [list info exists $name]]} {
+            error "$params does not set $name"
+        }
+    }
+    if {"size" in $names} {
+        uplevel 1 {draw::round_sizes size}
+    }
+    start [uplevel 1 {set cell}]
+}
+
 proc draw::start {cell} {
     variable grid
     variable prefix $cell

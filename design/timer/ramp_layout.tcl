@@ -51,12 +51,7 @@ proc ramp::build {params} {
     variable pin_gap
     variable pin_pitch
 
-    source $params
-    foreach name {cell mirror size} {
-        if {![info exists $name]} {error "$params does not set $name"}
-    }
-    draw::round_sizes size
-    draw::start $cell
+    draw::begin $params {cell mirror size}
 
     set table [dict create]
     foreach {name kind width length nets gate} $devices {

@@ -109,12 +109,7 @@ proc source::build {params} {
     variable tie_pitch
     variable ports
 
-    source $params
-    foreach name {cell mirror size} {
-        if {![info exists $name]} {error "$params does not set $name"}
-    }
-    draw::round_sizes size
-    draw::start $cell
+    draw::begin $params {cell mirror size}
 
     set table [dict create]
     foreach {name kind width length row orient nets gate} $devices {

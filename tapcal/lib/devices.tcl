@@ -227,8 +227,35 @@ proc tapcal::devices::write_table {corner folder} {
     }
 }
 
-# The rows of one polarity and table width of a corner, read once. The grid values are
-# kept as written, and a line may hold digits, signs, points, exponents and commas only.
+# The rows of a table file below its header, as written. Each must have its length, its
+# polarity and width, no blanks, and a finite number in every field after the first.
+proc tapcal::devices::read_rows {file polarity width size what} {
+    if {![file isfile $file]} {
+        tapcal::fail "[tapcal::relative $file]: no $what; run tapcal devices first"
+    }
+    set rows {}
+    set number 1
+    foreach line [lrange [split [string trim [tapcal::read_file $file]] \n] 1 end] {
+        incr number
+        set row [split $line ,]
+        if {[llength $row] != $size || [lindex $row 0] ne $polarity || [lindex $row 2] ne $width
+                || [regexp {\s} $line]} {
+            tapcal::fail "[tapcal::relative $file]:$number: can't read '$line'"
+        }
+        foreach value [lrange $row 1 end] {
+            if {![tapcal::is_number $value]} {
+                tapcal::fail "[tapcal::relative $file]:$number: '$value' is not a number"
+            }
+        }
+        lappend rows $row
+    }
+    if {![llength $rows]} {
+        tapcal::fail "[tapcal::relative $file]: no rows"
+    }
+    return $rows
+}
+
+# The rows of one polarity and table width of a corner, read once
 proc tapcal::devices::load {corner polarity width} {
     variable tables
     variable fields
@@ -237,28 +264,8 @@ proc tapcal::devices::load {corner polarity width} {
         return
     }
     set file [file_of $corner $polarity $width]
-    if {![file isfile $file]} {
-        tapcal::fail "[tapcal::relative $file]: no device table; run tapcal devices first"
-    }
-    set size [expr {6 + [llength $fields]}]
-    set start [string length $polarity,]
-    set number 1
-    foreach line [lrange [split [string trim [tapcal::read_file $file]] \n] 1 end] {
-        incr number
-        set row [split $line ,]
-        if {[llength $row] != $size || [lindex $row 0] ne $polarity || [lindex $row 2] ne $width
-                || [regexp {[^-+0-9.eE,]} [string range $line $start end]]} {
-            tapcal::fail "[tapcal::relative $file]:$number: can't read '$line'"
-        }
-        foreach value [lrange $row 1 end] {
-            if {![string is double -strict $value]} {
-                tapcal::fail "[tapcal::relative $file]:$number: '$value' is not a number"
-            }
-        }
+    foreach row [read_rows $file $polarity $width [expr {6 + [llength $fields]}] "device table"] {
         lappend tables($name,[join [lrange $row 0 4] ,]) [lrange $row 5 end]
-    }
-    if {$number < 2} {
-        tapcal::fail "[tapcal::relative $file]: no rows"
     }
     set tables($name,$polarity,$width) 1
 }
@@ -533,26 +540,8 @@ proc tapcal::devices::load_noise {corner polarity width} {
         return
     }
     set file [noise_file_of $corner $polarity $width]
-    if {![file isfile $file]} {
-        tapcal::fail "[tapcal::relative $file]: no noise table; run tapcal devices first"
-    }
-    set size [expr {5 + [llength $noise_frequencies]}]
-    set number 1
-    foreach line [lrange [split [string trim [tapcal::read_file $file]] \n] 1 end] {
-        incr number
-        set row [split $line ,]
-        if {[llength $row] != $size || [lindex $row 0] ne $polarity || [lindex $row 2] ne $width} {
-            tapcal::fail "[tapcal::relative $file]:$number: can't read '$line'"
-        }
-        foreach value [lrange $row 1 end] {
-            if {![tapcal::is_number $value]} {
-                tapcal::fail "[tapcal::relative $file]:$number: '$value' is not a number"
-            }
-        }
+    foreach row [read_rows $file $polarity $width [expr {5 + [llength $noise_frequencies]}] "noise table"] {
         lappend noise_tables($name,$polarity,$width,[lindex $row 1]) [lrange $row 4 end]
-    }
-    if {$number < 2} {
-        tapcal::fail "[tapcal::relative $file]: no rows"
     }
     set noise_tables($name,$polarity,$width) 1
 }

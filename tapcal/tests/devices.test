@@ -125,3 +125,14 @@ test devices-current-2 {the current falls with body bias and rises with drain vo
     list [expr {[tapcal::devices::current_at $corner pfet 20 1.0 0.2 0.45 10] < $plain}] \
         [expr {[tapcal::devices::current_at $corner pfet 20 1.0 0.4 0.0 10] > $plain}]
 } {1 1}
+
+test devices-table-1 {a device table with a value that is not finite fails with its line} -body {
+    set corner [dict create name garbled]
+    file mkdir [tapcal::path build devices]
+    file copy -force [file join $cases device_table_inf.csv] [tapcal::devices::file_of $corner pfet 10]
+    tapcal::devices::load $corner pfet 10
+} -returnCodes error -match glob -result {*garbled_pfet_w10.csv:3: 'Inf' is not a number}
+
+test devices-table-2 {a missing device table fails, naming it} -body {
+    tapcal::devices::load [dict create name nokit_corner] pfet 10
+} -returnCodes error -match glob -result {*nokit_corner_pfet_w10.csv: no device table; run tapcal devices first}
