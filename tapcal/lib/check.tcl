@@ -3,6 +3,7 @@
 namespace eval tapcal::check {
     variable ratios {0.72 1.0 1.45}
     variable seeds 24
+    variable spectrum_points {psd_100hz 100 psd_10khz 1e4 psd_100khz 1e5}
 
     # Tolerance of each kind of figure: relative, absolute, a ratio either way, a bound that
     # the simulation must stay under where nothing is predicted, or a floor that it must
@@ -17,6 +18,7 @@ namespace eval tapcal::check {
         slope      {rel 0.03}
         pedestal   {abs 0.3e-3}
         noise      {rel 0.20}
+        psd        {ratio 1.5}
         sigma      {ratio 1.5}
         inl        {bound 0.01}
         match      {bound 0.1}
@@ -206,6 +208,8 @@ proc tapcal::check::predictions {spec sizes corner ratios} {
         dict set point slope [expr {[dict get $point current] / $capacitance}]
         dict set point pedestal [pedestal $spec $sizes $corner $point]
         dict set point inl [bow $spec $point]
+        set reset [tapcal::noise::reset $capacitance [dict get $corner temp]]
+        dict set point vout_rms [expr {hypot([dict get $point noise], $reset)}]
         lappend rows $ratio $point
     }
     return $rows
@@ -270,6 +274,7 @@ proc tapcal::check::command {arguments} {
     variable figures
     variable seeds
     variable kinds
+    variable spectrum_points
     set spec [tapcal::block_spec check $arguments]
     dict set kinds full_scale [list bound [dict get $spec src_noise]]
     set sizes [tapcal::size::read]
@@ -290,6 +295,7 @@ proc tapcal::check::command {arguments} {
         lappend jobs check_op_$label [tapcal::ngspice::deck [tapcal::path benches source_op.sp] $header]
         set deck [tapcal::ngspice::deck [tapcal::path benches source_noise.sp] $header]
         lappend jobs check_noise_$label [string map [list {$CALIBRATED} $calibrated($label)] $deck]
+        lappend jobs check_bench_$label [tapcal::ngspice::deck [tapcal::path benches noise.sp] $header]
         lappend jobs check_ramp_$label [tapcal::ngspice::deck [tapcal::path benches ramp.sp] $header]
         lappend jobs check_core_$label [tapcal::ngspice::deck [tapcal::path benches core_ramp.sp] $header]
     }
@@ -339,6 +345,24 @@ proc tapcal::check::command {arguments} {
             lappend rows [row $label full_scale full_scale $calibrated($label) {} $noise($calibrated($label))]
         }
         array unset noise
+
+        # the current's density at three frequencies, and the noise bench's figure with the reset
+        foreach ratio $ratios spectrum [lrange $spectra 0 2] {
+            lassign $spectrum frequencies psd
+            set point [dict get $predicted $ratio]
+            foreach {figure frequency} $spectrum_points {
+                set value [tapcal::noise::at $tapcal::devices::noise_frequencies [dict get $point psd] $frequency]
+                lappend rows [row $label $figure psd $ratio $value [tapcal::noise::at $frequencies $psd $frequency]]
+            }
+        }
+        set folder [tapcal::path build runs check_bench_$label]
+        set bench [tapcal::noise::bench [file join $folder run.log] [file join $folder noise.raw] $period]
+        if {[llength $bench] != [llength $ratios]} {
+            tapcal::fail "build/runs/check_bench_$label: [llength $bench] noise plots, not [llength $ratios]"
+        }
+        foreach ratio $ratios result $bench {
+            lappend rows [row $label vout_rms noise $ratio [dict get $predicted $ratio vout_rms] [dict get $result total]]
+        }
 
         # master then slave with the same current, and the mean of both orders
         set values [tapcal::ngspice::values [dict get $logs check_core_$label] build/runs/check_core_$label/run.log {match_pct asymmetry_pct}]
@@ -416,4 +440,7 @@ proc tapcal::check::print {rows} {
     }
     puts "The INL predicted is the bow from the source's output conductance alone. The simulated INL is held under a"
     puts "bound, a tenth of the design goal of 0.1% FS, because the switches on the ramp node add more."
+    puts "The predicted noise density takes the fixed stack as one device of twice the length. Above about 1 MHz the"
+    puts "stack's middle node lets the upper device's own noise through, which the prediction leaves out, so the density"
+    puts "rows stop at 100 kHz and the integrated rows carry that part of the difference."
 }

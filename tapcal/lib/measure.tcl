@@ -122,35 +122,66 @@ proc tapcal::measure::fit {points} {
 }
 
 proc tapcal::measure::command {arguments} {
-    if {[lindex $arguments 0] ne "ramp"} {
-        tapcal::fail "usage: tapcal measure ramp ?-fullscale V? FILE ..."
+    switch -- [lindex $arguments 0] {
+        ramp {
+            ramp_command [lrange $arguments 1 end]
+        }
+        noise {
+            noise_command [lrange $arguments 1 end]
+        }
+        default {
+            tapcal::fail "usage: tapcal measure ramp ?-fullscale V? FILE ... | noise ?-time S? LOG RAW"
+        }
     }
-    set arguments [lrange $arguments 1 end]
+}
 
-    # options
-    set fullscale 0.9
-    while {[set status [cmdline::getopt arguments {fullscale.arg} option value]] != 0} {
+# A positive number given to an option, which must not be missing
+proc tapcal::measure::option {arguments name default} {
+    upvar 1 $arguments list
+    set result $default
+    while {[set status [cmdline::getopt list [list $name.arg] option value]] != 0} {
         if {$status > 0} {
-            set fullscale $value
-        } elseif {$option eq "fullscale"} {
-            tapcal::fail "option '-fullscale' needs a value"
+            set result $value
+        } elseif {$option eq $name} {
+            tapcal::fail "option '-$name' needs a value"
         } else {
             tapcal::fail "unknown option '-$option'"
         }
     }
-    if {![tapcal::is_number $fullscale] || $fullscale <= 0} {
-        tapcal::fail "-fullscale '$fullscale' is not a positive number"
+    if {![tapcal::is_number $result] || $result <= 0} {
+        tapcal::fail "-$name '$result' is not a positive number"
     }
+    return $result
+}
+
+proc tapcal::measure::ramp_command {arguments} {
+    set fullscale [option arguments fullscale 0.9]
     if {![llength $arguments]} {
         tapcal::fail "no ramp file given"
     }
-
     foreach file $arguments {
         lassign [read_waves $file] time run ramp
         set result [ramp $time $run $ramp $fullscale [tapcal::relative [file normalize $file]]]
         puts "* [file tail $file]"
         foreach name {slope_v_per_us pedestal_mv inl_pct} {
             puts [format "%s = %.6g" $name [dict get $result $name]]
+        }
+    }
+}
+
+# The noise bench's figures, in mV. T is the timer's full-scale time unless given.
+proc tapcal::measure::noise_command {arguments} {
+    set spec [tapcal::load_spec timer]
+    set time [option arguments time [expr {[dict get $spec count] * [dict get $spec tclk]}]]
+    if {[llength $arguments] != 2} {
+        tapcal::fail "usage: tapcal measure noise ?-time S? LOG RAW"
+    }
+    lassign $arguments log raw
+    set plot 0
+    foreach result [tapcal::noise::bench [file normalize $log] [file normalize $raw] $time] {
+        puts "* noise plot [incr plot]"
+        foreach {name key} {current_mv current reset_mv reset vout_rms_mv total} {
+            puts [format "%s = %.6g" $name [expr {[dict get $result $key] * 1e3}]]
         }
     }
 }

@@ -296,3 +296,70 @@ proc tapcal::noise::endpoint {frequencies psd time capacitance {lobes 40}} {
     set sum [expr {$sum + $tail / (2.0 * ($pi * $time) ** 2)}]
     return [expr {$time / $capacitance * sqrt($sum)}]
 }
+
+# Output noise of the noise bench at full scale, one dict for each plot of its raw file:
+# the shared current's noise weighted by the integrate-and-dump response over T, the
+# reset's sqrt(kT/C), and both together, all in volts. The bench's log prints the ramp
+# node's capacitance (ramp_c_pf) and the temperature (temp_c) once for each plot, in the
+# order of the plots. Hsense makes onoise_spectrum the current's density at 1 V/A.
+proc tapcal::noise::bench {log raw time} {
+    set where [tapcal::relative $log]
+    set printed [tapcal::ngspice::values [tapcal::read_file $log] $where {ramp_c_pf temp_c}]
+    set plots [read_raw $raw]
+    foreach name {ramp_c_pf temp_c} {
+        set count [llength [dict get $printed $name]]
+        if {$count != [llength $plots]} {
+            tapcal::fail "$where: $count values of $name for [llength $plots] noise plots in [tapcal::relative $raw]"
+        }
+    }
+    set result {}
+    foreach plot $plots capacitance [dict get $printed ramp_c_pf] temperature [dict get $printed temp_c] {
+        set values [dict get $plot values]
+        foreach name {frequency onoise_spectrum} {
+            if {![dict exists $values $name]} {
+                tapcal::fail "[tapcal::relative $raw]: the plot '[dict get $plot name]' has no $name"
+            }
+        }
+        if {$capacitance <= 0} {
+            tapcal::fail "$where: ramp_c_pf = $capacitance is not positive"
+        }
+        if {$temperature <= -273.15} {
+            tapcal::fail "$where: temp_c = $temperature is not above absolute zero"
+        }
+        set capacitance [expr {$capacitance * 1e-12}]
+        set psd [lmap value [dict get $values onoise_spectrum] {expr {$value * $value}}]
+        if {[catch {endpoint [dict get $values frequency] $psd $time $capacitance} current options]} {
+            if {[dict get $options -errorcode] ne "TAPCAL"} {
+                return -options $options $current
+            }
+            tapcal::fail "[tapcal::relative $raw]: plot [expr {[llength $result] + 1}]: $current"
+        }
+        set reset [reset $capacitance $temperature]
+        lappend result [dict create current $current reset $reset total [expr {hypot($current, $reset)}] \
+            capacitance $capacitance temperature $temperature]
+    }
+    return $result
+}
+
+# rms of kT/C, temperature in degrees Celsius
+proc tapcal::noise::reset {capacitance temperature} {
+    return [expr {sqrt(1.380649e-23 * ($temperature + 273.15) / $capacitance)}]
+}
+
+# PSD at one frequency inside the spectrum, interpolated as endpoint does. A grid point
+# within rounding gives its own value.
+proc tapcal::noise::at {frequencies psd frequency} {
+    foreach point $frequencies value $psd {
+        if {abs($frequency / $point - 1.0) < 1e-9} {
+            return $value
+        }
+    }
+    for {set i 1} {$i < [llength $frequencies]} {incr i} {
+        set a [lindex $frequencies $i-1]
+        set b [lindex $frequencies $i]
+        if {$frequency > $a && $frequency < $b} {
+            return [density $a $b [lindex $psd $i-1] [lindex $psd $i] $frequency]
+        }
+    }
+    tapcal::fail "$frequency Hz lies outside the spectrum, [lindex $frequencies 0] to [lindex $frequencies end] Hz"
+}

@@ -11,7 +11,9 @@ namespace eval tapcal {
   layout BLOCK ?-sizes FILE?  Magic layouts under build/mag and build/gds, from another size file if given
   check BLOCK                 every prediction beside ngspice at every corner
   measure ramp ?-fullscale V? FILE ...
-                              slope, pedestal and INL of ramps written by wrdata}
+                              slope, pedestal and INL of ramps written by wrdata
+  measure noise ?-time S? LOG RAW
+                              output noise at full scale from the noise bench's log and raw file}
 }
 
 proc tapcal::main {argv} {

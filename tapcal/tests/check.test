@@ -68,7 +68,7 @@ test check-within-7 {every kind passes exactly at its limit and fails just past 
             [tapcal::check::within $kind $predicted [expr {$below - 1e-9 * abs($below)}]]
     }
     set results
-} {current 1 1 1 0 0 gm 1 1 1 0 0 gds 1 1 1 0 0 voltage 1 1 1 0 0 margin 1 1 1 0 0 headroom 1 1 1 0 0 slope 1 1 1 0 0 pedestal 1 1 1 0 0 noise 1 1 1 0 0 sigma 1 1 1 0 0 inl 1 1 1 0 0 match 1 1 1 0 0 full_scale 1 1 1 0 0 saturation 1 1 1 1 0}
+} {current 1 1 1 0 0 gm 1 1 1 0 0 gds 1 1 1 0 0 voltage 1 1 1 0 0 margin 1 1 1 0 0 headroom 1 1 1 0 0 slope 1 1 1 0 0 pedestal 1 1 1 0 0 noise 1 1 1 0 0 psd 1 1 1 0 0 sigma 1 1 1 0 0 inl 1 1 1 0 0 match 1 1 1 0 0 full_scale 1 1 1 0 0 saturation 1 1 1 1 0}
 
 test check-within-8 {a relative figure with a prediction of zero fails, even when the simulation is zero too} {
     list [tapcal::check::within current 0.0 0.0] [tapcal::check::within current 0.0 1e-9] \

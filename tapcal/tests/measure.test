@@ -198,3 +198,198 @@ test measure-command-5 {a full scale of 1 V moves the window and keeps the slope
 slope_v_per_us = 0.7
 pedestal_mv = *
 inl_pct = *}}
+
+# Noise bench
+
+# A raw file as the noise bench writes it, one plot for each white PSD (A^2/Hz), with COUNT points
+# at 2 a decade from 10 Hz, so 10 Hz to 1 GHz by default
+proc bench_raw {name psds {vector onoise_spectrum} {count 17}} {
+    set text ""
+    foreach psd $psds {
+        append text "Title: * Noise bench: end-point noise of the slave ramp at full scale, from source and ramp_s\n" \
+            "Plotname: Noise Spectral Density Curves\n" "Flags: real\n" "No. Variables: 2\n" \
+            "No. Points: $count\n" "Variables:\n" "\t0\tfrequency\tfrequency grid=3\n" \
+            "\t1\t$vector\tvoltage-density\n" "Values:\n"
+        for {set i 0} {$i < $count} {incr i} {
+            append text [format " %d\t%.15e\n\t%.15e\n\n" $i [expr {10.0 * 10.0 ** ($i / 2.0)}] [expr {sqrt($psd)}]]
+        }
+    }
+    set file [tapcal::path build tests noise_bench $name.raw]
+    tapcal::write_file $file $text
+    return $file
+}
+
+# A log with each name = value pair on its own line, after a line of ngspice's that holds '=' too
+proc bench_log {name values} {
+    set lines {{Doing analysis at TEMP = 27.000000 and TNOM = 27.000000}}
+    foreach {key value} $values {
+        lappend lines "$key = $value"
+    }
+    set file [tapcal::path build tests noise_bench $name.log]
+    tapcal::write_file $file [join $lines \n]\n
+    return $file
+}
+
+# Error code and message, or passes
+proc bench_outcome {log raw} {
+    if {[catch {tapcal::noise::bench $log $raw 1.6e-6} message options]} {
+        return "[dict get $options -errorcode]: $message"
+    }
+    return passes
+}
+
+# Figures of one plot against sqrt(S T / 2) / C, sqrt(k T / C) and their root sum of squares at
+# T = 1.6 us. The band from 10 Hz to 1 GHz misses 2 T f1 + 1 / (pi^2 T f2) = 9.5e-5 of the white
+# variance, and that share is the current's tolerance.
+proc bench_check {result psd picofarads celsius} {
+    set pi [expr {acos(-1.0)}]
+    set capacitance [expr {$picofarads * 1e-12}]
+    set current [expr {sqrt($psd * 1.6e-6 / 2.0) / $capacitance}]
+    set reset [expr {sqrt(1.380649e-23 * ($celsius + 273.15) / $capacitance)}]
+    set tails [expr {2.0 * 1.6e-6 * 10 + 1.0 / ($pi ** 2 * 1.6e-6 * 1e9)}]
+    lassign [lmap name {current reset total} {dict get $result $name}] current_found reset_found total_found
+    list [expr {abs($current_found / $current - 1.0) < $tails}] [expr {abs($reset_found / $reset - 1.0) < 1e-12}] \
+        [expr {abs($total_found / hypot($current_found, $reset_found) - 1.0) < 1e-12}]
+}
+
+# S = 1e-25 A^2/Hz into 2 pF at 27 C: sqrt(S T / 2) / C = 141.42 uV, sqrt(k T / C) = 45.52 uV,
+# and 148.57 uV together
+test measure-noise-1 {a white PSD: current, reset and total against their hand values} {
+    set results [tapcal::noise::bench [bench_log white {temp_c 27 ramp_c_pf 2}] [bench_raw white 1e-25] 1.6e-6]
+    set result [lindex $results 0]
+    list [llength $results] {*}[lmap name {current reset total} {format %.4g [expr {[dict get $result $name] * 1e3}]}] \
+        {*}[bench_check $result 1e-25 2 27]
+} {1 0.1414 0.04552 0.1486 1 1 1}
+
+# The second plot, S = 9e-25 A^2/Hz into 4 pF at 125 C, gives 212.13, 37.07 and 215.35 uV
+test measure-noise-2 {two plots with their own C and temperature give their own figures, in either order} {
+    set first {1e-25 2 27}
+    set second {9e-25 4 125}
+    set outcome {}
+    foreach {name plots} [list forward [list $first $second] backward [list $second $first]] {
+        set values {}
+        foreach plot $plots {
+            lassign $plot psd picofarads celsius
+            lappend values temp_c $celsius ramp_c_pf $picofarads
+        }
+        set raw [bench_raw $name [lmap plot $plots {lindex $plot 0}]]
+        set results [tapcal::noise::bench [bench_log $name $values] $raw 1.6e-6]
+        lappend outcome $name [llength $results]
+        foreach result $results plot $plots {
+            lappend outcome [format %.4g [expr {[dict get $result total] * 1e3}]] {*}[bench_check $result {*}$plot]
+        }
+    }
+    set outcome
+} {forward 2 0.1486 1 1 1 0.2153 1 1 1 backward 2 0.2153 1 1 1 0.1486 1 1 1}
+
+test measure-noise-3 {ramp_c_pf = 0 fails, naming the log, and 1e-6 pF passes} {
+    set raw [bench_raw white 1e-25]
+    list [bench_outcome [bench_log c_zero {temp_c 27 ramp_c_pf 0}] $raw] \
+        [bench_outcome [bench_log c_small {temp_c 27 ramp_c_pf 1e-6}] $raw]
+} {{TAPCAL: build/tests/noise_bench/c_zero.log: ramp_c_pf = 0.0 is not positive} passes}
+
+test measure-noise-4 {temp_c = -273.15 fails, naming the log, and -273.14 passes} -body {
+    set raw [bench_raw white 1e-25]
+    list [bench_outcome [bench_log kelvin_zero {temp_c -273.15 ramp_c_pf 2}] $raw] \
+        [bench_outcome [bench_log kelvin_above {temp_c -273.14 ramp_c_pf 2}] $raw]
+} -match glob -result {{TAPCAL: build/tests/noise_bench/kelvin_zero.log: temp_c = -273.15 *} passes}
+
+test measure-noise-5 {one value more or fewer than the noise plots fails, for either name} {
+    set raw [bench_raw pair {1e-25 9e-25}]
+    lmap {name values} {
+        temp_more {temp_c 27 ramp_c_pf 2 temp_c 27 ramp_c_pf 2 temp_c 27}
+        temp_fewer {temp_c 27 ramp_c_pf 2 ramp_c_pf 2}
+        c_more {temp_c 27 ramp_c_pf 2 temp_c 27 ramp_c_pf 2 ramp_c_pf 2}
+        c_fewer {temp_c 27 ramp_c_pf 2 temp_c 27}
+        pair {temp_c 27 ramp_c_pf 2 temp_c 27 ramp_c_pf 2}
+    } {
+        bench_outcome [bench_log $name $values] $raw
+    }
+} {{TAPCAL: build/tests/noise_bench/temp_more.log: 3 values of temp_c for 2 noise plots in build/tests/noise_bench/pair.raw} {TAPCAL: build/tests/noise_bench/temp_fewer.log: 1 values of temp_c for 2 noise plots in build/tests/noise_bench/pair.raw} {TAPCAL: build/tests/noise_bench/c_more.log: 3 values of ramp_c_pf for 2 noise plots in build/tests/noise_bench/pair.raw} {TAPCAL: build/tests/noise_bench/c_fewer.log: 1 values of ramp_c_pf for 2 noise plots in build/tests/noise_bench/pair.raw} passes}
+
+test measure-noise-6 {a plot without onoise_spectrum fails, naming the raw file} {
+    bench_outcome [bench_log white {temp_c 27 ramp_c_pf 2}] [bench_raw input 1e-25 inoise_spectrum]
+} {TAPCAL: build/tests/noise_bench/input.raw: the plot 'Noise Spectral Density Curves' has no onoise_spectrum}
+
+test measure-noise-7 {a garbled number in the log fails, naming the log} {
+    bench_outcome [bench_log garbled {temp_c 27 ramp_c_pf 2.0x}] [bench_raw white 1e-25]
+} {TAPCAL: build/tests/noise_bench/garbled.log: ramp_c_pf = '2.0x' is not a number}
+
+test measure-noise-8 {a missing log or raw file fails, naming it} {
+    set log [bench_log white {temp_c 27 ramp_c_pf 2}]
+    set raw [bench_raw white 1e-25]
+    set missing [tapcal::path build tests noise_bench missing]
+    file delete $missing.log $missing.raw
+    list [bench_outcome $missing.log $raw] [bench_outcome $log $missing.raw]
+} {{TAPCAL: build/tests/noise_bench/missing.log: no such file} {TAPCAL: build/tests/noise_bench/missing.raw: no such file}}
+
+# Point 1's value is on line 14 and point 16's on line 59
+test measure-noise-9 {a garbled or cut raw file fails, naming it and the line} {
+    set log [bench_log white {temp_c 27 ramp_c_pf 2}]
+    set text [tapcal::read_file [bench_raw white 1e-25]]
+    set lines [split $text \n]
+    set garbled [tapcal::path build tests noise_bench garbled.raw]
+    tapcal::write_file $garbled [join [lreplace $lines 13 13 [string replace [lindex $lines 13] 8 8 x]] \n]
+    set cut [tapcal::path build tests noise_bench cut.raw]
+    tapcal::write_file $cut [string range $text 0 end-8]
+    list [bench_outcome $log $garbled] [bench_outcome $log $cut]
+} {{TAPCAL: build/tests/noise_bench/garbled.raw:14: '3.16227x660168379e-13' is not a real number} {TAPCAL: build/tests/noise_bench/cut.raw:59: the last line has no end, so the file is truncated}}
+
+# The spectrum's own checks in endpoint know nothing of the file, so bench must name it
+test measure-noise-10 {a plot of a single point fails, naming the raw file} -body {
+    bench_outcome [bench_log white {temp_c 27 ramp_c_pf 2}] [bench_raw single 1e-25 onoise_spectrum 1]
+} -match glob -result {TAPCAL: build/tests/noise_bench/single.raw*}
+
+# Printed lines, with each figure rounded to 4 digits
+proc bench_lines {output} {
+    lmap line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            format "%s %.4g" $name $value
+        } else {
+            set line
+        }
+    }
+}
+
+# T defaults to 16 clocks of 100 ns from the timer's spec, so the figures are those of measure-noise-2
+test measure-noise-command-1 {the command prints each plot's figures in mV, in plot order} {
+    set log [bench_log command {temp_c 27 ramp_c_pf 2 temp_c 125 ramp_c_pf 4}]
+    lassign [command_line measure noise $log [bench_raw command {1e-25 9e-25}]] code output
+    list $code [bench_lines $output]
+} {0 {{* noise plot 1} {current_mv 0.1414} {reset_mv 0.04552} {vout_rms_mv 0.1486} {* noise plot 2} {current_mv 0.2121} {reset_mv 0.03707} {vout_rms_mv 0.2153}}}
+
+test measure-noise-command-2 {-time 3.2e-6 raises white noise by sqrt(2) and leaves the reset} {
+    set log [bench_log white {temp_c 27 ramp_c_pf 2}]
+    lassign [command_line measure noise -time 3.2e-6 $log [bench_raw white 1e-25]] code output
+    list $code [bench_lines $output]
+} {0 {{* noise plot 1} {current_mv 0.2} {reset_mv 0.04552} {vout_rms_mv 0.2051}}}
+
+test measure-noise-command-3 {a file failure is a Tapcal error at the command line, naming the file} {
+    set raw [bench_raw white 1e-25]
+    set missing [tapcal::path build tests noise_bench missing.log]
+    file delete $missing
+    list [command_line measure noise $missing $raw] \
+        [command_line measure noise [bench_log c_zero {temp_c 27 ramp_c_pf 0}] $raw]
+} {{1 {tapcal measure: build/tests/noise_bench/missing.log: no such file}} {1 {tapcal measure: build/tests/noise_bench/c_zero.log: ramp_c_pf = 0.0 is not positive}}}
+
+test measure-noise-command-4 {anything but a log and a raw file fails with the usage} {
+    set log [bench_log white {temp_c 27 ramp_c_pf 2}]
+    set raw [bench_raw white 1e-25]
+    list [command_line measure noise] [command_line measure noise $log] [command_line measure noise $log $raw $raw]
+} {{1 {tapcal measure: usage: tapcal measure noise ?-time S? LOG RAW}} {1 {tapcal measure: usage: tapcal measure noise ?-time S? LOG RAW}} {1 {tapcal measure: usage: tapcal measure noise ?-time S? LOG RAW}}}
+
+test measure-noise-command-5 {-time without a value fails} {
+    command_line measure noise -time
+} {1 {tapcal measure: option '-time' needs a value}}
+
+test measure-noise-command-6 {a time that is not a positive number fails, naming it} {
+    set log [bench_log white {temp_c 27 ramp_c_pf 2}]
+    set raw [bench_raw white 1e-25]
+    lmap value {0 abc} {
+        command_line measure noise -time $value $log $raw
+    }
+} {{1 {tapcal measure: -time '0' is not a positive number}} {1 {tapcal measure: -time 'abc' is not a positive number}}}
+
+test measure-noise-command-7 {an unknown option fails, naming it} {
+    command_line measure noise -bogus 1 [bench_log white {temp_c 27 ramp_c_pf 2}] [bench_raw white 1e-25]
+} {1 {tapcal measure: unknown option '-bogus'}}

@@ -346,3 +346,56 @@ test noise-endpoint-17 {the switch-over must be a whole number of lobes, 1 or mo
     list [noise_failure {*}$spectrum 1.6e-6 2e-12 0] [noise_failure {*}$spectrum 1.6e-6 2e-12 1] \
         [noise_failure {*}$spectrum 1.6e-6 2e-12 2.5]
 } {{TAPCAL: lobes '0' is not a positive whole number} passes {TAPCAL: lobes '2.5' is not a positive whole number}}
+
+# K / f through 1 / T. With x = pi f T the weight sinc^2(x) df / f becomes sin^2 x / x^3 dx, whose
+# antiderivative is -sin^2 x / (2 x^2) - sin 2x / (2 x) + Ci(2x). From x1 = pi 10 Hz T to
+# x2 = pi 1 GHz T this gives 3/2 - gamma - ln(2 x1) - 1 / (4 x2^2) = 10.1278, and the terms left
+# out (x1^2 / 6 and those in x2^-3) are below 1e-10 of it. With K = 1e-20 the hand value is
+# 8e5 * sqrt(1e-20 * 10.1278) = 0.254594 mV.
+# The tolerance is set by the tail above the switch-over at 40 / T, which holds
+# 1 / (4 (40 pi)^2) = 1.6e-6 of the variance. Dropping that tail moves the result by -7.6e-7 and
+# doubling it by +8.1e-7, so 2e-7 catches both, and the fine steps stay within 3e-8 here.
+test noise-endpoint-18 {1/f noise from 10 Hz to 1 GHz against the closed form through 1 / T, within 2e-7} {
+    set pi [expr {acos(-1.0)}]
+    set gamma 0.5772156649015329
+    set low [expr {$pi * 10 * 1.6e-6}]
+    set high [expr {$pi * 1e9 * 1.6e-6}]
+    set hand [expr {8e5 * sqrt(1e-20 * (1.5 - $gamma - log(2.0 * $low) - 1.0 / (4.0 * $high ** 2)))}]
+    set spectra [list {{10 1e9} {1e-21 1e-29}} [noise_power_law 1e-20 1 10 1e9 10]]
+    list [format %.6g $hand] {*}[lmap spectrum $spectra {
+        noise_within [tapcal::noise::endpoint {*}$spectrum 1.6e-6 2e-12] $hand 2e-7
+    }]
+} {0.000254594 1 1}
+
+# The density rows of tapcal check read both spectra at the same frequencies
+test noise-at-1 {a grid point gives its own value, and a point inside a 1/f segment the 1/f value} {
+    set frequencies {10 100 1e4}
+    set psd {1e-23 1e-24 1e-26}
+    list [tapcal::noise::at $frequencies $psd 100] [tapcal::noise::at $frequencies $psd 1e4] \
+        [noise_within [tapcal::noise::at $frequencies $psd 31.6227766] 3.16227766e-24 1e-9] \
+        [noise_within [tapcal::noise::at $frequencies $psd 1e3] 1e-25 1e-9]
+} {1e-24 1e-26 1 1}
+
+test noise-at-2 {a frequency just outside the spectrum fails on either side} {
+    set frequencies {10 100 1e4}
+    set psd {1e-23 1e-24 1e-26}
+    lmap frequency {9.99 10 1e4 10001} {
+        if {[catch {tapcal::noise::at $frequencies $psd $frequency} message options]} {
+            list [dict get $options -errorcode] $message
+        } else {
+            string cat passes
+        }
+    }
+} {{TAPCAL {9.99 Hz lies outside the spectrum, 10 to 1e4 Hz}} passes passes {TAPCAL {10001 Hz lies outside the spectrum, 10 to 1e4 Hz}}}
+
+test noise-at-3 {the ngspice grid at 20 points a decade holds 100 Hz, 10 kHz and 100 kHz within rounding} {
+    set frequencies {}
+    set psd {}
+    for {set i 0} {$i <= 160} {incr i} {
+        lappend frequencies [expr {10.0 * 10.0 ** ($i / 20.0)}]
+        lappend psd [expr {1e-20 / (10.0 * 10.0 ** ($i / 20.0))}]
+    }
+    lmap frequency {100 1e4 1e5} {
+        noise_within [tapcal::noise::at $frequencies $psd $frequency] [expr {1e-20 / $frequency}] 1e-9
+    }
+} {1 1 1}

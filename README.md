@@ -21,6 +21,7 @@ CI runs `.ci/run`, which installs what is missing, checks that every tool is pre
 | Magic | the layouts, drawn with the kit's device generators |
 | netgen | LVS, inside the sign-off |
 | Tcl 8.6 and tcllib | Tapcal itself (`cmdline`, `csv`, `tcltest`) |
+| patch | applies each deliberate test bug of `tests/faults/` to a copy of the library, in the tests |
 | Verilator and Icarus Verilog | the controller, when it is built |
 | `signoff` | the project's sign-off command, installed on the machine |
 
@@ -40,7 +41,7 @@ Tapcal reads the sky130A kit from `$PDK_ROOT`, or from `/opt/pdk` when it is not
 | --- | --- |
 | `tapcal/` | the tool (`tapcal/tapcal`), its package in `lib/` and its tests in `tests/` |
 | `design/timer/` | `spec.tcl` (targets), the templates of `source`, `ramp_m` and `ramp_s`, and `core`, `sizes.tcl` (written by `tapcal size`) and the layout generators |
-| `benches/` | ngspice decks: `ramp.sp` is the sign-off bench. `source_op.sp`, `source_noise.sp` and `core_ramp.sp` are Tapcal's characterisation, and `source_bias.sp` makes the source's gate voltages from currents for all of them |
+| `benches/` | ngspice decks: `ramp.sp`, `noise.sp` and `core_ramp.sp` are the sign-off benches, and `tapcal measure` turns the files of the first two into figures. `source_op.sp` and `source_noise.sp` are Tapcal's characterisation, and `source_bias.sp` makes the source's gate voltages from currents for all of them |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | test inputs written here (`cases/`). Files taken from elsewhere go in `fixtures/` and deliberate test bugs in `faults/`, and neither holds anything yet |
+| `tests/` | test inputs written here (`cases/`) and deliberate test bugs (`faults/`), each a patch that `faults.test` applies to a copy of the library and that its tests must catch. Files taken from elsewhere go in `fixtures/`, which holds nothing yet |
 | `doc/` | the design review table and the datasheets (`core.rst` for the ramp core) |
