@@ -116,7 +116,7 @@ ss_cold    1.122    0.168            0.159
 
 All lie under the 0.25 mV that the source may take, and ``tapcal size`` fails without writing when a prediction does not.
 
-``tapcal check timer`` also puts the predicted density beside the simulated one at 100 Hz, 10 kHz and 100 kHz for each ratio and corner, with a tolerance of a factor of 1.5 either way. The prediction lies 8 to 24% above the simulation there (``make check`` on the tree of this change). Above about 1 MHz the stack's middle node is shorted by its own capacitance, so the upper device's noise reaches the output in full, which the prediction leaves out. At 10 MHz the simulated density is 1.5 to 2.3 times the predicted one (read from the same runs). The weighting gives that band little weight, and the bench's figure with the reset (``vout_rms`` in the table of ``tapcal check``) lies 2 to 5% below its prediction at every corner and ratio.
+``tapcal check timer`` also puts the predicted density beside the simulated one at 100 Hz, 10 kHz and 100 kHz for each ratio and corner, with a tolerance of a factor of 1.5 either way. The prediction lies 8 to 24% above the simulation there (``tapcal check timer`` at commit 2a9e2d3). Above about 1 MHz the stack's middle node is shorted by its own capacitance, so the upper device's noise reaches the output in full, which the prediction leaves out. At 10 MHz the simulated density is 1.5 to 2.3 times the predicted one (read from the same runs). The weighting gives that band little weight, and the bench's figure with the reset (``vout_rms`` in the table of ``tapcal check``) lies 2 to 5% below its prediction at every corner and ratio.
 
 The noise bench
 ~~~~~~~~~~~~~~~
@@ -125,7 +125,7 @@ The noise bench
 
 This is the slave's own term (sigma_s) of the closed-loop formula in the plan. The master's noise that the loop feeds back, the gm stage's noise sampled on C_int and the noise of ``buffer_s`` come with the timer, so the own row ``noise_closed_loop`` (the same figure, held to a bench of the whole timer) stays pending until then.
 
-The figures come from ``signoff run signoff/timer.toml`` @@RUN@@ on the extracted layout (``build/signoff/timer/spec/noise/CORNER/post.log``). C is the ramp node's capacitance as the bench reads it, and the total is the root sum of squares of the current and reset terms.
+The figures come from ``signoff run signoff/timer.toml`` in the CI run of commit 2a9e2d3 (``.ci/run`` on a clean clone) on the extracted layout (``build/signoff/timer/spec/noise/CORNER/post.log``). C is the ramp node's capacitance as the bench reads it, and the total is the root sum of squares of the current and reset terms.
 
 =======  =====  ======  ============  ==========  ==========
 Corner   Ratio  C (pF)  Current (mV)  Reset (mV)  Total (mV)
@@ -149,14 +149,14 @@ Every figure lies far under the specification's 1 mV and the design goal of 0.4 
 The weighting integral is checked once against a second simulation at tt, in ``tapcal/tests/trnoise.test``. The test fits S_w + K / f to the bench's spectrum at the nominal current from 10 Hz to 300 kHz and drives an ideal capacitor of the node's capacitance with ``trnoise`` sources of that white and 1/f spectrum (``tests/cases/noise_trnoise.sp``). The transient runs 4,000 ramps of 1.6 us, and the end point of each ramp is the change of the capacitor voltage over it. The spread of the end points must lie within 15% of the weighted integral of the ``.noise`` spectrum, and within 6 standard deviations of its estimate (6.7%) of the weighted integral of the fit. A second run with the 1/f part alone holds its Allan variance within 15% of 2 ln 2 K (T / C)^2, because the 1/f part is only about 0.5% of the variance and the first run can't see it.
 
 ==============================  ==========================
-S_w (fit)                       @@SW@@ A²/Hz
-K (fit, corner near 155 Hz)     @@K@@ A²
-Spread of 4,000 end points      @@SPREAD@@ mV
-Weighted ``.noise`` spectrum    @@NOISE@@ mV
-Weighted fit                    @@FIT@@ mV
+S_w (fit)                       1.512e-25 A²/Hz
+K (fit, corner near 155 Hz)     2.336e-23 A²
+Spread of 4,000 end points      0.1721 mV
+Weighted ``.noise`` spectrum    0.1812 mV
+Weighted fit                    0.1736 mV
 ==============================  ==========================
 
-These are the draw of @@TRUN@@. The spread lies about 5% under the ``.noise`` figure because the fit leaves out the rise of the spectrum above 300 kHz, about 8% of its variance. Note that ngspice 45 does not take the seed for ``trnoise``, so each run draws new noise and the test's limits sit at 6 standard deviations or more.
+These are the draw of the same CI run (the line ``trnoise at tt`` of ``build/tcltest.txt``), a ratio of 0.950 to the ``.noise`` figure and 0.991 to the fit. The spread lies about 5% under the ``.noise`` figure because the fit leaves out the rise of the spectrum above 300 kHz, about 8% of its variance. Note that ngspice 45 does not take the seed for ``trnoise``, so each run draws new noise and the test's limits sit at 6 standard deviations or more.
 
 Master against slave
 --------------------
