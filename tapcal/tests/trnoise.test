@@ -241,12 +241,7 @@ proc trnoise_spread {values} {
     if {$count < 2} {
         tapcal::fail "a spread needs at least 2 end points, and there are $count"
     }
-    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + ($value - $mean) ** 2}]
-    }
-    return [expr {sqrt($sum / ($count - 1))}]
+    return [tapcal::check::deviation $values]
 }
 
 # Allan variance, half the mean square of the step from one end point to the next
