@@ -10,9 +10,10 @@ SIGNOFF := signoff run signoff/timer.toml
 stage = @start=$$(date +%s); echo "== $(1)"; $(2); status=$$?; \
 	echo "== $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all devices size netlist layout check test tcltest signoff ramp-time print-tests clean
+.PHONY: all devices size netlist layout check controller rtl-check converge test tcltest signoff ramp-time \
+	print-tests clean
 
-all: size netlist layout check
+all: size netlist layout controller check converge
 
 devices:
 	$(call stage,devices,$(TAPCAL) devices)
@@ -29,7 +30,22 @@ layout: netlist
 check: devices netlist
 	$(call stage,check,$(TAPCAL) check timer)
 
-tcltest: devices netlist
+# The controller's Verilator model for d_cosim. vlnggen exits 0 even when Verilator fails,
+# so the library must be there afterwards.
+controller: build/rtl/timer_ctrl.so
+
+build/rtl/timer_ctrl.so: rtl/timer_ctrl.v
+	$(call stage,controller,rm -rf build/rtl/model && mkdir -p build/rtl/model && cd build/rtl/model \
+		&& ngspice -b vlnggen $(CURDIR)/rtl/timer_ctrl.v > build.log 2>&1 && test -f timer_ctrl.so \
+		&& cp timer_ctrl.so ../timer_ctrl.so || { tail -n 20 build.log; false; })
+
+rtl-check:
+	$(call stage,rtl-check,bash rtl/check.sh build/rtl)
+
+converge:
+	$(call stage,converge,$(TAPCAL) converge)
+
+tcltest: devices netlist controller
 	$(call stage,tcltest,tclsh tapcal/tests/all.tcl | tee build/tcltest.txt)
 
 # one extracted ramp run at tt, timed on its own for the CI budget

@@ -10,6 +10,8 @@ namespace eval tapcal {
   netlist BLOCK               numeric netlists under build/netlist
   layout BLOCK ?-sizes FILE?  Magic layouts under build/mag and build/gds, from another size file if given
   check BLOCK                 every prediction beside ngspice at every corner
+  converge ?-g G? ?-slew V? ?-tau S? ...
+                              cycles of ready and of settling from the loop model
   measure ramp ?-fullscale V? FILE ...
                               slope, pedestal and INL of ramps written by wrdata
   measure noise ?-time S? LOG RAW
@@ -26,6 +28,7 @@ proc tapcal::main {argv} {
         netlist netlist::command
         layout layout::command
         check check::command
+        converge loop::command
         measure measure::command
     }
     if {$command eq ""} {

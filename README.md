@@ -1,6 +1,6 @@
 # Tapcal
 
-Tapcal sizes analog blocks on SKY130 from hand equations, writes their netlists and Magic layouts, and checks every prediction it makes against ngspice. Its first customer is the auto-calibrating analog timer of "Built-In Self Test for Pipeline ADC's" (section 3.1). The ramp core of that timer is built now: one shared current source (`source`) steered into a master and a slave ramp cell (`ramp_m`, `ramp_s`), placed together as `core`. The rest of the timer, its controller and the charge-sensitive amplifier follow.
+Tapcal sizes analog blocks on SKY130 from hand equations, writes their netlists and Magic layouts, and checks every prediction it makes against ngspice. Its first customer is the auto-calibrating analog timer of "Built-In Self Test for Pipeline ADC's" (section 3.1). The ramp core of that timer is built now: one shared current source (`source`) steered into a master and a slave ramp cell (`ramp_m`, `ramp_s`), placed together as `core`. The controller `timer_ctrl` is written too, with a loop model (`tapcal converge`) that predicts when `ready` rises. The rest of the timer and the charge-sensitive amplifier follow.
 
 ## Set-up and use
 
@@ -8,8 +8,8 @@ Two commands do everything on a fresh machine, from the project's root:
 
 | Command | What it does |
 | --- | --- |
-| `make` | the main job on the shipped design: device tables, sizing, netlists, layouts and `tapcal check timer`, which prints every prediction beside its simulation and the kit Monte Carlo of master against slave |
-| `make test` | the Tcl tests, every netlist and layout built from source, one timed extracted `ramp` run, `signoff run signoff/timer.toml` whole, and the pending list |
+| `make` | the main job on the shipped design: device tables, sizing, netlists, layouts, the controller's Verilator model, `tapcal check timer`, which prints every prediction beside its simulation and the kit Monte Carlo of master against slave, and the loop model's cycles |
+| `make test` | the Tcl tests (the controller's Icarus check and its co-simulation among them), every netlist, layout and the Verilator model built from source, one timed extracted `ramp` run, `signoff run signoff/timer.toml` whole, and the pending list |
 
 CI runs `.ci/run`, which installs what is missing, checks that every tool is present, and then runs `make test`.
 
@@ -22,7 +22,9 @@ CI runs `.ci/run`, which installs what is missing, checks that every tool is pre
 | netgen | LVS, inside the sign-off |
 | Tcl 8.6 and tcllib | Tapcal itself (`cmdline`, `csv`, `tcltest`) |
 | patch | applies each deliberate test bug of `tests/faults/` to a copy of the library, in the tests |
-| Verilator and Icarus Verilog | the controller, when it is built |
+| Verilator | the controller's model for ngspice's `d_cosim`, built by ngspice's `vlnggen` script |
+| Icarus Verilog | the controller's stand-alone testbench (`rtl/check.sh`) |
+| g++ | compiles the Verilator model |
 | `signoff` | the project's sign-off command, installed on the machine |
 
 Tapcal reads the sky130A kit from `$PDK_ROOT`, or from `/opt/pdk` when it is not set. The device tables in `build/devices/` (DC sweeps, and the drain current noise of each length and width) are kept with the ngspice version and a checksum of every model file and of both sweep decks, and they are swept again when any of these changes.
@@ -40,8 +42,9 @@ Tapcal reads the sky130A kit from `$PDK_ROOT`, or from `/opt/pdk` when it is not
 | Folder | Contents |
 | --- | --- |
 | `tapcal/` | the tool (`tapcal/tapcal`), its package in `lib/` and its tests in `tests/` |
+| `rtl/` | the controller `timer_ctrl.v`, its Icarus testbench and `check.sh`, which runs it |
 | `design/timer/` | `spec.tcl` (targets), the templates of `source`, `ramp_m` and `ramp_s`, and `core`, `sizes.tcl` (written by `tapcal size`) and the layout generators |
 | `benches/` | ngspice decks: `ramp.sp`, `noise.sp` and `core_ramp.sp` are the sign-off benches, and `tapcal measure` turns the files of the first two into figures. `source_op.sp` and `source_noise.sp` are Tapcal's characterisation, and `source_bias.sp` makes the source's gate voltages from currents for all of them |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | test inputs written here (`cases/`) and deliberate test bugs (`faults/`), each a patch that `faults.test` applies to a copy of the library and that its tests must catch. Files taken from elsewhere go in `fixtures/`, which holds nothing yet |
-| `doc/` | the design review table and the datasheets (`core.rst` for the ramp core) |
+| `doc/` | the design review table, the datasheets (`core.rst` for the ramp core) and the controller with its loop model (`controller.rst`) |
