@@ -3,7 +3,7 @@ Design review
 
 The timer plan was reviewed before any design work by reviewers who had only the requirements and the plan. Every finding came with a failing case worked through the plan's own numbers or a short simulation, and the plan was changed as the fix column says. Later rounds found DR15 to DR26, and the headings below say which round found each row.
 
-The last column names the test or run that covers a finding. The ramp core (the shared current source ``source``, the ramp cells ``ramp_m`` and ``ramp_s``, and ``core``, which replaced the two channel cells of the first build), the ``ramp`` bench, ``tapcal check timer`` and the CI stage times exist. Everything else comes with a later part: the noise bench, the controller ``timer_ctrl`` and the loop model, the trim path, the integrator, the window, the buffers, the ``cal`` bench and its faults, the shaper and ``delaytest``, or the crossings run. Where a later finding changed a fix, the row keeps the case as it was found and gives the fix of the current plan.
+The last column names the test or run that covers a finding. The ramp core (the shared current source ``source``, the ramp cells ``ramp_m`` and ``ramp_s``, and ``core``, which replaced the two channel cells of the first build), the ``ramp`` bench, ``tapcal check timer`` and the CI stage times exist. The noise bench, the controller ``timer_ctrl`` with its co-simulation, and Tapcal's loop model (``tapcal converge``) exist too. Everything else comes with a later part: the trim path, the integrator, the window, the buffers, the ``cal`` bench and its faults, the shaper and ``delaytest``, or the crossings run. Where a later finding changed a fix, the row keeps the case as it was found and gives the fix of the current plan.
 
 First review of the plan
 ------------------------
@@ -26,7 +26,7 @@ First review of the plan
      - A matched mirror of about 490 µm² per device put some 8 pF on a gate driven by 4.5 µS, giving a time constant near 1.8 µs. The next ramp started 200 ns after ``integr`` and saw 41% of the update. A loop model then gave ``ready`` at cycle 11 instead of 4 for g = 0.8, and at cycle 19 for g = 1.6.
      - serious
      - Idle clocks follow ``integr`` (a 24-clock cycle), and Tapcal's loop model includes the pole. The planned gate buffer was dropped after DR19. The fixed stack's gate is now static, and only a small trim device's gate moves, settling in the six clocks between the fall of ``integr`` and the next ramp.
-     - The trim path brings a ``.tran`` check of that settling. The controller and loop model bring the model's agreement with the transistor-level run within one cycle, and the ``cal`` bench brings ``ready_cycles`` at every corner.
+     - Partly covered now. ``tapcal converge`` carries the pole, and its cycle map is held against a hand calculation (``loop-hand-3``) and its cycles against the controller's co-simulation with the same pole (``loop-cosim-1``, the same cycle at g = 0.5, 0.75 and 1.2). The trim path brings a ``.tran`` check of the settling, and the ``cal`` bench brings ``ready_cycles`` at every corner and the model's agreement with the transistor-level run within one cycle.
    * - DR3
      - With C_m halved to 1.0 pF the trim rests at its floor, the master ends near 1.2 V with ``above`` set in every cycle, and ``ready`` never rises. The slope ramp waited for ``ready``, so its measure failed and the run was void, which sign-off counts as no catch. A shared ``channel`` cell would also have halved the slave.
      - serious
@@ -106,7 +106,7 @@ The second review read the plan and the specification again and simulated nothin
      - A master ends at 0.99 V, 10% high. Until clock 18.5 the far side of the sense switch sits at ``vref``, so the gm stage sees no error. The rising edge of ``sample`` closed the switch and strobed the latches at once, so ``above`` and ``below`` both read 0, and after two such cycles ``ready`` rose on an uncalibrated loop. The falling edge of ``sample`` was not defined.
      - serious
      - The sense switch closes at clock 18.5, the latches are strobed on the rising edge of ``integr`` (clock 19), and ``sample`` falls at clock 20.5, after ``integr`` and before ``rst_m`` (the architecture, sections Ports of timer and One master cycle).
-     - The controller brings an Icarus check of these edges. The ``cal`` bench brings a case with the master held 10% high that must not raise ``ready``.
+     - The controller's Icarus testbench (test ``controller-icarus-1``) holds ``sample`` rising at clock 18.5, the strobe at clock 19 and ``sample`` falling at clock 20.5 in every cycle. The co-simulation test ``loop-cosim-3`` holds the master 10% high around the controller's Verilator model, and ``ready`` never rises in 22 cycles (the controller's document, section Model against co-simulation). The ``cal`` bench brings the same case at transistor level.
    * - DR16
      - Any load on ``vout_s`` changes the slave slope, and the loop cannot correct it because it sees only the master. A load of 50 fF gives 1 - 2.00/2.05 = 2.4%, and a discharged 0.5 pF sampler connected after the stop edge takes 20% off the reading. On the landed channel at tt, ``tests/cases/vout_load.sp`` measures 2.44% for 50 fF on the bare slave ramp node.
      - serious
@@ -186,12 +186,12 @@ Each later change of the plan was read by a reviewer who had no part in it, with
      - ``ready`` needs the window to hold for consecutive cycles, and with two such cycles the slave of the next cycle carries (1 - g)²·delta. At g = 0.35 and delta = 5.4 mV that is 2.28 mV (0.25%) against the 0.05% budgeted, so the worst case rose to about 0.67%.
      - serious
      - g is held between 0.5 and 1.2 (constant-gm bias, or the error sampled on a capacitor), and ``ready`` needs three flag-free cycles. The budget line is (1 - g)³·delta, at most 0.68 mV (0.075%), and the worst case is 0.53%.
-     - The ``cal`` bench brings a run at ss_hot with delta at +3 sigma, compared with Tapcal's budget line.
+     - Partly covered now. ``tapcal converge`` prints the slave's error in the measure cycle after ``ready`` beside the budget line, and the co-simulation matches it (0.047% against a bound of 0.05% at g = 0.5). The ``cal`` bench brings a run at ss_hot with delta at +3 sigma, compared with Tapcal's budget line.
    * - DR26
      - A ``window_stuck`` fault leaves 28%·(1 - g)^n after n updates. With two cycles it fails the row only for g between about 0.4 and 0.8 and passes at g = 0.85. With a measure that lands one cycle late it passes at g = 0.7 as well.
      - serious
      - The fault is ``ready_early``, a controller that raises ``ready`` after the first update while the gm stage still slews. ``ready`` is updated at clock 20 and a ``measure`` request is taken at the next clock 0, so the measure cycle is the one right after ``ready``.
-     - The controller brings ``ready_early`` as a ``[[fault]]`` entry and an Icarus case that the measure cycle follows ``ready`` directly. The loop model predicts the fault's error per corner.
+     - Partly covered now. The controller's Icarus testbench holds a ``measure`` raised on ``ready`` to the very next cycle (``rst_s`` four clocks and ``slot`` six clocks after ``ready``). ``tapcal converge`` prints the fault's slope error, -17.4% with its defaults, checked against a hand calculation in ``loop-hand-5``. The ``[[fault]]`` entry ``ready_early`` and the error per corner come with the ``cal`` bench.
 
 The same reviews raised some smaller points, and each is now in the plan:
 
