@@ -55,7 +55,7 @@ ramp-time: layout
 signoff: layout
 	$(call stage,signoff,$(SIGNOFF))
 
-test: tcltest ramp-time signoff
+test: tcltest check ramp-time signoff
 	@echo "== pending rows"
 	@cat signoff/pending
 	@tail -n 1 build/tcltest.txt | sed 's/^/tests: /'

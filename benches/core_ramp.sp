@@ -21,6 +21,10 @@ Xcore_a vdd 0 vbp_a vbt_a vbc_a first second rst rst 0 master_a slave_a vref vre
 Xbias_b vdd vbp_b vbt_b vbc_b source_bias ratio=1.0
 Xcore_b vdd 0 vbp_b vbt_b vbc_b second first rst rst 0 master_b slave_b vref vref core
 
+* A 2 ns step with the default reltol left the master-against-slave figures 0.01% off their
+* converged values (design review, DR27). reltol 1e-5 converges them at the same step.
+.options reltol=1e-5
+
 * Each end is read 200 ns after its own stop edge. The second window follows the first's
 * edges, which the first does not, so the mean of both orders is the asymmetry of the
 * two ramps themselves.

@@ -21,6 +21,9 @@ Xbias_hi vdd vbp_hi vbt_hi vbc_hi source_bias ratio=1.45
 Xsource_hi vdd 0 vbp_hi vbt_hi vbc_hi 0 run vout_m vout_hi vref source
 Xramp_hi vdd 0 rst 0 vout_hi vref ramp_s
 
+* The default reltol left the pedestal up to 0.5 mV off its converged value
+.options reltol=1e-5
+
 * Each ramp runs until it passes 90% of full scale, which takes 2.6 us at the low end.
 .control
 tran 2n 3.2u 0 2n

@@ -62,26 +62,27 @@ bench cascode diode              4.07 / 20                holds the source devic
 Predictions against simulation
 ------------------------------
 
-``tapcal check timer`` puts each prediction beside ngspice on the schematic netlists at every CI corner and at the headroom corner, at 0.72, 1.0 and 1.45 times the nominal current. The table below gives the worst figure of each kind from ``make check`` at commit a50054d, as a fraction of its tolerance (1.0 would fail).
+``tapcal check timer`` puts each prediction beside ngspice on the schematic netlists at every CI corner and at the headroom corner, at 0.72, 1.0 and 1.45 times the nominal current. It exits non-zero when any figure lies outside its tolerance, and ``make test`` runs it, so a prediction that drifts fails CI. The table below gives the worst figure of each kind from ``tapcal check timer`` at commit COMMIT, as a fraction of its tolerance (1.0 would fail).
 
-==========  ==============================================  ============  ===========================
-Kind        Figures                                         Tolerance     Worst
-==========  ==============================================  ============  ===========================
-current     output current                                  3%            0.17 (headroom, 1.45)
-voltage     gate and node voltages                          40 mV         0.36 (ff_cold, 0.72)
-margin      saturation margins                              30 mV         0.44 (ss_hot, 0.72)
-headroom    highest ramp with the cascode saturated         80 mV         0.09 (ff_cold, 1.45)
-gm          cascode gm                                      20%           0.15 (ss_cold, 1.0)
-gds         cascode gds                                     factor 1.5    0.32 (ff_cold, 0.72)
-slope       slope of the ramp                               3%            0.19 (headroom, 1.45)
-pedestal    ramp intercept at the start edge                0.3 mV        0.45 (ff_cold, 1.45)
-noise       source noise at full scale                      20%           0.32 (headroom, 1.45)
-sigma       kit Monte Carlo of master against slave         factor 1.5    0.23 (tt)
-==========  ==============================================  ============  ===========================
+==========  ==============================================  ==================  ===========================
+Kind        Figures                                         Tolerance           Worst
+==========  ==============================================  ==================  ===========================
+current     output current                                  3%                  0.17 (headroom, 1.45)
+voltage     gate and node voltages                          40 mV               0.36 (ff_cold, 0.72)
+margin      saturation margins                              30 mV               0.44 (ss_hot, 0.72)
+headroom    highest ramp with the cascode saturated         80 mV               0.09 (ff_cold, 1.45)
+gm          cascode gm                                      20%                 0.15 (ss_cold, 1.0)
+gds         cascode gds                                     factor 1.5          0.32 (ff_cold, 0.72)
+slope       slope of the ramp                               3%                  0.19 (headroom, 1.45)
+pedestal    ramp intercept at the start edge                0.3 mV              0.72 (headroom, 1.45)
+noise       source noise at full scale                      20%                 0.32 (headroom, 1.45)
+threshold   each switching part's threshold sensitivity     factor 1.5          0.56 (steering switch)
+sigma       kit Monte Carlo of master against slave         0.715 to 1.304      0.32 (tt)
+==========  ==============================================  ==================  ===========================
 
 The nominal current comes out 2 to 3% under 1.125 uA, because the bench's diode copies run at a source-drain voltage near 1.3 V and the source at 0.2 V. The prediction carries this, and the loop trims it out in the timer.
 
-The pedestal is almost all the reset switch's charge. It is read with no voltage across the switch, where its gate capacitance is the triode one, a third more than in saturation. At 0.3 mV the tolerance is under half of every pedestal predicted (0.90 to 1.39 mV), so a prediction off by a factor of 2 fails (``check-factor2-2``).
+The pedestal is the ramp's value at the start edge of its run input, and three parts make it. The reset switch gives most of it, half its channel and its overlap as its gate falls, read with no voltage across the switch, where its gate capacitance is the triode one. The slave switch's gate falls across its drain overlap, which adds about -0.1 mV. The rest grows with the current, because the current arrives only when the switch's NAND has switched, some 0.1 to 0.5 ns after the input's 5 ns edge crosses half the supply, and the ramp starts that much late. Tapcal steps the NAND's output through the input edge with currents from the device tables to find that delay (``drive_delay``), and the test ``check-delay-1`` holds it within 0.06 ns of a simulation of the NAND at tt (0.24 ns predicted, 0.21 ns simulated). At 0.3 mV the tolerance is under half of every pedestal predicted (1.13 to 1.55 mV), so a prediction off by a factor of 2 fails (``check-factor2-2``).
 
 The INL of the ramp is held under a bound of 0.01% FS, a tenth of the design goal. The figure printed beside it is the bow from the source's output conductance alone, 0.00004 to 0.0007% FS. The simulated INL is 0.0001 to 0.0004% FS.
 
@@ -161,9 +162,53 @@ These are the draw of the same CI run (the line ``trnoise at tt`` of ``build/tcl
 Master against slave
 --------------------
 
-``benches/core_ramp.sp`` ramps the master and then the slave in ``core`` with the same current for 1.6 us each, and reads each end 200 ns after its stop edge. On the schematic the two ends agree within 0.0017% at every CI corner and at the headroom corner, against the 0.1% that ``tapcal check`` allows.
+``benches/core_ramp.sp`` ramps the master and then the slave in ``core`` with the same current for 1.6 us each, and reads each end 200 ns after its stop edge. A second copy of ``core`` in the same deck ramps the slave first. On the schematic the two ends agree within 0.0013% at every CI corner and at the headroom corner, against the 0.1% that ``tapcal check`` allows.
 
-The same bench over 24 fixed seeds of the kit's mismatch at tt gave a sigma of 0.0248% (``make check`` at commit a50054d). Tapcal predicts 0.0221%, of which 0.0210% is the two capacitors (the kit's 0.47% um over the 31.62 um side, for each). The rest is the channel charge of the ramp and reset switches and the charge of the cascode drain, which sits one switch threshold higher for one ramp than for the other. The tolerance is a factor of 1.5, which fails a prediction off by a factor of 2, while 24 samples estimate a sigma within about 15% (one sigma).
+The parts that differ between the two ramps set the spread under the kit's mismatch. Each is the difference of two like parts, one on either side.
+
+=====================================  ==================  ====================  =============
+Part                                   Sensitivity         Threshold sigma       Sigma, one
+                                       predicted (%/V)     (mV)                  side (%)
+=====================================  ==================  ====================  =============
+capacitor, 31.47 um side                                                         0.0149
+NAND input NMOS ``XN7``, 0.42 / 0.15   0.169               55.4                  0.0094
+NAND input PMOS ``XP7``, 0.84 / 0.15   0.169               16.5                  0.0028
+steering switch ``XP4``, 1 / 0.5       0.164               8.3                   0.0014
+discharge switch ``XN1``, 1 / 0.5      0.074               7.1                   0.0005
+=====================================  ==================  ====================  =============
+
+The total is every part twice in power, 0.0253% at tt. The NAND's input devices switch the ramp where the bench's 5 ns run edge crosses their threshold, so a threshold step of 1 mV moves an edge by 5 ns / 1.8 V = 2.8 ps, which is I times 2.8 ps of charge. The NMOS counts most because the kit's NMOS model scales its whole threshold shift, mismatch included, by three factors of width and length, which come to 4.1 at 0.42 / 0.15 um. The steering switch that conducts holds the cascode drain one source-gate voltage above its grounded gate, so the node follows its threshold, and the node's 2.9 fF take that charge from the ramp at the start edge. The discharge switch gives half its channel, which follows its threshold. The sense switch is held open in ``core`` and gives nothing here.
+
+Note that the NAND term scales with the input's edge time. A controller whose ``run_s`` edge is ten times faster leaves the capacitors almost alone. The 0.42 / 0.15 um NMOS could grow to cut the term, which is a change of the layout and is not made here.
+
+``tapcal check timer`` holds each sensitivity against a second simulation. It moves the gate of that device by 20 mV either way through a source in a copy of the netlist, which shifts its threshold by as much, and reads the change of both orders of the core bench.
+
+==================  ================  ================
+Part                Predicted (%/V)   Simulated (%/V)
+==================  ================  ================
+steering switch     0.164             0.205
+NAND input PMOS     0.169             0.175
+NAND input NMOS     0.169             0.186
+discharge switch    0.074             0.067
+==================  ================  ================
+
+The kit Monte Carlo runs 32 fixed seeds at tt, and both cores of each seed count, so there are 64 samples. Each order has a mean of its own, so the sigma is pooled about the two means with 62 degrees of freedom. From the chi-square quantiles of 0.0005 and 0.9995, a correct prediction lies within 0.715 to 1.304 of the simulated sigma with odds of 0.999, and a prediction off by a factor of 2 either way passes with odds under 1 in 10,000 (4 million draws of the same statistic agreed). A prediction 7% off fails in about one run of 130. ``tapcal check timer`` at commit COMMIT gave 0.0275% simulated against 0.0253% predicted, a ratio of 1.09.
+
+The same bench on the extracted core, ``signoff sim signoff/timer.toml core --corner tt --samples 32`` at commit COMMIT, gave a pooled sigma of 0.0234% over 64 samples, with order means of +0.0101% (master first) and -0.0042% (slave first). The own sign-off rows ``master_slave_mismatch`` and ``slave_master_mismatch`` hold each of 12 samples within 0.1% on the extracted core in either order. In the CI run of commit COMMIT the largest was 0.045%.
+
+Step and tolerances
+~~~~~~~~~~~~~~~~~~~
+
+Each transient bench runs at a maximum step and reltol where a quarter of the step and a tenth of reltol move no figure by more than a tenth of its tolerance. At a 2 ns step with the default reltol of 1e-3, the core bench's figures lay up to 0.013% off their converged values and the ramp bench's pedestal up to 0.5 mV off, while a 0.2 ns step alone still left 0.005% on the core bench. Both benches now run at 2 ns with reltol 1e-5. The tests ``converged-core-1``, ``converged-ramp-1`` and ``converged-load-1`` rerun the core bench (with the mismatch seed 20261223), the ramp bench and the review's load case at 0.5 ns with reltol 1e-6 in every test run.
+
+============  ========================================================  ==========  ===========
+Bench         Largest move at 0.5 ns and reltol 1e-6                    Allowed     Time at tt
+============  ========================================================  ==========  ===========
+core          0.0002% (master against slave, three seeds)               0.002%      3 s
+ramp          0.003 mV pedestal, 0.00001% FS INL, 2e-6 of the slope     0.03 mV     3 s
+============  ========================================================  ==========  ===========
+
+The moves come from runs outside the tests while the settings were chosen, three mismatch seeds at tt for the core bench and tt, ss_hot, ff_cold and ss_cold for the ramp bench. The times are single ngspice runs of the schematic decks on this machine, loading the kit's models included.
 
 Layout
 ------
@@ -186,23 +231,23 @@ Extracted, each ramp node carries 101.5 fF of wiring, within 0.01 fF of the othe
 Sign-off figures
 ----------------
 
-The ``ramp`` bench (``benches/ramp.sp``) runs ``source`` and ``ramp_s`` at 0.72, 1.0 and 1.45 times the nominal current. Each ramp runs for 2.9 us from the start edge, long enough to pass 90% of full scale at the low end. ``tapcal measure ramp`` fits a least-squares line between 10 and 90% of full scale (0.09 to 0.81 V) and prints its slope, its value at the start edge (the pedestal) and the largest distance of the ramp from it (the INL). The figures come from ``signoff run signoff/timer.toml`` at commit a50054d on the extracted layout (``build/signoff/timer/spec/ramp/CORNER/post.log``).
+The ``ramp`` bench (``benches/ramp.sp``) runs ``source`` and ``ramp_s`` at 0.72, 1.0 and 1.45 times the nominal current. Each ramp runs for 2.9 us from the start edge, long enough to pass 90% of full scale at the low end. ``tapcal measure ramp`` fits a least-squares line between 10 and 90% of full scale (0.09 to 0.81 V) and prints its slope, its value at the start edge (the pedestal) and the largest distance of the ramp from it (the INL). The figures come from ``signoff run signoff/timer.toml`` at commit COMMIT on the extracted layout (``build/signoff/timer/spec/ramp/CORNER/post.log``), with the bench at its converged settings.
 
 =========  =====  ============  =============  ==========
 Corner     Ratio  Slope (V/us)  Pedestal (mV)  INL (% FS)
 =========  =====  ============  =============  ==========
-tt         0.72   0.3776        -1.44          0.0008
-tt         1.0    0.5292        -1.58          0.0014
-tt         1.45   0.7684        -1.79          0.0011
-ss_hot     0.72   0.3405        -0.98          0.0008
-ss_hot     1.0    0.4763        -0.97          0.0014
-ss_hot     1.45   0.6907        -0.93          0.0012
-ff_cold    0.72   0.4217        -1.03          0.0007
-ff_cold    1.0    0.5925        -0.96          0.0013
-ff_cold    1.45   0.8608        -0.85          0.0010
-ss_cold    0.72   0.3363        -0.91          0.0010
-ss_cold    1.0    0.4711        -0.89          0.0017
-ss_cold    1.45   0.6831        -0.83          0.0014
+tt         0.72   0.3776        -1.34          0.0008    
+tt         1.0    0.5292        -1.42          0.0014    
+tt         1.45   0.7684        -1.54          0.0011    
+ss_hot     0.72   0.3405        -1.32          0.0009    
+ss_hot     1.0    0.4763        -1.43          0.0014    
+ss_hot     1.45   0.6907        -1.60          0.0012    
+ff_cold    0.72   0.4217        -1.32          0.0007    
+ff_cold    1.0    0.5925        -1.38          0.0014    
+ff_cold    1.45   0.8608        -1.45          0.0010    
+ss_cold    0.72   0.3363        -1.24          0.0010    
+ss_cold    1.0    0.4710        -1.36          0.0017    
+ss_cold    1.45   0.6831        -1.52          0.0014    
 =========  =====  ============  =============  ==========
 
 The INL is far inside the specification's limit of 0.5% of full scale and the design goal of 0.1%. The extracted slopes lie about 3.4% below the schematic ones at tt, because the extraction adds the wiring of the ramp node, and both ramps carry the same. The loop calibrates the absolute slope.
@@ -213,3 +258,4 @@ Open points
 * Any load on ``vout_s`` changes the slope one for one, and the loop can't see it (the design review, DR16). ``tests/cases/vout_load.sp`` shows 50 fF moving the slope by 2.44% at tt, and the test ``review-case2-load`` stays in as a listed miss until ``buffer_s`` exists.
 * The bias copies in ``benches/source_bias.sp`` stand in for the trim cell. Their own noise and mismatch are not counted here, and the bias lines recover from an edge's kick in 0.5 to 1.6 us through them. The trim cell sets both.
 * The kit's models change between the 1 and 10 um device tables, so a device between them is predicted less well. The steering switches stay at 1 um for this reason.
+* The NMOS at the input of each ramp's NAND (0.42 / 0.15 um) gives about a quarter of the master-against-slave variance with the bench's 5 ns edges. A larger device would cut it, and the timer's controller drives faster edges, which cut it too.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The timer plan was reviewed before any design work by reviewers who had only the requirements and the plan. Every finding came with a failing case worked through the plan's own numbers or a short simulation, and the plan was changed as the fix column says. Later rounds found DR15 to DR26, and the headings below say which round found each row.
+The timer plan was reviewed before any design work by reviewers who had only the requirements and the plan. Every finding came with a failing case worked through the plan's own numbers or a short simulation, and the plan was changed as the fix column says. Later rounds found DR15 to DR29, and the headings below say which round found each row.
 
 The last column names the test or run that covers a finding. The ramp core (the shared current source ``source``, the ramp cells ``ramp_m`` and ``ramp_s``, and ``core``, which replaced the two channel cells of the first build), the ``ramp`` bench, ``tapcal check timer`` and the CI stage times exist. The noise bench, the controller ``timer_ctrl`` with its co-simulation, and Tapcal's loop model (``tapcal converge``) exist too. Everything else comes with a later part: the trim path, the integrator, the window, the buffers, the ``cal`` bench and its faults, the shaper and ``delaytest``, or the crossings run. Where a later finding changed a fix, the row keeps the case as it was found and gives the fix of the current plan.
 
@@ -202,3 +202,33 @@ The same reviews raised some smaller points, and each is now in the plan:
 * When ``ready`` rose in the last cycles of the ``cal`` bench no measure cycle followed it. The bench now counts only the final ramp in that case and runs 22 cycles (52.8 µs).
 * Six clocks, not four, lie between the fall of ``integr`` and the next ramp.
 * The input capacitance of the loaded and the unloaded buffer differed by 0.15 fC of ramp charge at tt (0.008%), inside its budget line.
+
+Review of the landed ramp core
+------------------------------
+
+The landed core was run outside the project's CI at commit 447cb2f, with 24 fresh seeds of the kit's mismatch at tt on the schematic and the extracted core, at the bench's step and at a tenth of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR27
+     - ``core_ramp.sp`` ran at a 2 ns step against 5 ns edges and had not converged. On the extracted core the sigma of master against slave was 0.047% at 2 ns and 0.025% at 0.2 ns, and seed 20261223 read +0.127% at 2 ns against +0.066% at 0.2 ns, past the 0.1% of DR1.
+     - serious
+     - Every transient bench runs at a step and reltol where a quarter of the step and a tenth of reltol move no figure by more than a tenth of its tolerance. The core and ramp benches run at 2 ns with reltol 1e-5, and the controller's co-simulation at 1 ns with its digital clock.
+     - The tests ``converged-core-1``, ``converged-ramp-1``, ``converged-load-1`` and ``loop-cosim-4`` in every test run, and the step study in the ramp core's datasheet, section Step and tolerances. The converged ramp bench moved the pedestal by up to 0.5 mV, so the pedestal prediction gained the slave switch's gate overlap and the delay of its drive, and holds within 0.22 mV again.
+   * - DR28
+     - On the schematic at the converged step the mismatch beyond the two capacitors was 0.013 to 0.018% (sigma), against about 0.007% predicted. One extracted sample held the cascode drain 9.5 mV apart between the two ramps.
+     - serious
+     - The prediction carries each part that differs between the ramps, from the kit's matching constants and the device tables: the cascode drain's capacitance times the steering switch's threshold, the discharge switch's half channel, and the thresholds of the input devices of each ramp's NAND, which move its edges along the bench's 5 ns input edge. The NAND's NMOS gives the largest part, because the kit scales an NMOS threshold shift by 4.1 at 0.42 / 0.15 um. In a run outside CI with ideal capacitors in place of the MiM, 32 seeds (20261220 to 20261251) gave 0.014% (master first) and 0.020% (slave first) for the rest, against 0.014% predicted.
+     - ``tapcal check timer`` in CI holds each part's sensitivity against a run with that device's gate moved by 20 mV (``threshold`` rows, a factor of 1.5) and the total against the Monte Carlo, and ``check-mismatch-2`` and ``-3`` hold the parts against hand values. The own sign-off rows ``master_slave_mismatch`` and ``slave_master_mismatch`` hold 12 samples of the extracted core within 0.1% in either order.
+   * - DR29
+     - 24 fresh seeds gave 0.0115% against a prediction of 0.0221%, while the capacitor draws of the same runs gave 0.0118%. A sigma from 24 samples spreads about 15%, so a band of a factor of 1.5 fails a correct design by chance.
+     - serious
+     - The Monte Carlo runs 32 seeds with both cores of each counting, 64 samples pooled about each order's mean (62 degrees of freedom). The band of 0.715 to 1.304 of the prediction holds a correct one with odds of 0.999 and passes one off by a factor of 2 with odds under 1 in 10,000.
+     - The ``sigma`` row of ``tapcal check timer`` in CI, and ``check-band-1`` and ``check-pooled-1``. The reasoning is in the ramp core's datasheet, section Master against slave.

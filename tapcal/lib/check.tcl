@@ -2,12 +2,27 @@
 
 namespace eval tapcal::check {
     variable ratios {0.72 1.0 1.45}
-    variable seeds 24
+
+    # Each seed's two cores give a sample of either order, so 32 seeds give 64 samples, and the
+    # sigma has 62 degrees of freedom once each order's mean is taken out
+    variable seeds 32
+
+    # Time step of the drive delay, s
+    variable delay_step 10e-12
+
+    # Gate moves of the threshold sensitivity runs, in V
+    variable threshold_shifts {0.02 -0.02}
     variable spectrum_points {psd_100hz 100 psd_10khz 1e4 psd_100khz 1e5}
 
-    # Tolerance of each kind of figure: relative, absolute, a ratio either way, a bound that
-    # the simulation must stay under where nothing is predicted, or a floor that it must
-    # stay above. The bound of the noise at full scale is the spec's src_noise.
+    # Tolerance of each kind of figure: relative, absolute, a ratio either way, a band of the
+    # ratio of simulation to prediction, a bound that the simulation must stay under where
+    # nothing is predicted, or a floor that it must stay above. The bound of the noise at full
+    # scale is the spec's src_noise.
+    #
+    # The band of a sigma from 62 degrees of freedom holds a correct prediction with odds of
+    # 0.999, from the chi-square quantiles of 0.0005 and 0.9995 (Wilson and Hilferty). A
+    # prediction twice too large or too small passes it with odds under 1 in 10,000. A model
+    # error eats into the band, so a prediction 7% off already fails about once in 100 runs.
     variable kinds {
         current    {rel 0.03}
         gm         {rel 0.20}
@@ -19,7 +34,8 @@ namespace eval tapcal::check {
         pedestal   {abs 0.3e-3}
         noise      {rel 0.20}
         psd        {ratio 1.5}
-        sigma      {ratio 1.5}
+        sigma      {band 0.715 1.304}
+        threshold  {ratio 1.5}
         inl        {bound 0.01}
         match      {bound 0.1}
         full_scale {bound 0.25e-3}
@@ -49,7 +65,7 @@ proc tapcal::check::within {kind predicted simulated} {
     if {![dict exists $kinds $kind]} {
         tapcal::fail "no tolerance for figures of kind '$kind'"
     }
-    lassign [dict get $kinds $kind] rule limit
+    lassign [dict get $kinds $kind] rule limit high
     if {![tapcal::is_number $simulated] || ($rule ni {bound min} && ![tapcal::is_number $predicted])} {
         tapcal::fail "a $kind figure is not a number (predicted '$predicted', simulated '$simulated')"
     }
@@ -69,6 +85,12 @@ proc tapcal::check::within {kind predicted simulated} {
             }
             return [expr {$simulated / $predicted <= $limit && $predicted / $simulated <= $limit}]
         }
+        band {
+            if {$predicted <= 0 || $simulated <= 0} {
+                return 0
+            }
+            return [expr {$simulated / $predicted >= $limit && $simulated / $predicted <= $high}]
+        }
         bound {
             return [expr {abs($simulated) <= $limit}]
         }
@@ -81,7 +103,7 @@ proc tapcal::check::within {kind predicted simulated} {
 # How far a figure lies from its prediction, in units of its tolerance
 proc tapcal::check::excess {kind predicted simulated} {
     variable kinds
-    lassign [dict get $kinds $kind] rule limit
+    lassign [dict get $kinds $kind] rule limit high
     switch -- $rule {
         rel {
             if {$predicted == 0} {
@@ -97,6 +119,13 @@ proc tapcal::check::excess {kind predicted simulated} {
                 return Inf
             }
             return [expr {log(max($simulated / $predicted, $predicted / $simulated)) / log($limit)}]
+        }
+        band {
+            if {$predicted <= 0 || $simulated <= 0} {
+                return Inf
+            }
+            set ratio [expr {$simulated / $predicted}]
+            return [expr {$ratio >= 1 ? log($ratio) / log($high) : log($ratio) / log($limit)}]
         }
         bound {
             return [expr {abs($simulated) / $limit}]
@@ -124,20 +153,90 @@ proc tapcal::check::worst {rows} {
     return $found
 }
 
-# Charge that the switches put on the ramp at the start edge, over the capacitance. The
-# reset switch gives half its channel and its overlap as its gate falls, and its channel is
-# read with no voltage across it, so the triode gate capacitance counts. The slave switch's
-# gate falls and the dump switch's rises, so their overlaps cancel. The dump switch opens
-# after the slave switch has closed, and half its channel goes to the cascode drain, which
-# passes it on to the ramp.
-proc tapcal::check::pedestal {spec sizes corner point} {
+# The ramp's value at the start edge of its run input, from the charge that the switches put
+# on it and the delay of its drive. The reset switch gives half its channel and its overlap
+# as its gate falls, and its channel is read with no voltage across it, so the triode gate
+# capacitance counts. The slave switch's gate falls across its drain overlap. The dump switch
+# opens after the slave switch has closed, and half its channel goes to the cascode drain,
+# which passes it on to the ramp. The current arrives when the NAND's output has switched,
+# so the ramp starts late by that delay.
+proc tapcal::check::pedestal {spec sizes corner point {delay {}}} {
     set vdd [dict get $corner vdd]
     set dis_w [dict get $sizes dis_w]
     set on [tapcal::devices::at_vgs $corner nfet [dict get $sizes dis_l] $vdd [lindex $tapcal::devices::drains 0] 0 $dis_w]
     set overlap [tapcal::devices::overlap $corner nfet [dict get $sizes dis_l] $dis_w]
     set reset [expr {$dis_w * ($overlap * $vdd + 0.5 * ([dict get $on cgg] - 2.0 * $overlap) * ($vdd - [dict get $on vth]))}]
+    set steer_w [dict get $sizes steer_w]
+    set coupled [expr {$steer_w * [tapcal::devices::edge_overlap $corner pfet $steer_w] * $vdd}]
     set channel [steer_channel $spec $sizes $corner $point]
-    return [expr {(0.5 * $channel - $reset) / [capacitance $sizes $corner]}]
+    set capacitance [capacitance $sizes $corner]
+    if {$delay eq ""} {
+        set delay [drive_delay $spec $sizes $corner]
+    }
+    return [expr {(0.5 * $channel - $reset - $coupled) / $capacitance - [dict get $point current] / $capacitance * $delay}]
+}
+
+# Time from the bench's run input crossing half the supply to the ramp switch's NAND output
+# crossing it, by stepping the output node through the input's edge. The series NMOS whose
+# gate is high is taken as a linear conductance, and each device stands at its own width.
+# The load is the gates that the output drives and the drain overlaps of the NAND, those of
+# the switching devices twice for the Miller effect.
+proc tapcal::check::drive_delay {spec sizes corner} {
+    variable delay_step
+    set vdd [dict get $corner vdd]
+    set length [dict get $sizes inv_l]
+    set pw [dict get $sizes inv_pw]
+    set nw [dict get $sizes inv_nw]
+    set edge [dict get $spec edge_time]
+    set low [lindex $tapcal::devices::drains 0]
+    set high [lindex $tapcal::devices::drains end]
+
+    set steer_w [dict get $sizes steer_w]
+    set steer_l [dict get $sizes steer_l]
+    set node [dict get [tapcal::size::predict $spec $sizes $corner 1.0] steer_node]
+    set steer_on [tapcal::devices::at_vgs $corner pfet $steer_l $node {} {} $steer_w]
+    set steer_off [tapcal::devices::at_vgs $corner pfet $steer_l 0.0 {} {} $steer_w]
+    set gate_p [tapcal::devices::at_vgs $corner pfet $length [expr {$vdd / 2}] {} {} $pw]
+    set gate_n [tapcal::devices::at_vgs $corner nfet $length [expr {$vdd / 2}] {} {} $nw]
+    set overlap_p [expr {$pw * [tapcal::devices::edge_overlap $corner pfet $pw]}]
+    set overlap_n [expr {$nw * [tapcal::devices::edge_overlap $corner nfet $nw]}]
+    set load [expr {$steer_w * ([dict get $steer_on cgg] + [dict get $steer_off cgg]) / 2
+        + $pw * [dict get $gate_p cgg] + $nw * [dict get $gate_n cgg] + 3 * $overlap_p + 2 * $overlap_n}]
+    set conductance [expr {[tapcal::devices::current_at $corner nfet $length $vdd $low 0 $nw] / $low}]
+
+    set output $vdd
+    set time 0.0
+    set steps 0
+    while {$output > $vdd / 2} {
+        if {[incr steps] > 10000} {
+            tapcal::fail "the drive of the ramp switch does not switch within [expr {10000 * $delay_step * 1e9}] ns at [dict get $corner label]"
+        }
+        set input [expr {min($vdd, $vdd * $time / $edge)}]
+        set drain [expr {$vdd - $output}]
+        set pull_up [tapcal::devices::current_at $corner pfet $length [expr {$vdd - $input}] [expr {min(max($drain, $low), $high)}] 0 $pw]
+        if {$drain < $low} {
+            set pull_up [expr {$pull_up * $drain / $low}]
+        }
+        set pull_down 0.0
+        if {$input > $low} {
+            set bottom 0.0
+            set top [expr {min($output, $input)}]
+            for {set index 0} {$index < 16} {incr index} {
+                set middle [expr {($bottom + $top) / 2}]
+                set upper [tapcal::devices::current_at $corner nfet $length [expr {$input - $middle}] \
+                    [expr {min(max($output - $middle, $low), $high)}] [expr {min($middle, $high)}] $nw]
+                if {$upper > $conductance * $middle} {
+                    set bottom $middle
+                } else {
+                    set top $middle
+                }
+            }
+            set pull_down [expr {$conductance * $middle}]
+        }
+        set output [expr {$output + ($pull_up - $pull_down) * $delay_step / $load}]
+        set time [expr {$time + $delay_step}]
+    }
+    return [expr {$time - $edge / 2}]
 }
 
 # Channel charge of a conducting steering switch, gate at ground and source at the node
@@ -156,38 +255,74 @@ proc tapcal::check::capacitance {sizes corner} {
     return [tapcal::kit::mim_capacitance [tapcal::kit::mim_side [dict get $sizes c_slave]] [dict get $corner cap]]
 }
 
-# One sigma (%) of the slave's end voltage against the master's, from the kit's matching
-# constants. Each term is a difference of two like devices. The capacitors give the most.
-# The cascode drain sits one source-gate voltage of the conducting switch above ground, so
-# a threshold step between the two ramp switches moves its charge into one ramp and not
-# the other. The ramp and reset switches give their channel charge.
-proc tapcal::check::mismatch {spec sizes corner} {
-    set matching [tapcal::kit::matching]
+# Parts of the slave's end voltage against the master's that differ between the two, each
+# with its device, its sensitivity (% of the ramp per V of threshold) and one sigma of that
+# threshold in the kit's mismatch model. The capacitor has no device and gives its sigma (%)
+# directly. The sense switch is held open in core, so it has no part here.
+proc tapcal::check::mismatch_terms {spec sizes corner} {
     set point [tapcal::size::predict $spec $sizes $corner 1.0]
+    set charge [expr {[capacitance $sizes $corner] * [dict get $spec vref]}]
     set side [tapcal::kit::mim_side [dict get $sizes c_slave]]
     set edge [dict get [tapcal::kit::mim [dict get $corner cap]] edge]
-    set capacitor [expr {[dict get $matching cap] / ($side + $edge)}]
-    set charge [expr {[capacitance $sizes $corner] * [dict get $spec vref]}]
+    set terms [dict create capacitor [dict create sigma [expr {100.0 * [dict get [tapcal::kit::matching] cap] / ($side + $edge)}]]]
 
-    set steer_w [dict get $sizes steer_w]
-    set steer_l [dict get $sizes steer_l]
-    set steer_sigma [expr {[dict get $matching pfet] / sqrt($steer_w * $steer_l)}]
-    set channel [steer_channel $spec $sizes $corner $point]
-    set overlap [tapcal::devices::overlap $corner pfet $steer_l $steer_w]
-    set casc_overlap [tapcal::devices::overlap $corner pfet [dict get $sizes casc_l] [dict get $sizes casc_w]]
-    set node [expr {[dict get $sizes casc_w] * $casc_overlap + 3.0 * $steer_w * $overlap + $channel}]
+    # The conducting steering switch holds the cascode drain one source-gate voltage above its
+    # grounded gate, so the node follows its threshold. The node's capacitance takes that charge
+    # from the ramp at the start edge and gives it to the dump node at the stop edge.
+    set width [dict get $sizes steer_w]
+    set length [dict get $sizes steer_l]
+    dict set terms steering [dict create cell source device XP4 \
+        sensitivity [expr {100.0 * [steer_node_capacitance $spec $sizes $corner $point] / $charge}] \
+        vth_sigma [tapcal::kit::vth_sigma pfet $width $length]]
 
-    set dis_w [dict get $sizes dis_w]
-    set dis_l [dict get $sizes dis_l]
-    set on [tapcal::devices::at_vgs $corner nfet $dis_l [dict get $corner vdd] [lindex $tapcal::devices::drains 0] 0 $dis_w]
-    set dis_overlap [tapcal::devices::overlap $corner nfet $dis_l $dis_w]
-    set reset [expr {0.5 * $dis_w * ([dict get $on cgg] - 2.0 * $dis_overlap) * [dict get $matching nfet] / sqrt($dis_w * $dis_l)}]
+    # Each input device of a ramp's NAND switches it where the bench's input edge crosses its
+    # threshold, so a threshold step moves one edge by the edge time per supply volt.
+    set moved [expr {100.0 * [dict get $point current] * [dict get $spec edge_time] / [dict get $corner vdd] / $charge}]
+    dict set terms driver_p [dict create cell source device XP7 sensitivity $moved \
+        vth_sigma [tapcal::kit::vth_sigma pfet [dict get $sizes inv_pw] [dict get $sizes inv_l]]]
+    dict set terms driver_n [dict create cell source device XN7 sensitivity $moved \
+        vth_sigma [tapcal::kit::vth_sigma nfet [dict get $sizes inv_nw] [dict get $sizes inv_l]]]
 
-    set sum [expr {$capacitor ** 2}]
-    foreach term [list [expr {$node * $steer_sigma}] [expr {0.5 * $channel * $steer_sigma}] $reset] {
-        set sum [expr {$sum + ($term / $charge) ** 2}]
+    # Half the discharge switch's channel goes to the ramp as it opens, and the channel's charge
+    # follows the threshold. Its capacitance is the gate capacitance gained from off to on.
+    set width [dict get $sizes dis_w]
+    set length [dict get $sizes dis_l]
+    set vdd [dict get $corner vdd]
+    set on [tapcal::devices::at_vgs $corner nfet $length $vdd [lindex $tapcal::devices::drains 0] 0 $width]
+    set off [tapcal::devices::at_vgs $corner nfet $length 0.0 {} {} $width]
+    set channel [expr {$width * ([dict get $on cgg] - [dict get $off cgg])}]
+    dict set terms reset [dict create cell ramp_m device XN1 sensitivity [expr {100.0 * 0.5 * $channel / $charge}] \
+        vth_sigma [tapcal::kit::vth_sigma nfet $width $length]]
+
+    dict for {name term} $terms {
+        if {$name ne "capacitor"} {
+            dict set terms $name sigma [expr {[dict get $term sensitivity] * [dict get $term vth_sigma]}]
+        }
     }
-    return [expr {100.0 * sqrt(2.0 * $sum)}]
+    return $terms
+}
+
+# Cascode drain: the cascode's drain overlap, the source overlaps of the two open switches, and
+# the conducting switch's gate capacitance less its drain overlap
+proc tapcal::check::steer_node_capacitance {spec sizes corner point} {
+    set width [dict get $sizes steer_w]
+    set node [dict get $point steer_node]
+    set drain [expr {max($node - [dict get $spec vref], [lindex $tapcal::devices::drains 0])}]
+    set on [tapcal::devices::biased $corner pfet [dict get $sizes steer_l] [expr {[dict get $point current] / $width}] \
+        $drain [expr {[dict get $corner vdd] - $node}] $width]
+    set overlap [tapcal::devices::edge_overlap $corner pfet $width]
+    set cascode [expr {[dict get $sizes casc_w] * [tapcal::devices::edge_overlap $corner pfet [dict get $sizes casc_w]]}]
+    return [expr {$cascode + 2.0 * $width * $overlap + $width * ([dict get $on cgg] - $overlap)}]
+}
+
+# One sigma (%) of the slave's end voltage against the master's: every part twice, once for each
+# ramp, in power
+proc tapcal::check::mismatch {spec sizes corner} {
+    set sum 0.0
+    dict for {name term} [mismatch_terms $spec $sizes $corner] {
+        set sum [expr {$sum + [dict get $term sigma] ** 2}]
+    }
+    return [expr {sqrt(2.0 * $sum)}]
 }
 
 # A bow of the ramp from the output conductance g of a source of current I: the
@@ -203,10 +338,11 @@ proc tapcal::check::bow {spec point} {
 proc tapcal::check::predictions {spec sizes corner ratios} {
     set rows {}
     set capacitance [capacitance $sizes $corner]
+    set delay [drive_delay $spec $sizes $corner]
     foreach ratio $ratios {
         set point [tapcal::size::predict $spec $sizes $corner $ratio]
         dict set point slope [expr {[dict get $point current] / $capacitance}]
-        dict set point pedestal [pedestal $spec $sizes $corner $point]
+        dict set point pedestal [pedestal $spec $sizes $corner $point $delay]
         dict set point inl [bow $spec $point]
         set reset [tapcal::noise::reset $capacitance [dict get $corner temp]]
         dict set point vout_rms [expr {hypot([dict get $point noise], $reset)}]
@@ -273,6 +409,7 @@ proc tapcal::check::command {arguments} {
     variable ratios
     variable figures
     variable seeds
+    variable threshold_shifts
     variable kinds
     variable spectrum_points
     set spec [tapcal::block_spec check $arguments]
@@ -302,6 +439,15 @@ proc tapcal::check::command {arguments} {
     set typical [tapcal::kit::corner tt]
     for {set seed 1} {$seed <= $seeds} {incr seed} {
         lappend jobs check_seed_$seed [tapcal::ngspice::deck [tapcal::path benches core_ramp.sp] [tapcal::kit::header $typical $seed]]
+    }
+    set terms [mismatch_terms $spec $sizes $typical]
+    dict for {name term} $terms {
+        if {[dict exists $term device]} {
+            foreach shift $threshold_shifts {
+                lappend jobs check_threshold_${name}_[expr {$shift > 0 ? "up" : "down"}] \
+                    [threshold_deck [tapcal::kit::header $typical] [dict get $term cell] [dict get $term device] $shift]
+            }
+        }
     }
     set logs [tapcal::ngspice::batch $jobs]
 
@@ -377,16 +523,84 @@ proc tapcal::check::command {arguments} {
         lappend rows [row $label $figure saturation [lindex $ratios end] {} [lindex [dict get $simulated ${figure}_2] 0]]
     }
 
-    # kit Monte Carlo of master against slave
-    set matches {}
+    # each switching part's sensitivity to its threshold, from a gate moved either way
+    dict for {name term} $terms {
+        if {![dict exists $term device]} {
+            continue
+        }
+        set slopes {}
+        foreach figure {match_pct reverse_pct} {
+            set ends {}
+            foreach direction {up down} {
+                set job check_threshold_${name}_$direction
+                lappend ends [lindex [dict get [tapcal::ngspice::values [dict get $logs $job] build/runs/$job/run.log $figure] $figure] 0]
+            }
+            lappend slopes [expr {abs([lindex $ends 0] - [lindex $ends 1]) / ([lindex $threshold_shifts 0] - [lindex $threshold_shifts 1])}]
+        }
+        lappend rows [row tt threshold_$name threshold 1.0 [dict get $term sensitivity] [expr {([lindex $slopes 0] + [lindex $slopes 1]) / 2}]]
+    }
+
+    # kit Monte Carlo of master against slave, both orders
+    set orders {}
     for {set seed 1} {$seed <= $seeds} {incr seed} {
         set job check_seed_$seed
-        lappend matches [lindex [dict get [tapcal::ngspice::values [dict get $logs $job] build/runs/$job/run.log match_pct] match_pct] 0]
+        set values [tapcal::ngspice::values [dict get $logs $job] build/runs/$job/run.log {match_pct reverse_pct}]
+        dict lappend orders match [lindex [dict get $values match_pct] 0]
+        dict lappend orders reverse [lindex [dict get $values reverse_pct] 0]
     }
-    lappend rows [row tt mismatch_sigma sigma 1.0 [mismatch $spec $sizes $typical] [deviation $matches]]
+    set sigma [pooled_deviation [dict values $orders]]
+    lappend rows [row tt mismatch_sigma sigma 1.0 [mismatch $spec $sizes $typical] $sigma]
     verdict $rows
-    puts "master against slave over $seeds seeds of the kit's mismatch at tt: sigma [format %.4f [deviation $matches]]% simulated,\
-        [format %.4f [mismatch $spec $sizes $typical]]% predicted from the capacitors and switches"
+    puts "master against slave over $seeds seeds of the kit's mismatch at tt, both orders: sigma [format %.4f $sigma]%\
+        simulated, [format %.4f [mismatch $spec $sizes $typical]]% predicted from the capacitors and switches"
+}
+
+# A copy of the core bench in which one device's gate is driven through a source of the given
+# voltage, which moves its threshold by as much
+proc tapcal::check::threshold_deck {header cell device shift} {
+    set file [tapcal::path build netlist $cell.spice]
+    set lines {}
+    set found 0
+    foreach line [split [tapcal::read_file $file] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] ne $device} {
+            lappend lines $line
+            continue
+        }
+        if {[llength $words] < 5} {
+            tapcal::fail "[tapcal::relative $file]: $device has no gate"
+        }
+        set gate [lindex $words 2]
+        lset words 2 ${gate}_moved
+        lappend lines [join $words] "V${device}_moved ${gate}_moved $gate $shift"
+        incr found
+    }
+    if {$found != 1} {
+        tapcal::fail "[tapcal::relative $file]: $found devices named $device"
+    }
+    set deck [tapcal::ngspice::deck [tapcal::path benches core_ramp.sp] $header]
+    set include ".include [tapcal::root]/build/netlist/$cell.spice"
+    if {[llength [lsearch -all -exact [split $deck \n] $include]] != 1} {
+        tapcal::fail "benches/core_ramp.sp: no single include of $cell.spice"
+    }
+    return [string map [list $include [join $lines \n]] $deck]
+}
+
+# Sample deviation of several groups about their own means
+proc tapcal::check::pooled_deviation {groups} {
+    set sum 0.0
+    set count 0
+    foreach values $groups {
+        if {[llength $values] < 2} {
+            tapcal::fail "a group of [llength $values] samples has no deviation"
+        }
+        set mean [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+        foreach value $values {
+            set sum [expr {$sum + ($value - $mean) ** 2}]
+        }
+        incr count [expr {[llength $values] - 1}]
+    }
+    return [expr {sqrt($sum / $count)}]
 }
 
 # The table, and a failure when any figure lies outside its tolerance
@@ -413,7 +627,10 @@ proc tapcal::check::print {rows} {
     puts [format "%-8s %-12s %5s %12s %12s %-10s %s" corner figure ratio predicted simulated tolerance result]
     foreach row $rows {
         dict with row {
-            lassign [dict get $kinds $kind] rule limit
+            lassign [dict get $kinds $kind] rule limit high
+            if {$rule eq "band"} {
+                set limit $limit-$high
+            }
             if {$predicted ne ""} {
                 set shown [format %.4g $predicted]
             } elseif {$rule eq "min"} {

@@ -428,6 +428,17 @@ proc tapcal::devices::overlap {corner type length {size 10}} {
     return [expr {[dict get [at_vgs $corner $type $length 0.0 {} {} $size] cgg] / 2.0}]
 }
 
+# Overlap capacitance of one edge per um of width, without the gate's area. Half the gate
+# capacitance of an off device grows with the length, so it is taken back to zero length
+# from the two shortest lengths of the tables.
+proc tapcal::devices::edge_overlap {corner type {size 10}} {
+    variable lengths
+    lassign [lsort -real $lengths] short long
+    set near [overlap $corner $type $short $size]
+    set far [overlap $corner $type $long $size]
+    return [expr {$near - $short * ($far - $near) / ($long - $short)}]
+}
+
 # Noise of every length and width. Each drain reaches the output through its own zero-volt
 # source, so each device's own noise is the drain current noise that ngspice lists for it.
 proc tapcal::devices::noise_deck {corner} {

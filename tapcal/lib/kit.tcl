@@ -211,3 +211,30 @@ proc tapcal::kit::matching {} {
     }
     return $result
 }
+
+# One sigma of a device's threshold (V) in the kit's mismatch model. The NMOS model scales its
+# whole delvto, mismatch included, by three factors of width and length, which is 4.1 at
+# 0.42/0.15 um. The PMOS model adds its mismatch outside those factors.
+proc tapcal::kit::vth_sigma {type width length} {
+    set file [file join [folder] continuous models_fet.spice]
+    set where [string map [list [pdk_root]/ {}] $file]
+    set model sky130_fd_pr__${type}_01v8
+    set text [tapcal::read_file $file]
+    set start [string first ".subckt  $model " $text]
+    set end [string first ".ends $model\n" $text]
+    if {$start < 0 || $end < $start} {
+        tapcal::fail "$where: no subckt $model"
+    }
+    if {![regexp -line {^\+\s*delvto\s*=\s*\{(.*)\}\s*$} [string range $text $start $end] -> formula]} {
+        tapcal::fail "$where: no delvto in $model"
+    }
+    set formula [string map {" " ""} $formula]
+    set added "+sw_mm_vth0_$model*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)"
+    set factor 1.0
+    if {[regexp {^swx_vth\*((?:\([-+*/0-9.()wl]+\))+)$} $formula -> scaling]} {
+        set factor [expr [string map [list w "($width)" l "($length)"] $scaling]]
+    } elseif {[string range $formula end-[expr {[string length $added] - 1}] end] ne $added} {
+        tapcal::fail "$where: the mismatch of $model is neither scaled as a whole nor added last"
+    }
+    return [expr {[dict get [matching] $type] / sqrt($width * $length) * $factor}]
+}

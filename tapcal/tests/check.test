@@ -35,7 +35,7 @@ test check-within-4 {every kind has its limit just past it} {
 test check-within-7 {every kind passes exactly at its limit and fails just past it, on both sides} {
     set results {}
     dict for {kind tolerance} $tapcal::check::kinds {
-        lassign $tolerance rule limit
+        lassign $tolerance rule limit high
         switch -- $rule {
             rel {
                 set predicted 100.0
@@ -61,6 +61,12 @@ test check-within-7 {every kind passes exactly at its limit and fails just past 
                 set below [expr {$predicted / $limit}]
                 set exact [expr {$above / $predicted == $limit && $predicted / $below == $limit}]
             }
+            band {
+                set predicted 2.0
+                set above [expr {$predicted * $high}]
+                set below [expr {$predicted * $limit}]
+                set exact [expr {$above / $predicted == $high && $below / $predicted == $limit}]
+            }
         }
         lappend results $kind $exact \
             [tapcal::check::within $kind $predicted $above] [tapcal::check::within $kind $predicted $below] \
@@ -68,7 +74,7 @@ test check-within-7 {every kind passes exactly at its limit and fails just past 
             [tapcal::check::within $kind $predicted [expr {$below - 1e-9 * abs($below)}]]
     }
     set results
-} {current 1 1 1 0 0 gm 1 1 1 0 0 gds 1 1 1 0 0 voltage 1 1 1 0 0 margin 1 1 1 0 0 headroom 1 1 1 0 0 slope 1 1 1 0 0 pedestal 1 1 1 0 0 noise 1 1 1 0 0 psd 1 1 1 0 0 sigma 1 1 1 0 0 inl 1 1 1 0 0 match 1 1 1 0 0 full_scale 1 1 1 0 0 saturation 1 1 1 1 0}
+} {current 1 1 1 0 0 gm 1 1 1 0 0 gds 1 1 1 0 0 voltage 1 1 1 0 0 margin 1 1 1 0 0 headroom 1 1 1 0 0 slope 1 1 1 0 0 pedestal 1 1 1 0 0 noise 1 1 1 0 0 psd 1 1 1 0 0 sigma 1 1 1 0 0 threshold 1 1 1 0 0 inl 1 1 1 0 0 match 1 1 1 0 0 full_scale 1 1 1 0 0 saturation 1 1 1 1 0}
 
 test check-within-8 {a relative figure with a prediction of zero fails, even when the simulation is zero too} {
     list [tapcal::check::within current 0.0 0.0] [tapcal::check::within current 0.0 1e-9] \
@@ -198,13 +204,101 @@ test check-mismatch-1 {the capacitor term is the kit's constant over the side, t
     format %.5f [expr {100.0 * sqrt(2.0) * [dict get $matching cap] / ($side + $edge)}]
 } 0.02102
 
-# 0.0047 um / 31.62 um is 0.0149% a capacitor, and 0.0210% for the ratio of two. The
-# switches add little, and a prediction twice the capacitors alone would fail the check.
-test check-mismatch-2 {the prediction lies between the capacitors alone and 1.2 times that} {
+# The parts at tt by hand, from I = 1.09584 uA, C = 1.99965 pF, vref = 0.9 V and the device
+# tables. Driver: 100 I 5 ns / 1.8 V / (C vref) = 0.16914 %/V. Reset: half of 1 um times
+# (3.7527 - 1.0838) fF/um over C vref = 0.07415 %/V. Steering: the cascode's 5.5 um at
+# 0.06216 fF/um, two open switches at 0.10483 fF, and the conducting switch's 2.4965 fF less
+# 0.10483 fF make 2.9432 fF, so 0.16354 %/V.
+test check-mismatch-2 {each part's sensitivity matches its hand value at tt} {
+    set terms [tapcal::check::mismatch_terms [tapcal::load_spec timer] [tapcal::size::read] [tapcal::kit::corner tt]]
+    lmap name {driver_p driver_n reset steering} {
+        format %.4f [dict get $terms $name sensitivity]
+    }
+} {0.1691 0.1691 0.0742 0.1635}
+
+# With 3.356 mV um (NMOS) and 5.856 mV um (PMOS) over the root of the gate area, and the NMOS
+# model's factors (1 + 0.064 / l - 0.008) (1 + 0.245 / w - 0.035) (1 + 0.056 / (w l) - 0.001)
+test check-mismatch-3 {the threshold sigma of each device follows the kit, with the NMOS scaling} {
+    list [format %.5f [tapcal::kit::vth_sigma nfet 0.42 0.15]] [format %.5f [tapcal::kit::vth_sigma pfet 0.84 0.15]] \
+        [format %.5f [tapcal::kit::vth_sigma nfet 1 0.5]] [format %.5f [tapcal::kit::vth_sigma pfet 1 0.5]]
+} {0.05545 0.01650 0.00715 0.00828}
+
+test check-mismatch-4 {the total is every part twice, in power} {
     set spec [tapcal::load_spec timer]
-    set sigma [tapcal::check::mismatch $spec [tapcal::size::read] [tapcal::kit::corner tt]]
-    list [expr {$sigma >= 0.02102}] [expr {$sigma < 1.2 * 0.02102}]
-} {1 1}
+    set sizes [tapcal::size::read]
+    set corner [tapcal::kit::corner tt]
+    set sum 0.0
+    dict for {name term} [tapcal::check::mismatch_terms $spec $sizes $corner] {
+        set sum [expr {$sum + [dict get $term sigma] ** 2}]
+    }
+    expr {abs([tapcal::check::mismatch $spec $sizes $corner] - sqrt(2 * $sum)) < 1e-12}
+} 1
+
+# A kit folder whose model file is edited, for the threshold reader
+proc mismatch_kit {name edit} {
+    set folder [tapcal::path build tests $name sky130A libs.tech combined continuous]
+    file delete -force [tapcal::path build tests $name]
+    file mkdir $folder
+    set source [file join [tapcal::kit::folder] continuous]
+    file copy [file join $source models_global.spice] $folder
+    set text [tapcal::read_file [file join $source models_fet.spice]]
+    tapcal::write_file [file join $folder models_fet.spice] [{*}$edit $text]
+    file copy [file join [tapcal::kit::folder] sky130.lib.spice] [file dirname $folder]
+    return [tapcal::path build tests $name]
+}
+
+proc mismatch_kit_sigma {root type} {
+    set saved [tapcal::kit::pdk_root]
+    set ::env(PDK_ROOT) $root
+    set code [catch {tapcal::kit::vth_sigma $type 1 0.5} result]
+    set ::env(PDK_ROOT) $saved
+    list $code $result
+}
+
+proc mismatch_drop_delvto {text} {
+    regsub -all {\+ delvto = .swx_vth[^\n]*\n} $text {}
+}
+
+proc mismatch_garble_delvto {text} {
+    regsub {(\+ delvto = .swx_vth\*)\(0\.008} $text {\1(nokit_factor*0.008}
+}
+
+# The PMOS mismatch term moved out of its place at the end of delvto
+proc mismatch_move_pfet {text} {
+    set term "+sw_mm_vth0_sky130_fd_pr__pfet_01v8*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)"
+    string map [list "$term\x7d" "\x7d"] $text
+}
+
+test check-mismatch-5 {a model file without the NMOS delvto, or with an unreadable scaling, fails} -body {
+    set missing [mismatch_kit kit_no_delvto mismatch_drop_delvto]
+    set garbled [mismatch_kit kit_garbled_delvto mismatch_garble_delvto]
+    set moved [mismatch_kit kit_pfet_delvto mismatch_move_pfet]
+    list [mismatch_kit_sigma $missing nfet] [mismatch_kit_sigma $garbled nfet] [mismatch_kit_sigma $moved pfet] \
+        [lindex [mismatch_kit_sigma $missing pfet] 0]
+} -match glob -result {{1 {*no delvto in sky130_fd_pr__nfet_01v8}} {1 {*neither scaled as a whole nor added last}} {1 {*neither scaled as a whole nor added last}} 0}
+
+# Two groups of unequal size, in both orders: (1 + 0 + 1 + 1 + 1) / (2 + 1) = 4 / 3
+test check-pooled-1 {the pooled deviation takes each group about its own mean} {
+    list [format %.6f [tapcal::check::pooled_deviation {{1 2 3} {10 12}}]] \
+        [format %.6f [tapcal::check::pooled_deviation {{10 12} {1 2 3}}]]
+} [list [format %.6f [expr {sqrt(4.0 / 3)}]] [format %.6f [expr {sqrt(4.0 / 3)}]]]
+
+test check-pooled-2 {a group of one sample fails} -body {
+    tapcal::check::pooled_deviation {{1 2 3} {4}}
+} -returnCodes error -result {a group of 1 samples has no deviation}
+
+# The band sits at 0.715 and 1.304 of the prediction
+test check-band-1 {a sigma just inside and just past either end of its band, and a zero} {
+    list [tapcal::check::within sigma 0.02 [expr {0.02 * 0.716}]] [tapcal::check::within sigma 0.02 [expr {0.02 * 0.714}]] \
+        [tapcal::check::within sigma 0.02 [expr {0.02 * 1.303}]] [tapcal::check::within sigma 0.02 [expr {0.02 * 1.305}]] \
+        [tapcal::check::within sigma 0.02 0.0] [format %.3f [tapcal::check::excess sigma 0.02 [expr {0.02 * 1.304}]]] \
+        [format %.3f [tapcal::check::excess sigma 0.02 [expr {0.02 * 0.715}]]]
+} {1 0 1 0 0 1.000 1.000}
+
+# Edge overlap from the tables' two shortest lengths: 0.27555 - 0.15 (0.67390 - 0.27555) / 0.35
+test check-overlap-1 {the edge overlap of a 1 um PMOS is its off capacitance taken back to zero length} {
+    format %.5f [expr {[tapcal::devices::edge_overlap [tapcal::kit::corner tt] pfet 1] * 1e15}]
+} 0.10483
 
 test check-deviation-1 {the sample deviation of 1, 2, 3 and 4 is sqrt(5/3)} {
     format %.6f [tapcal::check::deviation {4 1 3 2}]
@@ -228,3 +322,14 @@ test check-corners-1 {the headroom corner follows the CI corners, at its own sup
     set corners [tapcal::check::corners [tapcal::load_spec timer]]
     lmap corner $corners {list [dict get $corner label] [dict get $corner vdd] [dict get $corner ci]}
 } {{tt 1.8 1} {ss_hot 1.8 1} {ff_cold 1.8 1} {ss_cold 1.8 1} {ss_cold_1v62 1.62 0}}
+
+# A second simulation of the drive delay that the pedestal carries: 0.21 ns at tt, and a
+# prediction off by a factor of 2 lies 0.1 ns or more away
+test check-delay-1 {the drive delay lies within 0.06 ns of the slave NAND's simulated delay at tt} {
+    set corner [tapcal::kit::corner tt]
+    set deck [tapcal::ngspice::deck [file join $cases drive_delay.sp] [tapcal::kit::header $corner]]
+    set log [tapcal::ngspice::run case_drive_delay $deck]
+    set simulated [lindex [dict get [tapcal::ngspice::values $log drive_delay delay_s] delay_s] 0]
+    set predicted [tapcal::check::drive_delay [tapcal::load_spec timer] [tapcal::size::read] $corner]
+    expr {abs($predicted - $simulated) <= 0.06e-9 ? "within" : "predicted $predicted s, simulated $simulated s"}
+} within

@@ -17,6 +17,8 @@ Xsource_loaded vdd 0 vbp vbt vbc 0 run vout_m vout_loaded vref source
 Xramp_loaded vdd 0 rst 0 vout_loaded vref ramp_s
 Cload vout_loaded 0 50f
 
+.options reltol=1e-5
+
 .control
 tran 2n 2.2u 0 2n
 meas tran bare_10 when v(vout_bare)=0.09

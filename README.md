@@ -9,7 +9,7 @@ Two commands do everything on a fresh machine, from the project's root:
 | Command | What it does |
 | --- | --- |
 | `make` | the main job on the shipped design: device tables, sizing, netlists, layouts, the controller's Verilator model, `tapcal check timer`, which prints every prediction beside its simulation and the kit Monte Carlo of master against slave, and the loop model's cycles |
-| `make test` | the Tcl tests (the controller's Icarus check and its co-simulation among them), every netlist, layout and the Verilator model built from source, one timed extracted `ramp` run, `signoff run signoff/timer.toml` whole, and the pending list |
+| `make test` | the Tcl tests (the controller's Icarus check and its co-simulation among them), every netlist, layout and the Verilator model built from source, `tapcal check timer`, which fails when a prediction leaves its tolerance, one timed extracted `ramp` run, `signoff run signoff/timer.toml` whole, and the pending list |
 
 CI runs `.ci/run`, which installs what is missing, checks that every tool is present, and then runs `make test`.
 
