@@ -62,7 +62,7 @@ bench cascode diode              4.07 / 20                holds the source devic
 Predictions against simulation
 ------------------------------
 
-``tapcal check timer`` puts each prediction beside ngspice on the schematic netlists at every CI corner and at the headroom corner, at 0.72, 1.0 and 1.45 times the nominal current. It exits non-zero when any figure lies outside its tolerance, and ``make test`` runs it, so a prediction that drifts fails CI. The table below gives the worst figure of each kind from ``tapcal check timer`` at commit COMMIT, as a fraction of its tolerance (1.0 would fail).
+``tapcal check timer`` puts each prediction beside ngspice on the schematic netlists at every CI corner and at the headroom corner, at 0.72, 1.0 and 1.45 times the nominal current. It exits non-zero when any figure lies outside its tolerance, and ``make test`` runs it, so a prediction that drifts fails CI. The table below gives the worst figure of each kind from ``tapcal check timer`` at commit 9534401, as a fraction of its tolerance (1.0 would fail).
 
 ==========  ==============================================  ==================  ===========================
 Kind        Figures                                         Tolerance           Worst
@@ -192,9 +192,9 @@ NAND input NMOS     0.169             0.186
 discharge switch    0.074             0.067
 ==================  ================  ================
 
-The kit Monte Carlo runs 32 fixed seeds at tt, and both cores of each seed count, so there are 64 samples. Each order has a mean of its own, so the sigma is pooled about the two means with 62 degrees of freedom. From the chi-square quantiles of 0.0005 and 0.9995, a correct prediction lies within 0.715 to 1.304 of the simulated sigma with odds of 0.999, and a prediction off by a factor of 2 either way passes with odds under 1 in 10,000 (4 million draws of the same statistic agreed). A prediction 7% off fails in about one run of 130. ``tapcal check timer`` at commit COMMIT gave 0.0275% simulated against 0.0253% predicted, a ratio of 1.09.
+The kit Monte Carlo runs 32 fixed seeds at tt, and both cores of each seed count, so there are 64 samples. Each order has a mean of its own, so the sigma is pooled about the two means with 62 degrees of freedom. From the chi-square quantiles of 0.0005 and 0.9995, a correct prediction lies within 0.715 to 1.304 of the simulated sigma with odds of 0.999, and a prediction off by a factor of 2 either way passes with odds under 1 in 10,000 (4 million draws of the same statistic agreed). A prediction 7% off fails in about one run of 130. ``tapcal check timer`` at commit 9534401 gave 0.0275% simulated against 0.0253% predicted, a ratio of 1.09.
 
-The same bench on the extracted core, ``signoff sim signoff/timer.toml core --corner tt --samples 32`` at commit COMMIT, gave a pooled sigma of 0.0234% over 64 samples, with order means of +0.0101% (master first) and -0.0042% (slave first). The own sign-off rows ``master_slave_mismatch`` and ``slave_master_mismatch`` hold each of 12 samples within 0.1% on the extracted core in either order. In the CI run of commit COMMIT the largest was 0.045%.
+The same bench on the extracted core, ``signoff sim signoff/timer.toml core --corner tt --samples 32`` at commit 9534401, gave a pooled sigma of 0.0234% over 64 samples, with order means of +0.0101% (master first) and -0.0042% (slave first). The own sign-off rows ``master_slave_mismatch`` and ``slave_master_mismatch`` hold each of 12 samples within 0.1% on the extracted core in either order. In the CI run of commit 9534401 the largest was 0.045%.
 
 Step and tolerances
 ~~~~~~~~~~~~~~~~~~~
@@ -231,7 +231,7 @@ Extracted, each ramp node carries 101.5 fF of wiring, within 0.01 fF of the othe
 Sign-off figures
 ----------------
 
-The ``ramp`` bench (``benches/ramp.sp``) runs ``source`` and ``ramp_s`` at 0.72, 1.0 and 1.45 times the nominal current. Each ramp runs for 2.9 us from the start edge, long enough to pass 90% of full scale at the low end. ``tapcal measure ramp`` fits a least-squares line between 10 and 90% of full scale (0.09 to 0.81 V) and prints its slope, its value at the start edge (the pedestal) and the largest distance of the ramp from it (the INL). The figures come from ``signoff run signoff/timer.toml`` at commit COMMIT on the extracted layout (``build/signoff/timer/spec/ramp/CORNER/post.log``), with the bench at its converged settings.
+The ``ramp`` bench (``benches/ramp.sp``) runs ``source`` and ``ramp_s`` at 0.72, 1.0 and 1.45 times the nominal current. Each ramp runs for 2.9 us from the start edge, long enough to pass 90% of full scale at the low end. ``tapcal measure ramp`` fits a least-squares line between 10 and 90% of full scale (0.09 to 0.81 V) and prints its slope, its value at the start edge (the pedestal) and the largest distance of the ramp from it (the INL). The figures come from ``signoff run signoff/timer.toml`` at commit 9534401 on the extracted layout (``build/signoff/timer/spec/ramp/CORNER/post.log``), with the bench at its converged settings.
 
 =========  =====  ============  =============  ==========
 Corner     Ratio  Slope (V/us)  Pedestal (mV)  INL (% FS)

@@ -86,7 +86,7 @@ First review of the plan
      - About 40 ngspice processes, 24 of them 50 µs transients, fit in 45 minutes on 8 cores only if one extracted ``cal`` run takes less than about 8 minutes. Nothing measured that time.
      - minor
      - CI prints the time of each stage, and the first channel run and the first timer run are timed. A later CI machine may have only 2 cores, so one extracted ``cal`` run must now take under 3.5 minutes.
-     - Covered now by the stage times that ``.ci/run`` prints and by one extracted ``ramp`` run (5 s). The time of the first extracted ``cal`` run comes with the timer.
+     - Covered now by the stage times that ``.ci/run`` prints and by one extracted ``ramp`` run (4 s). ``.ci/run`` on two cores (under ``taskset -c 0,1``) at commit 9534401 took 354 s in all: device tables 79 s, Verilator model 15 s, Tcl tests 150 s, ``tapcal check timer`` 73 s, layout 3 s and ``signoff run`` 30 s. The time of the first extracted ``cal`` run comes with the timer.
 
 Second review
 -------------
