@@ -34,7 +34,10 @@ Btemp temp 0 v=temper
 * Each ratio writes its current noise and prints the ramp node's capacitance and the
 * temperature; tapcal measure noise weights the noise by the integrate-and-dump response
 * and adds kT/C of the reset.
+.csparam ramp_time_s={ramp_time}
+
 .control
+echo "ramp_time_s = $&ramp_time_s"
 set filetype=ascii
 set appendwrite
 foreach ratio 0.72 1.0 1.45

@@ -423,6 +423,26 @@ proc tapcal::devices::biased {corner type length density drain body size} {
     return $result
 }
 
+# Current per um at which a device's saturation voltage reaches a value. The saturation
+# voltage rises with the current, so the density is found by bisection on a log scale.
+proc tapcal::devices::density_at_vdsat {corner type length vdsat drain body size} {
+    set low 1e-10
+    set high 1e-4
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[catch {biased $corner $type $length $middle $drain $body $size} point]} {
+            set high $middle
+            continue
+        }
+        if {[dict get $point vdsat] > $vdsat} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return $low
+}
+
 # Gate overlap capacitance per um, taken as half the gate capacitance of an off device
 proc tapcal::devices::overlap {corner type length {size 10}} {
     return [expr {[dict get [at_vgs $corner $type $length 0.0 {} {} $size] cgg] / 2.0}]

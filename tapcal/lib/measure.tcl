@@ -169,14 +169,21 @@ proc tapcal::measure::ramp_command {arguments} {
     }
 }
 
-# The noise bench's figures, in mV. T is the timer's full-scale time unless given.
+# The noise bench's figures, in mV. T is the full-scale time that the bench prints unless given.
 proc tapcal::measure::noise_command {arguments} {
-    set spec [tapcal::load_spec timer]
-    set time [option arguments time [expr {[dict get $spec count] * [dict get $spec tclk]}]]
+    set given [expr {[lsearch -exact $arguments -time] >= 0}]
+    set time [option arguments time 1.0]
     if {[llength $arguments] != 2} {
         tapcal::fail "usage: tapcal measure noise ?-time S? LOG RAW"
     }
     lassign $arguments log raw
+    if {!$given} {
+        set where [tapcal::relative [file normalize $log]]
+        set time [lindex [dict get [tapcal::ngspice::values [tapcal::read_file $log] $where ramp_time_s] ramp_time_s] 0]
+        if {$time <= 0} {
+            tapcal::fail "$where: ramp_time_s = $time is not positive"
+        }
+    }
     set plot 0
     foreach result [tapcal::noise::bench [file normalize $log] [file normalize $raw] $time] {
         puts "* noise plot [incr plot]"

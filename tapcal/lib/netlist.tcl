@@ -21,45 +21,24 @@ proc tapcal::netlist::fill {template values} {
     return [string map $map $text]
 }
 
-# Sizes of one cell, with a ramp cell's own capacitor drawn as a square
-proc tapcal::netlist::values {sizes cell} {
-    set values [dict merge $sizes [dict create cell $cell]]
-    switch -- $cell {
-        ramp_m {
-            dict set values c_side [tapcal::kit::mim_side [dict get $sizes c_master]]
-        }
-        ramp_s {
-            dict set values c_side [tapcal::kit::mim_side [dict get $sizes c_slave]]
-        }
-    }
-    return $values
-}
-
-# The cells of the timer and the template of each
-proc tapcal::netlist::cells {} {
-    return {source source ramp_m ramp ramp_s ramp core core}
-}
-
+# Every cell of a block from its template, and the parameters that its benches read
 proc tapcal::netlist::command {arguments} {
     if {[llength $arguments] != 1} {
         tapcal::fail "usage: tapcal netlist BLOCK"
     }
-    tapcal::block [lindex $arguments 0]
-    set sizes [tapcal::size::read]
-    foreach {cell template} [cells] {
-        set text [fill [tapcal::path design timer $template.spice.tpl] [values $sizes $cell]]
+    set block [lindex $arguments 0]
+    set namespace [tapcal::blocks::load $block]
+    set folder [set ${namespace}::folder]
+    set sizes [tapcal::size::read $block]
+    foreach {cell template} [${namespace}::netlist_cells] {
+        set text [fill [file join $folder $template.spice.tpl] [${namespace}::cell_values $sizes $cell]]
         set file [tapcal::path build netlist $cell.spice]
         tapcal::write_file $file $text
         puts "wrote [tapcal::relative $file]"
     }
 
-    # sizes that the benches' bias devices copy
     set lines [list "* sizes for the benches, written by tapcal netlist"]
-    foreach key {fix_w fix_l trim_w trim_l bias_w bias_l} {
-        lappend lines ".param $key=[dict get $sizes $key]"
-    }
-    set spec [tapcal::load_spec timer]
-    lappend lines ".param inom=[tapcal::size::nominal_current $spec] trim_low=[dict get $spec trim_low]"
+    lappend lines {*}[${namespace}::bench_parameters [tapcal::load_spec $block] $sizes]
     set file [tapcal::path build netlist sizes.spice]
     tapcal::write_file $file [join $lines \n]\n
     puts "wrote [tapcal::relative $file]"

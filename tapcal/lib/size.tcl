@@ -1,387 +1,91 @@
-# Sizing of the shared source and the ramp cells from hand equations and the device tables
+# Spec and size files of a block, held against the block's own ranges
 
-namespace eval tapcal::size {
-    # The fixed source is a series stack of two devices, which acts as one device of twice
-    # the length. The model's bins end at L = 20 um, and the stack reaches 40.
-    variable stack 2
+namespace eval tapcal::size {}
 
-    # every size that the templates, the benches and the layout read
-    variable keys {fix_w fix_l trim_w trim_l casc_w casc_l steer_w steer_l dis_w dis_l
-        sense_nw sense_pw sense_l inv_nw inv_pw inv_l bias_w bias_l c_master c_slave}
-
-    # what the sizing reads from spec.tcl, and the range of each: integer, table (a length of
-    # the device tables), or a closed range of numbers
-    variable needs {
-        vdd             {range 1.62 1.98}
-        vref            {range 0.2 1.5}
-        tclk            {range 1e-9 1e-5}
-        count           {integer 2 1024}
-        rst_time        {range 1e-9 1e-5}
-        c_ramp          {range 0.1e-12 100e-12}
-        trim_low        {range 0.1 1.0}
-        trim_high       {range 1.0 4.0}
-        fix_l           table
-        trim_l          table
-        casc_gmid       {range 3 25}
-        casc_l          table
-        src_margin      {range 0 0.5}
-        src_noise       {range 1e-6 1e-2}
-        headroom_corner corner
-        headroom_vdd    {range 1.4 2.0}
-        switch_l        table
-        switch_w        {range 0.42 100}
-        steer_w         {range 0.42 100}
-        inv_nw          {range 0.42 10}
-        inv_pw          {range 0.42 10}
-        inv_l           {range 0.15 10}
-        bias_l          table
-        edge_time       {range 0.1e-9 50e-9}
-    }
-}
-
-# Every key present, a number and in its range, and no key that nothing reads
-proc tapcal::size::check_spec {spec file} {
-    variable needs
-    if {![dict exists $spec kit]} {
-        tapcal::fail "[tapcal::relative $file]: no spec(kit)"
-    }
-    dict for {key value} $spec {
-        if {$key ne "kit" && ![dict exists $needs $key]} {
-            tapcal::fail "[tapcal::where $file spec $key]: spec($key) is not a setting of the timer"
+# No key that the block does not read, every value a number in its range, and every key present. A
+# rule is a closed range of numbers, a whole number in a range, a length of the device tables
+# (table) or a corner of the limits file (corner).
+proc tapcal::size::check_values {values rules file array owner} {
+    dict for {key value} $values {
+        if {![dict exists $rules $key]} {
+            tapcal::fail "[tapcal::where $file $array $key]: ${array}($key) is not a setting of $owner"
         }
     }
-    dict for {key rule} $needs {
-        if {![dict exists $spec $key]} {
-            tapcal::fail "[tapcal::relative $file]: no spec($key)"
+    dict for {key rule} $rules {
+        if {![dict exists $values $key]} {
+            continue
         }
-        set value [dict get $spec $key]
-        set where [tapcal::where $file spec $key]
+        set value [dict get $values $key]
+        set where [tapcal::where $file $array $key]
         lassign $rule kind low high
         if {$kind eq "corner"} {
             if {$value ni [lmap corner [tapcal::kit::ci_corners] {dict get $corner name}]} {
-                tapcal::fail "$where: spec($key) = '$value' is not a corner of signoff/timer.limits.toml"
+                tapcal::fail "$where: ${array}($key) = '$value' is not a corner of signoff/timer.limits.toml"
             }
             continue
         }
         if {![tapcal::is_number $value]} {
-            tapcal::fail "$where: spec($key) = '$value' is not a number"
+            tapcal::fail "$where: ${array}($key) = '$value' is not a number"
         }
         switch -- $kind {
             table {
                 if {[catch {tapcal::devices::grid_value $tapcal::devices::lengths $value length}]} {
-                    tapcal::fail "$where: spec($key) = $value is not a length of the device tables ([join $tapcal::devices::lengths {, }])"
+                    tapcal::fail "$where: ${array}($key) = $value is not a length of the device tables ([join $tapcal::devices::lengths {, }])"
                 }
             }
             integer {
                 if {![string is integer -strict $value] || $value < $low || $value > $high} {
-                    tapcal::fail "$where: spec($key) = $value is not a whole number from $low to $high"
+                    tapcal::fail "$where: ${array}($key) = $value is not a whole number from $low to $high"
                 }
             }
             range {
                 if {$value < $low || $value > $high} {
-                    tapcal::fail "$where: spec($key) = $value is out of its range, $low to $high"
+                    tapcal::fail "$where: ${array}($key) = $value is out of its range, $low to $high"
                 }
+            }
+            default {
+                tapcal::fail "no rule '$kind' for ${array}($key)"
             }
         }
     }
-}
-
-proc tapcal::size::nominal_current {spec} {
-    dict with spec {
-        return [expr {$c_ramp * $vref / ($count * $tclk)}]
-    }
-}
-
-# The corner where the source has the least headroom: a CI corner's models and
-# temperature at another supply
-proc tapcal::size::headroom_corner {spec} {
-    set corner [tapcal::kit::corner [dict get $spec headroom_corner]]
-    dict set corner vdd [dict get $spec headroom_vdd]
-    return $corner
-}
-
-proc tapcal::size::label {corner} {
-    return "[dict get $corner name] at [dict get $corner vdd] V"
-}
-
-# Current per um at which a device's saturation voltage reaches a value. The saturation
-# voltage rises with the current, so the density is found by bisection on a log scale.
-proc tapcal::size::density_at_vdsat {corner type length vdsat drain body size} {
-    set low 1e-10
-    set high 1e-4
-    for {set step 0} {$step < 60} {incr step} {
-        set middle [expr {sqrt($low * $high)}]
-        if {[catch {tapcal::devices::biased $corner $type $length $middle $drain $body $size} point]} {
-            set high $middle
-            continue
-        }
-        if {[dict get $point vdsat] > $vdsat} {
-            set high $middle
-        } else {
-            set low $middle
+    dict for {key rule} $rules {
+        if {![dict exists $values $key]} {
+            tapcal::fail "[tapcal::relative $file]: no ${array}($key)"
         }
     }
-    return $low
 }
 
-# Sizes of the shared source and the ramp cells. The conducting steering switch holds the
-# cascode drain one source-gate voltage above ground, and what is left above it is shared
-# by the cascode and the source devices. At the headroom corner and the top of the tuning
-# range both keep the margin asked for, and the fixed and trim devices run at the lowest
-# gm/ID that this allows, which gives the least current noise.
-proc tapcal::size::timer {spec} {
-    variable stack
-    set nominal [nominal_current $spec]
-    set high [expr {[dict get $spec trim_high] * $nominal}]
-    set fixed [expr {[dict get $spec trim_low] * $nominal}]
-    set trim [expr {$high - $fixed}]
-    set corner [headroom_corner $spec]
-    set vdd [dict get $corner vdd]
-    set margin [dict get $spec src_margin]
-    set switch_l [dict get $spec switch_l]
-    set steer_w [dict get $spec steer_w]
-
-    # cascode in weak inversion at the top of the range
-    set casc_l [dict get $spec casc_l]
-    set cascode [tapcal::devices::at_gmid $corner pfet $casc_l [dict get $spec casc_gmid]]
-    set casc_w [tapcal::on_grid [expr {max(0.42, $high / [dict get $cascode id])}]]
-
-    # what the steering switch leaves, and the saturation voltage left for the source
-    set sizes [dict create steer_w $steer_w steer_l $switch_l casc_w $casc_w casc_l $casc_l]
-    lassign [steer_node $spec $sizes $corner $high] node
-    set available [expr {$vdd - $node}]
-    set vds_src [expr {$available - [dict get $cascode vdsat] - $margin}]
-    set vdsat [expr {$vds_src - $margin}]
-    if {$vdsat < 0.05} {
-        tapcal::fail "the steering switch leaves [format %.3f $available] V at [label $corner], too little for the cascode and the source"
-    }
-
-    # fixed and trim devices at that saturation voltage
-    set devices [dict create]
-    foreach {name current} [list fix $fixed trim $trim] {
-        set length [dict get $spec ${name}_l]
-        set density [density_at_vdsat $corner pfet $length $vdsat $vds_src 0 10]
-        set width [tapcal::on_grid [expr {$current / $density * ($name eq "fix" ? $stack : 1)}]]
-        if {$width < 0.42} {
-            tapcal::fail "the $name device would be [format %.3f $width] um wide at L = $length; choose a longer ${name}_l"
-        }
-        dict set devices ${name}_w $width
-        dict set devices ${name}_l $length
-    }
-
-    # The cascode gate comes from a long diode at the fixed current. It is static, so the
-    # source devices have the least drain voltage at the top of the range.
-    set cascode [tapcal::devices::biased $corner pfet $casc_l [expr {$high / $casc_w}] \
-        [expr {$available - $vds_src}] $vds_src $casc_w]
-    set bias_vsg [expr {$vds_src + [dict get $cascode vgs]}]
-    set bias_l [dict get $spec bias_l]
-    set bias [tapcal::devices::at_vgs $corner pfet $bias_l $bias_vsg]
-    set bias_w [tapcal::on_grid [expr {max(0.42, $fixed / [dict get $bias id])}]]
-
-    # discharge switch empties C in a fifth of the reset time
-    set on [tapcal::devices::at_vgs $corner nfet $switch_l $vdd {} {} [dict get $spec switch_w]]
-    set resistance [expr {[dict get $on vdsat] / (2.0 * [dict get $on id])}]
-    set limit [expr {[dict get $spec rst_time] / (5.0 * [dict get $spec c_ramp])}]
-    set dis_w [tapcal::on_grid [expr {max([dict get $spec switch_w], $resistance / $limit)}]]
-
-    return [dict merge $sizes $devices [dict create \
-        dis_w $dis_w dis_l $switch_l \
-        sense_nw [dict get $spec switch_w] sense_pw [dict get $spec switch_w] sense_l $switch_l \
-        inv_nw [dict get $spec inv_nw] inv_pw [dict get $spec inv_pw] inv_l [dict get $spec inv_l] \
-        bias_w $bias_w bias_l $bias_l \
-        c_master [dict get $spec c_ramp] c_slave [dict get $spec c_ramp]]]
+proc tapcal::size::file {block} {
+    set namespace [tapcal::blocks::load $block]
+    return [::file join [set ${namespace}::folder] sizes.tcl]
 }
 
-# Source of the conducting steering switch. Its gate is at ground, so the cascode drain
-# sits one source-gate voltage above ground, read at the switch's own drain voltage (the
-# ramp at full scale) and body bias, which depend on the node itself.
-proc tapcal::size::steer_node {spec sizes corner current} {
-    set vdd [dict get $corner vdd]
-    set vref [dict get $spec vref]
-    set width [dict get $sizes steer_w]
-    set node [expr {$vref + 0.2}]
-    for {set pass 0} {$pass < 30} {incr pass} {
-        set steer [tapcal::devices::biased $corner pfet [dict get $sizes steer_l] [expr {$current / $width}] \
-            [expr {max($node - $vref, [lindex $tapcal::devices::drains 0])}] [expr {$vdd - $node}] $width]
-        set node [dict get $steer vgs]
-    }
-    return [list $node [dict get $steer vth] [expr {[dict get $steer gm] * $width}] [expr {[dict get $steer gds] * $width}]]
-}
-
-proc tapcal::size::file {} {
-    return [tapcal::path design timer sizes.tcl]
-}
-
-proc tapcal::size::write {sizes} {
-    set lines [list "# Generated by tapcal size from design/timer/spec.tcl and the device tables; do not edit"]
+proc tapcal::size::write {block sizes} {
+    set lines [list "# Generated by tapcal size from design/$block/spec.tcl and the device tables; do not edit"]
     foreach key [lsort [dict keys $sizes]] {
         lappend lines "set sizes($key) [dict get $sizes $key]"
     }
-    tapcal::write_file [file] [join $lines \n]\n
+    tapcal::write_file [file $block] [join $lines \n]\n
 }
 
-# The committed sizes, read in a safe interpreter
-proc tapcal::size::read {{file {}}} {
+# The committed sizes of a block, or another size file, read in a safe interpreter and held
+# against the block's ranges
+proc tapcal::size::read {block {file {}}} {
+    set namespace [tapcal::blocks::load $block]
     if {$file eq ""} {
-        set file [file]
+        set file [file $block]
     }
     set sizes [tapcal::read_settings $file sizes]
-    foreach {key value} $sizes {
-        if {![tapcal::is_number $value] || $value <= 0} {
-            tapcal::fail "[tapcal::relative $file]: sizes($key) = '$value' is not a positive number"
-        }
-    }
-    variable keys
-    foreach key $keys {
-        if {![dict exists $sizes $key]} {
-            tapcal::fail "[tapcal::relative $file]: no sizes($key)"
-        }
-    }
+    check_values $sizes [${namespace}::size_settings] $file sizes "the $block"
     return $sizes
 }
 
+# The block sizes itself and fails without writing when its own bounds are not met
 proc tapcal::size::command {arguments} {
-    set spec [tapcal::block_spec size $arguments]
-    set sizes [timer $spec]
-    foreach corner [tapcal::kit::ci_corners] {
-        set noise [dict get [predict $spec $sizes $corner [calibrated_ratio $spec $sizes $corner]] noise]
-        if {$noise >= [dict get $spec src_noise]} {
-            tapcal::fail "the source's noise at full scale would be [format %.3f [expr {$noise * 1e3}]] mV at [dict get $corner name],\
-                over the [format %.3f [expr {[dict get $spec src_noise] * 1e3}]] mV of spec(src_noise); nothing written"
-        }
-    }
-    write $sizes
-    puts "wrote [tapcal::relative [file]]"
-    report $spec $sizes
-}
-
-# Predicted headroom at the headroom corner and noise at every CI corner, from the tables
-proc tapcal::size::report {spec sizes} {
-    set corner [headroom_corner $spec]
-    set ratio [dict get $spec trim_high]
-    set point [predict $spec $sizes $corner $ratio]
-    puts "predicted saturation margins at [label $corner], $ratio times the nominal current"
-    puts [format "%-10s %9s %9s %9s %9s" node fixed trim cascode vout_max]
-    puts [format "%-10.3f %9.3f %9.3f %9.3f %9.3f" [dict get $point steer_node] [dict get $point margin_fix] \
-        [dict get $point margin_trim] [dict get $point margin_casc] [dict get $point vout_max]]
-    puts "predicted noise of the source at full scale, at the current that calibrates each corner"
-    puts [format "%-10s %9s %12s" corner ratio "noise (mV)"]
-    foreach corner [tapcal::kit::ci_corners] {
-        set ratio [calibrated_ratio $spec $sizes $corner]
-        set noise [dict get [predict $spec $sizes $corner $ratio] noise]
-        puts [format "%-10s %9.3f %12.4f" [dict get $corner name] $ratio [expr {$noise * 1e3}]]
-    }
-}
-
-# The current that ramps the slave's capacitor to full scale in N clocks at a corner, as a
-# fraction of the nominal current
-proc tapcal::size::calibrated_ratio {spec sizes corner} {
-    set capacitance [tapcal::kit::mim_capacitance [tapcal::kit::mim_side [dict get $sizes c_slave]] [dict get $corner cap]]
-    return [expr {$capacitance * [dict get $spec vref] / ([dict get $spec count] * [dict get $spec tclk] * [nominal_current $spec])}]
-}
-
-# Noise of a series stack of devices from that of one device of the same gm and a single
-# length. The thermal floor is the same, and the flicker part above it falls with the
-# square of the count, because the stack has that many times the gate area.
-proc tapcal::size::stack_noise {psd count} {
-    set floor [tcl::mathfunc::min {*}$psd]
-    set bottom [lsearch -exact $psd $floor]
-    set result {}
-    foreach value $psd index [lsearch -all $psd *] {
-        if {$index < $bottom} {
-            set value [expr {$floor + ($value - $floor) / ($count * $count)}]
-        }
-        lappend result $value
-    }
-    return $result
-}
-
-# Operating point of the source at a fraction of the nominal current, from the tables.
-# The cascode and the conducting steering switch are read at their own drain voltage and
-# body bias, which depend on each other, so they are found by a fixed number of passes.
-# The trim device carries what the fixed device does not, and nothing at the bottom of
-# the range.
-proc tapcal::size::predict {spec sizes corner ratio} {
-    variable stack
-    set nominal [nominal_current $spec]
-    set current [expr {$ratio * $nominal}]
-    set fixed [expr {[dict get $spec trim_low] * $nominal}]
-    set trim [expr {max(0.0, $current - $fixed)}]
-    set vdd [dict get $corner vdd]
-
-    set bias [tapcal::devices::at_current $corner pfet [dict get $sizes bias_l] [expr {$fixed / [dict get $sizes bias_w]}]]
-    set vbc [expr {$vdd - [dict get $bias vgs]}]
-    lassign [steer_node $spec $sizes $corner $current] node vth gm_steer gds_steer
-
-    set casc_l [dict get $sizes casc_l]
-    set casc_w [dict get $sizes casc_w]
-    set vds_src 0.2
-    for {set pass 0} {$pass < 30} {incr pass} {
-        set cascode [tapcal::devices::biased $corner pfet $casc_l [expr {$current / $casc_w}] \
-            [expr {$vdd - $vds_src - $node}] $vds_src $casc_w]
-        set vds_src [expr {$vdd - $vbc - [dict get $cascode vgs]}]
-    }
-    set vds_casc [expr {$vdd - $vds_src - $node}]
-
-    # source devices at their own drain voltage
-    set result [dict create current $current vbc $vbc vds_src $vds_src steer_node $node steer_vth $vth \
-        gm_steer $gm_steer gds_steer $gds_steer \
-        vsg_casc [dict get $cascode vgs] vdsat_casc [dict get $cascode vdsat] \
-        gm_casc [expr {[dict get $cascode gm] * $casc_w}] gds_casc [expr {[dict get $cascode gds] * $casc_w}] \
-        margin_casc [expr {$vds_casc - [dict get $cascode vdsat]}]]
-    set gds_source 0.0
-    set copied 0.0
-    set psd {}
-    foreach name {fix trim} part [list $fixed $trim] {
-        if {$part <= 0} {
-            dict set result vsg_$name {}
-            dict set result margin_$name {}
-            continue
-        }
-        set count [expr {$name eq "fix" ? $stack : 1}]
-        set width [expr {[dict get $sizes ${name}_w] / $count}]
-        set length [dict get $sizes ${name}_l]
-        set point [tapcal::devices::biased $corner pfet $length [expr {$part / $width}] $vds_src 0 $width]
-
-        # The bench's diode copy sets the gate at its own drain voltage, the largest of the
-        # tables, and the device carries what that gate gives at the source's drain voltage.
-        set diode [tapcal::devices::biased $corner pfet $length [expr {$part / $width}] \
-            [lindex $tapcal::devices::drains end] 0 $width]
-        set copied [expr {$copied + [tapcal::devices::current_at $corner pfet $length [dict get $diode vgs] $vds_src 0 $width]}]
-        dict set result vsg_$name [dict get $diode vgs]
-        dict set result margin_$name [expr {$vds_src - [dict get $point vdsat]}]
-        set gds_source [expr {$gds_source + [dict get $point gds] * $width}]
-        set noise [stack_noise [tapcal::devices::noise $corner pfet $length [expr {$part / $width}] $width] $count]
-        if {![llength $psd]} {
-            set psd $noise
-        } else {
-            set psd [lmap a $psd b $noise {expr {$a + $b}}]
-        }
-    }
-
-    dict set result current $copied
-    dict set result gds_source $gds_source
-
-    # The cascode passes the source devices' noise and current, and its own noise is
-    # divided by the loop gain of the source's output resistance, 1 + gm_c / gds_source.
-    set degeneration [expr {1.0 + [dict get $result gm_casc] / $gds_source}]
-    set noise [tapcal::devices::noise $corner pfet $casc_l [expr {$current / $casc_w}] $casc_w]
-    set psd [lmap a $psd b $noise {expr {$a + $b / ($degeneration * $degeneration)}}]
-    set capacitance [tapcal::kit::mim_capacitance [tapcal::kit::mim_side [dict get $sizes c_slave]] [dict get $corner cap]]
-    set period [expr {[dict get $spec count] * [dict get $spec tclk]}]
-    dict set result psd $psd
-    dict set result noise [tapcal::noise::endpoint $tapcal::devices::noise_frequencies $psd $period $capacitance]
-
-    # highest ramp before the cascode leaves saturation, with the switch in triode below it
-    set top [expr {$vdd - $vds_src - [dict get $cascode vdsat]}]
-    set drain [lindex $tapcal::devices::drains 0]
-    set body [lindex $tapcal::devices::bodies 0]
-    foreach point $tapcal::devices::bodies {
-        if {abs($point - ($vdd - $top)) < abs($body - ($vdd - $top))} {
-            set body $point
-        }
-    }
-    set on [tapcal::devices::at_vgs $corner pfet [dict get $sizes steer_l] $top $drain $body [dict get $sizes steer_w]]
-    dict set result vout_max [expr {$top - $current * $drain / ([dict get $on id] * [dict get $sizes steer_w])}]
-    return $result
+    lassign [tapcal::block_spec size $arguments] block namespace spec
+    set sizes [${namespace}::size $spec]
+    check_values $sizes [${namespace}::size_settings] [file $block] sizes "the $block"
+    write $block $sizes
+    puts "wrote [tapcal::relative [file $block]]"
+    ${namespace}::report $spec $sizes
 }

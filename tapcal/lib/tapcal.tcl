@@ -60,32 +60,29 @@ proc tapcal::main {argv} {
     return 0
 }
 
-# Blocks that the tool knows, and the spec file of each
-proc tapcal::block {name} {
-    switch -- $name {
-        timer {
-            return timer
-        }
-    }
-    fail "unknown block '$name' (known: timer)"
-}
-
+# The spec of a block, its keys checked against the block's own ranges
 proc tapcal::load_spec {block {file {}}} {
+    set namespace [blocks::load $block]
     if {$file eq ""} {
-        set file [path design $block spec.tcl]
+        set file [file join [set ${namespace}::folder] spec.tcl]
     }
     set result [read_settings $file spec]
-    size::check_spec $result $file
+    if {![dict exists $result kit]} {
+        fail "[relative $file]: no spec(kit)"
+    }
+    size::check_values [dict remove $result kit] [${namespace}::spec_settings] $file spec "the $block"
     return $result
 }
 
-# The spec of the block a command names, with its kit checked and the device tables made
+# The block that a command names, its spec with the kit checked, and the device tables made
 proc tapcal::block_spec {command arguments} {
     if {[llength $arguments] != 1} {
         fail "usage: tapcal $command BLOCK"
     }
-    set spec [load_spec [block [lindex $arguments 0]]]
+    set block [lindex $arguments 0]
+    set namespace [blocks::load $block]
+    set spec [load_spec $block]
     kit::check [dict get $spec kit]
     devices::command {}
-    return $spec
+    return [list $block $namespace $spec]
 }

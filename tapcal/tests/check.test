@@ -158,15 +158,15 @@ test check-command-2 {tapcal check exits non-zero when a simulated figure lies o
 # that tapcal check prints. Bounds and floors predict nothing, so they are left out.
 proc factor2_through {kinds} {
     set spec [tapcal::load_spec timer]
-    set sizes [tapcal::size::read]
+    set sizes [tapcal::size::read timer]
     set through {}
-    foreach corner [tapcal::check::corners $spec] {
-        set ratios [list {*}$tapcal::check::ratios [tapcal::size::calibrated_ratio $spec $sizes $corner]]
-        dict for {ratio point} [tapcal::check::predictions $spec $sizes $corner $ratios] {
+    foreach corner [tapcal::block::timer::corners $spec] {
+        set ratios [list {*}$tapcal::block::timer::ratios [tapcal::block::timer::calibrated_ratio $spec $sizes $corner]]
+        dict for {ratio point} [tapcal::block::timer::predictions $spec $sizes $corner $ratios] {
             if {[dict get $corner name] eq "tt" && $ratio == 1.0} {
-                dict set point mismatch_sigma [tapcal::check::mismatch $spec $sizes $corner]
+                dict set point mismatch_sigma [tapcal::block::timer::mismatch $spec $sizes $corner]
             }
-            foreach {figure kind} [concat $tapcal::check::figures {slope slope pedestal pedestal noise noise mismatch_sigma sigma}] {
+            foreach {figure kind} [concat $tapcal::block::timer::figures {slope slope pedestal pedestal noise noise mismatch_sigma sigma}] {
                 if {$kind ni $kinds || ![dict exists $point $figure] || [dict get $point $figure] eq ""} {
                     continue
                 }
@@ -210,7 +210,7 @@ test check-mismatch-1 {the capacitor term is the kit's constant over the side, t
 # 0.06216 fF/um, two open switches at 0.10483 fF, and the conducting switch's 2.4965 fF less
 # 0.10483 fF make 2.9432 fF, so 0.16354 %/V.
 test check-mismatch-2 {each part's sensitivity matches its hand value at tt} {
-    set terms [tapcal::check::mismatch_terms [tapcal::load_spec timer] [tapcal::size::read] [tapcal::kit::corner tt]]
+    set terms [tapcal::block::timer::mismatch_terms [tapcal::load_spec timer] [tapcal::size::read timer] [tapcal::kit::corner tt]]
     lmap name {driver_p driver_n reset steering} {
         format %.4f [dict get $terms $name sensitivity]
     }
@@ -225,13 +225,13 @@ test check-mismatch-3 {the threshold sigma of each device follows the kit, with 
 
 test check-mismatch-4 {the total is every part twice, in power} {
     set spec [tapcal::load_spec timer]
-    set sizes [tapcal::size::read]
+    set sizes [tapcal::size::read timer]
     set corner [tapcal::kit::corner tt]
     set sum 0.0
-    dict for {name term} [tapcal::check::mismatch_terms $spec $sizes $corner] {
+    dict for {name term} [tapcal::block::timer::mismatch_terms $spec $sizes $corner] {
         set sum [expr {$sum + [dict get $term sigma] ** 2}]
     }
-    expr {abs([tapcal::check::mismatch $spec $sizes $corner] - sqrt(2 * $sum)) < 1e-12}
+    expr {abs([tapcal::block::timer::mismatch $spec $sizes $corner] - sqrt(2 * $sum)) < 1e-12}
 } 1
 
 # A kit folder whose model file is edited, for the threshold reader
@@ -307,19 +307,19 @@ test check-deviation-1 {the sample deviation of 1, 2, 3 and 4 is sqrt(5/3)} {
 # 1 nS on 1 uA over a 0.9 V full scale: 0.64 / 12 * 1e-9 * 0.9 / 1e-6 = 4.8e-5, so 0.0048% FS
 test check-bow-1 {the bow of an output conductance matches the hand value} {
     set point {gds_source 1e-7 gds_casc 1e-7 gm_casc 1e-5 gds_steer 1e-6 gm_steer 1e-6 current 1e-6}
-    format %.4g [tapcal::check::bow {vref 0.9} $point]
+    format %.4g [tapcal::block::timer::bow {vref 0.9} $point]
 } 0.0048
 
 test check-noise-1 {a noise file that is not the source's fails} -body {
-    tapcal::check::source_noise [noise_deck_file noise_good.raw] 2
+    tapcal::block::timer::source_noise [noise_deck_file noise_good.raw] 2
 } -returnCodes error -match glob -result {*devices of the source in a plot, not 7}
 
 test check-noise-2 {a noise file with too few plots fails} -body {
-    tapcal::check::source_noise [noise_deck_file noise_small.raw] 4
+    tapcal::block::timer::source_noise [noise_deck_file noise_small.raw] 4
 } -returnCodes error -match glob -result {*noise plots, not 4}
 
 test check-corners-1 {the headroom corner follows the CI corners, at its own supply} {
-    set corners [tapcal::check::corners [tapcal::load_spec timer]]
+    set corners [tapcal::block::timer::corners [tapcal::load_spec timer]]
     lmap corner $corners {list [dict get $corner label] [dict get $corner vdd] [dict get $corner ci]}
 } {{tt 1.8 1} {ss_hot 1.8 1} {ff_cold 1.8 1} {ss_cold 1.8 1} {ss_cold_1v62 1.62 0}}
 
@@ -330,6 +330,6 @@ test check-delay-1 {the drive delay lies within 0.06 ns of the slave NAND's simu
     set deck [tapcal::ngspice::deck [file join $cases drive_delay.sp] [tapcal::kit::header $corner]]
     set log [tapcal::ngspice::run case_drive_delay $deck]
     set simulated [lindex [dict get [tapcal::ngspice::values $log drive_delay delay_s] delay_s] 0]
-    set predicted [tapcal::check::drive_delay [tapcal::load_spec timer] [tapcal::size::read] $corner]
+    set predicted [tapcal::block::timer::drive_delay [tapcal::load_spec timer] [tapcal::size::read timer] $corner]
     expr {abs($predicted - $simulated) <= 0.06e-9 ? "within" : "predicted $predicted s, simulated $simulated s"}
 } within

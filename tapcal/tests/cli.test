@@ -50,7 +50,7 @@ test cli-error-2 {an error that Tapcal raises prints its message on one line} -b
 
 test cli-layout-1 {layout with a garbled size file fails before Magic runs, naming the file} -body {
     command_line layout timer -sizes [file join $cases sizes_garbled.tcl]
-} -match glob -result {1 {tapcal layout: *sizes_garbled.tcl: sizes(fix_l) = '19.0 9' is not a positive number}}
+} -match glob -result {1 {tapcal layout: *sizes_garbled.tcl:*: sizes(fix_l) = '19.0 9' is not a number}}
 
 test cli-layout-2 {layout with an unknown option fails with its usage} -body {
     command_line layout timer -bogus x

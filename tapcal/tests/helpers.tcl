@@ -36,3 +36,6 @@ proc noise_deck_file {name} {
     }
     return [tapcal::path build runs case_noise_deck $name]
 }
+
+# The timer's own Tcl, which most tests call
+tapcal::blocks::load timer

@@ -351,9 +351,9 @@ proc bench_lines {output} {
     }
 }
 
-# T defaults to 16 clocks of 100 ns from the timer's spec, so the figures are those of measure-noise-2
+# T is the 1.6 us that the log prints, so the figures are those of measure-noise-2
 test measure-noise-command-1 {the command prints each plot's figures in mV, in plot order} {
-    set log [bench_log command {temp_c 27 ramp_c_pf 2 temp_c 125 ramp_c_pf 4}]
+    set log [bench_log command {ramp_time_s 1.6e-6 temp_c 27 ramp_c_pf 2 temp_c 125 ramp_c_pf 4}]
     lassign [command_line measure noise $log [bench_raw command {1e-25 9e-25}]] code output
     list $code [bench_lines $output]
 } {0 {{* noise plot 1} {current_mv 0.1414} {reset_mv 0.04552} {vout_rms_mv 0.1486} {* noise plot 2} {current_mv 0.2121} {reset_mv 0.03707} {vout_rms_mv 0.2153}}}
@@ -369,7 +369,7 @@ test measure-noise-command-3 {a file failure is a Tapcal error at the command li
     set missing [tapcal::path build tests noise_bench missing.log]
     file delete $missing
     list [command_line measure noise $missing $raw] \
-        [command_line measure noise [bench_log c_zero {temp_c 27 ramp_c_pf 0}] $raw]
+        [command_line measure noise [bench_log c_zero {ramp_time_s 1.6e-6 temp_c 27 ramp_c_pf 0}] $raw]
 } {{1 {tapcal measure: build/tests/noise_bench/missing.log: no such file}} {1 {tapcal measure: build/tests/noise_bench/c_zero.log: ramp_c_pf = 0.0 is not positive}}}
 
 test measure-noise-command-4 {anything but a log and a raw file fails with the usage} {
@@ -393,3 +393,9 @@ test measure-noise-command-6 {a time that is not a positive number fails, naming
 test measure-noise-command-7 {an unknown option fails, naming it} {
     command_line measure noise -bogus 1 [bench_log white {temp_c 27 ramp_c_pf 2}] [bench_raw white 1e-25]
 } {1 {tapcal measure: unknown option '-bogus'}}
+
+test measure-noise-command-8 {without -time a log that prints no ramp time, or none above zero, fails} {
+    set raw [bench_raw white 1e-25]
+    list [command_line measure noise [bench_log no_time {temp_c 27 ramp_c_pf 2}] $raw] \
+        [command_line measure noise [bench_log zero_time {ramp_time_s 0 temp_c 27 ramp_c_pf 2}] $raw]
+} {{1 {tapcal measure: build/tests/noise_bench/no_time.log: no value of ramp_time_s}} {1 {tapcal measure: build/tests/noise_bench/zero_time.log: ramp_time_s = 0.0 is not positive}}}

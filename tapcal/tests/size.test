@@ -1,15 +1,15 @@
 # Sizing: hand values, the committed sizes, and garbled files
 
 test size-current-1 {the nominal current is C vref / (N Tclk)} {
-    format %.4g [tapcal::size::nominal_current {c_ramp 2.0e-12 vref 0.9 count 16 tclk 100e-9}]
+    format %.4g [tapcal::block::timer::nominal_current {c_ramp 2.0e-12 vref 0.9 count 16 tclk 100e-9}]
 } 1.125e-06
 
 test size-read-1 {a size that is not a number fails} -body {
-    tapcal::size::read [file join $cases sizes_garbled.tcl]
-} -returnCodes error -match glob -result {*sizes(fix_l) = '19.0 9' is not a positive number}
+    tapcal::size::read timer [file join $cases sizes_garbled.tcl]
+} -returnCodes error -match glob -result {*sizes(fix_l) = '19.0 9' is not a number}
 
 test size-read-2 {a missing size fails} -body {
-    tapcal::size::read [file join $cases sizes_missing.tcl]
+    tapcal::size::read timer [file join $cases sizes_missing.tcl]
 } -returnCodes error -match glob -result {*no sizes(*)}
 
 test size-spec-1 {a garbled spec fails with its line} -body {
@@ -19,8 +19,8 @@ test size-spec-1 {a garbled spec fails with its line} -body {
 test size-committed-1 {the committed sizes are what tapcal size writes now} {
     tapcal::devices::command {}
     set spec [tapcal::load_spec timer]
-    set fresh [tapcal::size::timer $spec]
-    set committed [tapcal::size::read]
+    set fresh [tapcal::block::timer::sizes $spec]
+    set committed [tapcal::size::read timer]
     set differ {}
     dict for {key value} $fresh {
         if {$value != [dict get $committed $key]} {
@@ -32,17 +32,17 @@ test size-committed-1 {the committed sizes are what tapcal size writes now} {
 
 test size-margin-1 {at the headroom corner the fixed and trim devices keep the margin asked for} {
     set spec [tapcal::load_spec timer]
-    set point [tapcal::size::predict $spec [tapcal::size::read] [tapcal::size::headroom_corner $spec] [dict get $spec trim_high]]
+    set point [tapcal::block::timer::predict $spec [tapcal::size::read timer] [tapcal::block::timer::headroom_corner $spec] [dict get $spec trim_high]]
     list [expr {abs([dict get $point margin_fix] - [dict get $spec src_margin]) < 0.002}] \
         [expr {abs([dict get $point margin_trim] - [dict get $spec src_margin]) < 0.002}]
 } {1 1}
 
 test size-noise-1 {the predicted noise at full scale stays under the spec's bound at every CI corner} {
     set spec [tapcal::load_spec timer]
-    set sizes [tapcal::size::read]
+    set sizes [tapcal::size::read timer]
     set over {}
     foreach corner [tapcal::kit::ci_corners] {
-        set noise [dict get [tapcal::size::predict $spec $sizes $corner [tapcal::size::calibrated_ratio $spec $sizes $corner]] noise]
+        set noise [dict get [tapcal::block::timer::predict $spec $sizes $corner [tapcal::block::timer::calibrated_ratio $spec $sizes $corner]] noise]
         if {$noise >= [dict get $spec src_noise]} {
             lappend over [dict get $corner name]
         }
@@ -51,15 +51,15 @@ test size-noise-1 {the predicted noise at full scale stays under the spec's boun
 } {}
 
 test size-stack-1 {a stack of two keeps the thermal floor and a quarter of the flicker above it} {
-    tapcal::size::stack_noise {10.0 5.0 1.0 1.0 2.0} 2
+    tapcal::block::timer::stack_noise {10.0 5.0 1.0 1.0 2.0} 2
 } {3.25 2.0 1.0 1.0 2.0}
 
 # the calibrated current of a corner is its capacitance over the nominal one
 test size-ratio-1 {the current that calibrates a corner follows its capacitor} {
     set spec [tapcal::load_spec timer]
-    set sizes [tapcal::size::read]
+    set sizes [tapcal::size::read timer]
     set side [tapcal::kit::mim_side 2.0e-12]
-    set ratio [tapcal::size::calibrated_ratio $spec $sizes [tapcal::kit::corner ss_hot]]
+    set ratio [tapcal::block::timer::calibrated_ratio $spec $sizes [tapcal::kit::corner ss_hot]]
     format %.4f [expr {$ratio / ([tapcal::kit::mim_capacitance $side high] / 2.0e-12)}]
 } 1.0000
 
@@ -114,24 +114,28 @@ test size-spec-7 {a misspelt key fails instead of being ignored} -body {
     spec_variant misspelt switch_w 1 swtich_w
 } -match glob -result {*spec_misspelt.tcl:LINE: spec(swtich_w) is not a setting of the timer}
 
+proc check_spec {spec file} {
+    tapcal::size::check_values [dict remove $spec kit] [tapcal::block::timer::spec_settings] $file spec "the timer"
+}
+
 # Each numeric key set to the ends of its range passes, and just past either end fails
 test size-spec-8 {every range holds at its ends and fails just past them} {
     set file [tapcal::path design timer spec.tcl]
     set base [tapcal::load_spec timer]
     set wrong {}
-    dict for {key rule} $tapcal::size::needs {
+    dict for {key rule} [tapcal::block::timer::spec_settings] {
         lassign $rule kind low high
         if {$kind in {table corner}} {
             continue
         }
         set step [expr {$kind eq "integer" ? 1 : 1e-6 * max(abs($low), abs($high), 1e-12)}]
         foreach value [list $low $high] {
-            if {[catch {tapcal::size::check_spec [dict replace $base $key $value] $file}]} {
+            if {[catch {check_spec [dict replace $base $key $value] $file}]} {
                 lappend wrong "$key = $value fails"
             }
         }
         foreach value [list [expr {$low - $step}] [expr {$high + $step}]] {
-            if {![catch {tapcal::size::check_spec [dict replace $base $key $value] $file}]} {
+            if {![catch {check_spec [dict replace $base $key $value] $file}]} {
                 lappend wrong "$key = $value passes"
             }
         }

@@ -37,13 +37,17 @@ Tapcal reads the sky130A kit from `$PDK_ROOT`, or from `/opt/pdk` when it is not
 
 `tapcal/tests/all.tcl` runs every Tcl test and ends on `N passed, N failed`. A test that fails now and stays in is listed with its reason in `tapcal/tests/misses.txt`. It is printed as a listed miss and does not fail the run, while a listed test that passes does, so that the list stays true. A skipped test, a test name used twice, an error while a test file is read and a missing `misses.txt` each fail the run. `-testdir FOLDER` runs the test files and `misses.txt` of another folder, which is how `harness.test` checks the runner itself on the small cases in `tests/cases/harness/`.
 
+## Blocks
+
+`tapcal size|netlist|layout|check BLOCK` loads `design/BLOCK/block.tcl` into a namespace of its own, and `tapcal/lib/` holds only what every block uses. A block's `block.tcl` defines the ranges of its spec keys and of its sizes (`spec_settings`, `size_settings`), its sizing (`size`, `report`), its cells with their templates and the parameters its benches read (`netlist_cells`, `cell_values`, `bench_parameters`), its layout generators (`layout_cells`, `layout_values`) and its check (`check`, which runs its benches and returns the rows of predictions beside simulations). A new cell of the timer therefore goes into `design/timer/`: its sizes and their ranges into `sizing.tcl`, its template and generator beside the others, its entries into the lists of `block.tcl`, and its predictions and runs into `check.tcl`, with its benches in `benches/`. `tapcal layout` draws every cell into `build/layout/draw` and replaces `build/mag` and `build/gds` only when every cell was drawn.
+
 ## Layout of the repository
 
 | Folder | Contents |
 | --- | --- |
 | `tapcal/` | the tool (`tapcal/tapcal`), its package in `lib/` and its tests in `tests/` |
 | `rtl/` | the controller `timer_ctrl.v`, its Icarus testbench and `check.sh`, which runs it |
-| `design/timer/` | `spec.tcl` (targets), the templates of `source`, `ramp_m` and `ramp_s`, and `core`, `sizes.tcl` (written by `tapcal size`) and the layout generators |
+| `design/timer/` | the timer's own Tcl (`block.tcl`, which reads `sizing.tcl` and `check.tcl`), `spec.tcl` (targets), the templates of `source`, `ramp_m`, `ramp_s` and `core`, `sizes.tcl` (written by `tapcal size`) and the layout generators |
 | `benches/` | ngspice decks: `ramp.sp`, `noise.sp` and `core_ramp.sp` are the sign-off benches, and `tapcal measure` turns the files of the first two into figures. `source_op.sp` and `source_noise.sp` are Tapcal's characterisation, and `source_bias.sp` makes the source's gate voltages from currents for all of them |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | test inputs written here (`cases/`) and deliberate test bugs (`faults/`), each a patch that `faults.test` applies to a copy of the library and that its tests must catch. Files taken from elsewhere go in `fixtures/`, which holds nothing yet |
