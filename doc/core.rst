@@ -147,17 +147,19 @@ ss_cold  1.45   2.347   0.169         0.037       0.173
 
 Every figure lies far under the specification's 1 mV and the design goal of 0.4 mV. The current noise is almost all thermal, because the fixed stack and the trim device have 20 um of length.
 
-The weighting integral is checked once against a second simulation at tt, in ``tapcal/tests/trnoise.test``. The test fits S_w + K / f to the bench's spectrum at the nominal current from 10 Hz to 300 kHz and drives an ideal capacitor of the node's capacitance with ``trnoise`` sources of that white and 1/f spectrum (``tests/cases/noise_trnoise.sp``). The transient runs 4,000 ramps of 1.6 us, and the end point of each ramp is the change of the capacitor voltage over it. The spread of the end points must lie within 15% of the weighted integral of the ``.noise`` spectrum, and within 6 standard deviations of its estimate (6.7%) of the weighted integral of the fit. A second run with the 1/f part alone holds its Allan variance within 15% of 2 ln 2 K (T / C)^2, because the 1/f part is only about 0.5% of the variance and the first run can't see it.
+The weighting integral is checked once against a second simulation at tt, in ``tapcal/tests/trnoise.test``. The test fits S_w + K / f to the bench's spectrum at the nominal current from 10 Hz to 300 kHz and drives an ideal capacitor of the node's capacitance with ``trrandom`` sources of that spectrum (``tests/cases/noise_transient.sp``). The white part is a Gaussian source held over steps of TS = T / 64 with an rms of sqrt(S_w / (2 TS)). The 1/f part is a sum of five such sources, each through a first-order low-pass, with one corner a decade from 1 kHz to 10 MHz and a weight of 2 ln 10 / pi. This sum follows K / f within 6.1% from 5 kHz to 2 MHz. The same filtered currents also charge a second capacitor, which gives the 1/f part alone from the same draw. The transient runs 4,000 ramps of 1.6 us, and the end point of each ramp is the change of the capacitor voltage over it. The spread of the end points must lie within 15% of the weighted integral of the ``.noise`` spectrum and within 4 standard deviations (4.5%) of the weighted integral of the fit. The Allan variance of the 1/f part must lie within 4 standard deviations (9.5%) of that of the Lorentzian sum, which the test computes exactly from the held samples, 0.987 of 2 ln 2 K (T / C)^2. The seed is fixed with ``.option seed=7``, because ngspice 45 ignores ``set rndseed`` for these sources, and a second run of the deck must give the same end points to the last digit.
 
 ==============================  ==========================
 S_w (fit)                       1.512e-25 A²/Hz
 K (fit, corner near 155 Hz)     2.336e-23 A²
-Spread of 4,000 end points      0.1721 mV
+Spread of 4,000 end points      0.1801 mV
 Weighted ``.noise`` spectrum    0.1812 mV
-Weighted fit                    0.1736 mV
+Weighted fit                    0.1742 mV
+1/f Allan deviation             4.428 uV
+Lorentzian sum, exact           4.522 uV
 ==============================  ==========================
 
-These are the draw of the same CI run (the line ``trnoise at tt`` of ``build/tcltest.txt``), a ratio of 0.950 to the ``.noise`` figure and 0.991 to the fit. The spread lies about 5% under the ``.noise`` figure because the fit leaves out the rise of the spectrum above 300 kHz, about 8% of its variance. Note that ngspice 45 does not take the seed for ``trnoise``, so each run draws new noise and the test's limits sit at 6 standard deviations or more.
+These figures come from the line ``trnoise at tt`` of ``build/tcltest.txt`` in the CI run of commit COMMIT, and they repeat from run to run. The fit figure lies 3.9% under the ``.noise`` figure because the fit leaves out the rise of the spectrum above 300 kHz, and this seed's spread lies 3.0 standard deviations above the fit figure.
 
 Master against slave
 --------------------

@@ -51,7 +51,7 @@ First review of the plan
      - The loop returns the master's end-point noise to the slave with a variance weight of g / (2 - g), which is 2 at g = 1.6. The noise sampled on C_int is the gm stage's and not kT/C_int. At g = 1.6 the output noise came to about 0.55 mV, where the old formula gave 0.26 mV.
      - serious
      - The noise bench uses the closed-loop variance with every sigma taken from ``.noise``, and g is kept at 1.2 or below. The formula now also carries the noise of ``buffer_s`` and the trim device's flicker noise (the architecture, section Error budgets).
-     - Partly covered now. The noise bench gives the slave's own term with the reset's kT/C, and ``noise`` is met after extraction at the four CI corners (0.125 to 0.217 mV, see the ramp core's datasheet, section Noise). ``tapcal check timer`` holds the bench's figure within 20% of its prediction and the current's density within a factor of 1.5. The weighting is checked against a ``trnoise`` transient of 4,000 ramps in the tests. The loop's terms and ``buffer_s`` come with the timer, and the own row ``noise_closed_loop`` is pending until then.
+     - Partly covered now. The noise bench gives the slave's own term with the reset's kT/C, and ``noise`` is met after extraction at the four CI corners (0.125 to 0.217 mV, see the ramp core's datasheet, section Noise). ``tapcal check timer`` holds the bench's figure within 20% of its prediction and the current's density within a factor of 1.5. The weighting is checked against a transient of 4,000 ramps driven by ``trrandom`` sources with a fixed seed, in the tests. The loop's terms and ``buffer_s`` come with the timer, and the own row ``noise_closed_loop`` is pending until then.
    * - DR8
      - g scales as 1/(U_T² C²), so a g of 0.8 at tt falls to about 0.35 at ss_hot and ``ready`` takes 12 to 14 cycles there. The trim pair's slope drops further near the ends of its range.
      - minor

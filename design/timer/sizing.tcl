@@ -4,6 +4,10 @@
 # length. The model's bins end at L = 20 um, and the stack reaches 40.
 variable stack 2
 
+# The source devices need this saturation voltage at the least, in V, or their width and
+# noise run away
+variable least_vdsat 0.05
+
 # What the sizing reads from spec.tcl, and the range of each: integer, table (a length of the
 # device tables), corner, or a closed range of numbers
 proc spec_settings {} {
@@ -76,6 +80,7 @@ proc label {corner} {
 # gm/ID that this allows, which gives the least current noise.
 proc sizes {spec} {
     variable stack
+    variable least_vdsat
     set nominal [nominal_current $spec]
     set high [expr {[dict get $spec trim_high] * $nominal}]
     set fixed [expr {[dict get $spec trim_low] * $nominal}]
@@ -97,7 +102,7 @@ proc sizes {spec} {
     set available [expr {$vdd - $node}]
     set vds_src [expr {$available - [dict get $cascode vdsat] - $margin}]
     set vdsat [expr {$vds_src - $margin}]
-    if {$vdsat < 0.05} {
+    if {$vdsat < $least_vdsat} {
         tapcal::fail "the steering switch leaves [format %.3f $available] V at [label $corner], too little for the cascode and the source"
     }
 
@@ -208,6 +213,15 @@ proc stack_noise {psd count} {
     return $result
 }
 
+# Share of the cascode's own current noise that reaches its drain. The source's output
+# conductance degenerates it, and the loop gain 1 + gm_c / gds_source divides it in power.
+proc cascode_share {gm_cascode gds_source} {
+    if {$gm_cascode <= 0 || $gds_source <= 0} {
+        tapcal::fail "a cascode with gm $gm_cascode and a source with gds $gds_source have no noise share"
+    }
+    return [expr {1.0 / (1.0 + $gm_cascode / $gds_source) ** 2}]
+}
+
 # Operating point of the source at a fraction of the nominal current, from the tables.
 # The cascode and the conducting steering switch are read at their own drain voltage and
 # body bias, which depend on each other, so they are found by a fixed number of passes.
@@ -276,9 +290,9 @@ proc predict {spec sizes corner ratio} {
 
     # The cascode passes the source devices' noise and current, and its own noise is
     # divided by the loop gain of the source's output resistance, 1 + gm_c / gds_source.
-    set degeneration [expr {1.0 + [dict get $result gm_casc] / $gds_source}]
+    set share [cascode_share [dict get $result gm_casc] $gds_source]
     set noise [tapcal::devices::noise $corner pfet $casc_l [expr {$current / $casc_w}] $casc_w]
-    set psd [lmap a $psd b $noise {expr {$a + $b / ($degeneration * $degeneration)}}]
+    set psd [lmap a $psd b $noise {expr {$a + $b * $share}}]
     set capacitance [tapcal::kit::mim_capacitance [tapcal::kit::mim_side [dict get $sizes c_slave]] [dict get $corner cap]]
     set period [expr {[dict get $spec count] * [dict get $spec tclk]}]
     dict set result psd $psd
@@ -287,12 +301,7 @@ proc predict {spec sizes corner ratio} {
     # highest ramp before the cascode leaves saturation, with the switch in triode below it
     set top [expr {$vdd - $vds_src - [dict get $cascode vdsat]}]
     set drain [lindex $tapcal::devices::drains 0]
-    set body [lindex $tapcal::devices::bodies 0]
-    foreach point $tapcal::devices::bodies {
-        if {abs($point - ($vdd - $top)) < abs($body - ($vdd - $top))} {
-            set body $point
-        }
-    }
+    set body [tapcal::devices::nearest $tapcal::devices::bodies [expr {$vdd - $top}]]
     set on [tapcal::devices::at_vgs $corner pfet [dict get $sizes steer_l] $top $drain $body [dict get $sizes steer_w]]
     dict set result vout_max [expr {$top - $current * $drain / ([dict get $on id] * [dict get $sizes steer_w])}]
     return $result

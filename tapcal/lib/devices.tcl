@@ -11,6 +11,9 @@ namespace eval tapcal::devices {
     variable drains {0.05 0.1 0.15 0.2 0.3 0.45 0.9}
     variable bodies {0 0.3 0.6 0.9}
 
+    # gate sweep of the DC tables: first, last and step, in V
+    variable gates {0 1.8 0.01}
+
     # Drain current noise of each length and width, at one drain voltage and no body bias,
     # at gate voltages from the first to the second in steps of the third
     variable noise_drain 0.3
@@ -41,6 +44,7 @@ proc tapcal::devices::deck {corner} {
     variable fields
     variable drains
     variable bodies
+    variable gates
     set lines [list "* gm/ID sweep, corner [dict get $corner name]" [tapcal::kit::header $corner]]
     lappend lines "Vdd vdd 0 {vdd}" "Vgn gn 0 0" "Vgp gp 0 0" "Egp gpp 0 vdd gp 1"
     foreach drain $drains {
@@ -80,7 +84,7 @@ proc tapcal::devices::deck {corner} {
         foreach group $groups {
             lappend lines "save $columns($group)"
         }
-        lappend lines "dc $source 0 1.8 0.01"
+        lappend lines "dc $source [join $gates]"
         foreach group $groups {
             lappend lines "wrdata [data_file $group] $columns($group)"
         }
@@ -264,10 +268,52 @@ proc tapcal::devices::load {corner polarity width} {
         return
     }
     set file [file_of $corner $polarity $width]
+    set read {}
     foreach row [read_rows $file $polarity $width [expr {6 + [llength $fields]}] "device table"] {
-        lappend tables($name,[join [lrange $row 0 4] ,]) [lrange $row 5 end]
+        dict lappend read [join [lrange $row 0 4] ,] [lrange $row 5 end]
+    }
+    check_grid $file $polarity $width $read
+    dict for {key rows} $read {
+        set tables($name,$key) $rows
     }
     set tables($name,$polarity,$width) 1
+}
+
+# Every length, drain voltage and body bias of the sweep, each with every gate step once and
+# in order, and nothing else, so a table with rows lost or added fails as it is read
+proc tapcal::devices::check_grid {file polarity width read} {
+    variable lengths
+    variable drains
+    variable bodies
+    variable gates
+    lassign $gates first last step
+    set count [expr {round(($last - $first) / $step) + 1}]
+    set groups 0
+    foreach length $lengths {
+        foreach drain $drains {
+            foreach body $bodies {
+                set key $polarity,$length,$width,$drain,$body
+                if {![dict exists $read $key]} {
+                    tapcal::fail "[tapcal::relative $file]: no rows at L = $length, |VDS| = $drain, VSB = $body"
+                }
+                set rows [dict get $read $key]
+                if {[llength $rows] != $count} {
+                    tapcal::fail "[tapcal::relative $file]: [llength $rows] gate steps at L = $length, |VDS| = $drain, VSB = $body, not $count"
+                }
+                set index 0
+                foreach row $rows {
+                    if {abs([lindex $row 0] - ($first + $index * $step)) > 1e-6 * $step} {
+                        tapcal::fail "[tapcal::relative $file]: gate step $index at L = $length, |VDS| = $drain, VSB = $body is [lindex $row 0] V"
+                    }
+                    incr index
+                }
+                incr groups
+            }
+        }
+    }
+    if {[dict size $read] != $groups} {
+        tapcal::fail "[tapcal::relative $file]: [dict size $read] sweeps, and the grid has $groups"
+    }
 }
 
 # The value of a grid as the tables write it
@@ -441,6 +487,21 @@ proc tapcal::devices::density_at_vdsat {corner type length vdsat drain body size
         }
     }
     return $low
+}
+
+# The point of a grid nearest a value, the lower of two as near
+proc tapcal::devices::nearest {grid value} {
+    if {![llength $grid]} {
+        tapcal::fail "an empty grid has no point near $value"
+    }
+    set best [lindex $grid 0]
+    foreach point $grid {
+        if {abs($point - $value) < abs($best - $value)
+                || (abs($point - $value) == abs($best - $value) && $point < $best)} {
+            set best $point
+        }
+    }
+    return $best
 }
 
 # Gate overlap capacitance per um, taken as half the gate capacitance of an off device

@@ -2,37 +2,71 @@
 
 package require cmdline
 
-namespace eval tapcal::measure {}
+namespace eval tapcal::measure {
+    # Physical ranges of a wrdata file: times in s, with at least a femtosecond between two
+    # points, and voltages in V
+    variable time_range {0 1}
+    variable least_step 1e-15
+    variable voltage_range {-100 100}
+
+    # full-scale time of the noise bench, s
+    variable ramp_time_range {1e-12 1}
+}
 
 # wrdata writes a time column before every vector
 proc tapcal::measure::read_waves {file} {
+    variable time_range
+    variable least_step
+    variable voltage_range
+    set where [tapcal::relative $file]
+    set text [tapcal::read_file $file]
     set time {}
     set run {}
     set ramp {}
     set number 0
-    foreach line [split [tapcal::read_file $file] \n] {
+    foreach line [split $text \n] {
         incr number
         if {[string trim $line] eq ""} {
             continue
         }
         set words [regexp -all -inline {\S+} $line]
         if {[llength $words] != 4} {
-            tapcal::fail "[tapcal::relative $file]:$number: expected 4 columns (time, run, time, ramp), found [llength $words]"
+            tapcal::fail "$where:$number: expected 4 columns (time, run, time, ramp), found [llength $words]"
         }
         foreach word $words {
             if {![tapcal::is_number $word]} {
-                tapcal::fail "[tapcal::relative $file]:$number: '$word' is not a number"
+                tapcal::fail "$where:$number: '$word' is not a number"
             }
         }
-        if {[llength $time] && [lindex $words 0] <= [lindex $time end]} {
-            tapcal::fail "[tapcal::relative $file]:$number: time does not increase"
+        foreach index {0 2} {
+            set value [lindex $words $index]
+            if {$value < [lindex $time_range 0] || $value > [lindex $time_range 1]} {
+                tapcal::fail "$where:$number: time $value s lies outside [join $time_range { to }] s"
+            }
+        }
+        foreach index {1 3} {
+            set value [lindex $words $index]
+            if {$value < [lindex $voltage_range 0] || $value > [lindex $voltage_range 1]} {
+                tapcal::fail "$where:$number: $value V lies outside [join $voltage_range { to }] V"
+            }
+        }
+        if {[lindex $words 0] != [lindex $words 2]} {
+            tapcal::fail "$where:$number: the two time columns differ"
+        }
+        if {[llength $time] && [lindex $words 0] - [lindex $time end] < $least_step} {
+            tapcal::fail "$where:$number: time does not increase by at least $least_step s"
         }
         lappend time [lindex $words 0]
         lappend run [lindex $words 1]
         lappend ramp [lindex $words 3]
     }
     if {[llength $time] < 10} {
-        tapcal::fail "[tapcal::relative $file]: only [llength $time] samples"
+        tapcal::fail "$where: only [llength $time] samples"
+    }
+
+    # A line cut inside a number can still read as a good value
+    if {[string index $text end] ne "\n"} {
+        tapcal::fail "$where:$number: the last line has no end, so the file is truncated"
     }
     return [list $time $run $ramp]
 }
@@ -171,17 +205,22 @@ proc tapcal::measure::ramp_command {arguments} {
 
 # The noise bench's figures, in mV. T is the full-scale time that the bench prints unless given.
 proc tapcal::measure::noise_command {arguments} {
+    variable ramp_time_range
+    lassign $ramp_time_range least most
     set given [expr {[lsearch -exact $arguments -time] >= 0}]
     set time [option arguments time 1.0]
     if {[llength $arguments] != 2} {
         tapcal::fail "usage: tapcal measure noise ?-time S? LOG RAW"
     }
     lassign $arguments log raw
+    if {$given && ($time < $least || $time > $most)} {
+        tapcal::fail "-time $time lies outside $least to $most s"
+    }
     if {!$given} {
         set where [tapcal::relative [file normalize $log]]
         set time [lindex [dict get [tapcal::ngspice::values [tapcal::read_file $log] $where ramp_time_s] ramp_time_s] 0]
-        if {$time <= 0} {
-            tapcal::fail "$where: ramp_time_s = $time is not positive"
+        if {$time < $least || $time > $most} {
+            tapcal::fail "$where:[tapcal::ngspice::value_line [tapcal::read_file $log] ramp_time_s]: ramp_time_s = $time lies outside $least to $most s"
         }
     }
     set plot 0

@@ -133,3 +133,16 @@ proc tapcal::ngspice::deck {bench header} {
     set lines [split $text \n]
     return [join [list [lindex $lines 0] $header {*}[lrange $lines 1 end]] \n]
 }
+
+# Line of the Nth value printed under a name, counted from 1; 0 when there is none
+proc tapcal::ngspice::value_line {text wanted {count 1}} {
+    set number 0
+    set seen 0
+    foreach line [split $text \n] {
+        incr number
+        if {[regexp {^\s*([^\s=]+)\s*=} $line -> name] && [string tolower $name] eq $wanted && [incr seen] == $count} {
+            return $number
+        }
+    }
+    return 0
+}

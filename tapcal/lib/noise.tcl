@@ -1,6 +1,14 @@
 # Noise spectra from ngspice raw files, and the end-point noise of an integrating capacitor
 
-namespace eval tapcal::noise {}
+namespace eval tapcal::noise {
+    # Physical ranges of the noise bench's figures: the ramp node's capacitance in pF, the
+    # temperature in C, and the noise density of the current through 1 V/A in V/sqrt(Hz)
+    variable ranges {
+        ramp_c_pf       {1e-3 1e6}
+        temp_c          {-200 500}
+        onoise_spectrum {0 1}
+    }
+}
 
 # Every plot of an ASCII raw file, as dicts of name, variables and values
 proc tapcal::noise::read_raw {file} {
@@ -106,8 +114,8 @@ proc tapcal::noise::read_raw {file} {
                 set count $value
             }
             "No. Points" {
-                if {![string is integer -strict $value] || $value < 0} {
-                    tapcal::fail "$where:$number: No. Points '$value' is not a whole number"
+                if {![string is integer -strict $value] || $value < 1} {
+                    tapcal::fail "$where:$number: No. Points '$value' is not a positive whole number"
                 }
                 set size $value
             }
@@ -185,7 +193,7 @@ proc tapcal::noise::finish {where number state first plotname names size count s
         }
         dict set values [lindex $names $column] $column_values
     }
-    return [dict create name $plotname variables $names values $values]
+    return [dict create name $plotname variables $names values $values starts $starts]
 }
 
 # Inputs of endpoint
@@ -303,8 +311,20 @@ proc tapcal::noise::endpoint {frequencies psd time capacitance {lobes 40}} {
 # node's capacitance (ramp_c_pf) and the temperature (temp_c) once for each plot, in the
 # order of the plots. Hsense makes onoise_spectrum the current's density at 1 V/A.
 proc tapcal::noise::bench {log raw time} {
+    variable ranges
     set where [tapcal::relative $log]
-    set printed [tapcal::ngspice::values [tapcal::read_file $log] $where {ramp_c_pf temp_c}]
+    set text [tapcal::read_file $log]
+    set printed [tapcal::ngspice::values $text $where {ramp_c_pf temp_c}]
+    foreach name {ramp_c_pf temp_c} {
+        lassign [dict get $ranges $name] least most
+        set index 0
+        foreach value [dict get $printed $name] {
+            incr index
+            if {$value < $least || $value > $most} {
+                tapcal::fail "$where:[tapcal::ngspice::value_line $text $name $index]: $name = $value lies outside $least to $most"
+            }
+        }
+    }
     set plots [read_raw $raw]
     foreach name {ramp_c_pf temp_c} {
         set count [llength [dict get $printed $name]]
@@ -320,11 +340,12 @@ proc tapcal::noise::bench {log raw time} {
                 tapcal::fail "[tapcal::relative $raw]: the plot '[dict get $plot name]' has no $name"
             }
         }
-        if {$capacitance <= 0} {
-            tapcal::fail "$where: ramp_c_pf = $capacitance is not positive"
-        }
-        if {$temperature <= -273.15} {
-            tapcal::fail "$where: temp_c = $temperature is not above absolute zero"
+        set column [lsearch -exact [dict get $plot variables] onoise_spectrum]
+        lassign [dict get $ranges onoise_spectrum] least most
+        foreach value [dict get $values onoise_spectrum] start [dict get $plot starts] {
+            if {$value < $least || $value > $most} {
+                tapcal::fail "[tapcal::relative $raw]:[expr {$start + $column}]: onoise_spectrum $value lies outside $least to $most, and a density is never negative"
+            }
         }
         set capacitance [expr {$capacitance * 1e-12}]
         set psd [lmap value [dict get $values onoise_spectrum] {expr {$value * $value}}]

@@ -43,9 +43,10 @@ proc tapcal::write_file {name text} {
     file rename -force $temporary $name
 }
 
-# Finite numbers only, since Tcl reads NaN, Inf and 1e400 as doubles too
+# Finite decimal numbers only, since Tcl reads NaN, Inf, 1e400 and 0x10 as doubles too
 proc tapcal::is_number {text} {
-    if {![string is double -strict $text] || [catch {expr {double($text)}} value]} {
+    if {![regexp {^\s*[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?\s*$} $text]
+            || [catch {expr {double($text)}} value]} {
         return 0
     }
     return [expr {abs($value) < 1e308}]
@@ -85,16 +86,49 @@ proc tapcal::on_grid {value} {
     return [format %.2f [expr {round($value / 0.01) * 0.01}]]
 }
 
-# A Tcl file of settings, run in a safe interpreter; returns the array it fills
+# A Tcl file of settings: comments and 'set NAME(key) value' commands only, so a loop or a
+# command substitution fails with its line instead of running. A key set twice fails too,
+# since one line must hold it. What is left runs in a safe interpreter.
 proc tapcal::read_settings {file name} {
     set text [read_file $file]
+    set seen {}
+    set commands {}
+    set command ""
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {$command eq ""} {
+            set first $number
+        }
+        append command $line \n
+        if {![info complete $command]} {
+            continue
+        }
+        set body [string trim $command]
+        set command ""
+        if {$body eq "" || [string index $body 0] eq "#"} {
+            continue
+        }
+        if {![regexp "^set\\s+${name}\\((\[A-Za-z0-9_.\]+)\\)\\s+(\\S.*)\$" $body -> key value]
+                || [string first "\[" $value] >= 0} {
+            fail "[relative $file]:$first: only 'set ${name}(key) value' lines may stand here"
+        }
+        if {[dict exists $seen $key]} {
+            fail "[relative $file]:$first: ${name}($key) is set again, after line [dict get $seen $key]"
+        }
+        dict set seen $key $first
+        lappend commands $first $body
+    }
+    if {$command ne ""} {
+        fail "[relative $file]:$first: the command that starts here is not complete"
+    }
+
     set interpreter [interp create -safe]
-    set code [$interpreter eval [list catch $text ::message ::options]]
-    if {$code} {
-        set message [$interpreter eval {set ::message}]
-        set line [$interpreter eval {dict get $::options -errorline}]
-        interp delete $interpreter
-        fail "[relative $file]:$line: $message"
+    foreach {line body} $commands {
+        if {[catch {$interpreter eval $body} message]} {
+            interp delete $interpreter
+            fail "[relative $file]:$line: $message"
+        }
     }
     set result [$interpreter eval [list array get ::$name]]
     interp delete $interpreter

@@ -74,7 +74,32 @@ proc suite::source_file {file} {
     lappend problems "$place: [join [split $message \n] { }]"
 }
 
-proc suite::tally {misses counted} {
+# Test files picked by -file, a list of glob patterns like tcltest's own. Only the *.test
+# files of the folder count, so a pattern such as all.tcl never sources a runner.
+proc suite::select {folder_files} {
+    if {[catch {llength [tcltest::matchFiles]} count]} {
+        tapcal::fail "-file '[tcltest::matchFiles]' is not a list of patterns"
+    }
+    if {$count == 0} {
+        tapcal::fail "-file is given no pattern"
+    }
+    set files {}
+    foreach pattern [tcltest::matchFiles] {
+        set matched {}
+        foreach file [glob -nocomplain -directory [tcltest::testsDirectory] -- $pattern] {
+            if {$file in $folder_files} {
+                lappend matched $file
+            }
+        }
+        if {![llength $matched]} {
+            tapcal::fail "-file $pattern: no test file of [tapcal::relative [tcltest::testsDirectory]] matches"
+        }
+        lappend files {*}$matched
+    }
+    return [lsort -unique $files]
+}
+
+proc suite::tally {misses counted whole} {
     variable calls
     variable problems
     set passed 0
@@ -104,10 +129,15 @@ proc suite::tally {misses counted} {
             incr passed
         }
     }
-    foreach name [dict keys $misses] {
-        if {![dict exists $outcomes $name]} {
-            puts "the listed miss $name is not a test"
-            incr failed
+
+    # A listed miss of a file left out by -file looks just like a name that is no test,
+    # so the names are only checked when every file of the folder ran.
+    if {$whole} {
+        foreach name [dict keys $misses] {
+            if {![dict exists $outcomes $name]} {
+                puts "the listed miss $name is not a test"
+                incr failed
+            }
         }
     }
 
@@ -136,9 +166,12 @@ set cases [file join [tapcal::root] tests cases]
 if {[catch {suite::read_misses [file join [testsDirectory] misses.txt]} suite::misses]} {
     suite::stop $suite::misses
 }
-set suite::files [lsort [glob -nocomplain -directory [testsDirectory] *.test]]
-if {$suite::files eq ""} {
+set suite::folder_files [lsort [glob -nocomplain -directory [testsDirectory] *.test]]
+if {$suite::folder_files eq ""} {
     suite::stop "[tapcal::relative [testsDirectory]]: no test files"
+}
+if {[catch {suite::select $suite::folder_files} suite::files]} {
+    suite::stop $suite::files
 }
 
 # A test file must not end the run, so exit fails while the files are sourced
@@ -155,4 +188,4 @@ rename ::suite::exit ::exit
 # cleanupTests clears tcltest's counters, so they are taken first
 set suite::counted [array get ::tcltest::numTests]
 cleanupTests
-suite::finish {*}[suite::tally $suite::misses $suite::counted]
+suite::finish {*}[suite::tally $suite::misses $suite::counted [expr {$suite::files eq $suite::folder_files}]]

@@ -101,8 +101,23 @@ test check-within-10 {a floor passes at it and fails just under it, and a negati
 
 test check-within-11 {a bound or a floor needs no prediction, but a relative figure does} -body {
     list [tapcal::check::within full_scale {} 0.0002] [tapcal::check::within saturation {} 0.06] \
-        [catch {tapcal::check::within noise {} 0.0002}]
-} -result {1 1 1}
+        [catch {tapcal::check::within noise {} 0.0002} message] $message
+} -result {1 1 1 {a noise figure is not a number (predicted '', simulated '0.0002')}}
+
+# The limits as written here, so that a table edited by mistake fails
+test check-kinds-1 {every kind has the tolerance that the datasheet states} {
+    dict remove $tapcal::check::kinds full_scale
+} {current {rel 0.03} gm {rel 0.20} gds {ratio 1.5} voltage {abs 0.04} margin {abs 0.03} headroom {abs 0.08} slope {rel 0.03} pedestal {abs 0.3e-3} noise {rel 0.20} psd {ratio 1.5} sigma {band 0.715 1.304} threshold {ratio 1.5} inl {bound 0.01} match {bound 0.1} saturation {min 0.05}}
+
+# 0.1868 mV of current noise and sqrt(kT/C) = 45.5 uV at 27 C on 1.99965 pF make 0.1923 mV
+# in power, where a plain sum would give 0.2323 mV
+test check-vout-1 {the noise bench's figure is the current's and the reset's in power} {
+    set spec [tapcal::load_spec timer]
+    set point [dict get [tapcal::block::timer::predictions $spec [tapcal::size::read timer] [tapcal::kit::corner tt] 1.0] 1.0]
+    set reset [expr {sqrt(1.380649e-23 * 300.15 / 1.99965e-12)}]
+    list [format %.4f [expr {[dict get $point noise] * 1e3}]] [format %.4f [expr {$reset * 1e3}]] \
+        [format %.4f [expr {[dict get $point vout_rms] * 1e3}]]
+} {0.1868 0.0455 0.1923}
 
 test check-worst-1 {the worst row is found in either order} {
     set small [tapcal::check::row tt vbc voltage 1.0 0.5 0.51]
@@ -317,6 +332,34 @@ test check-noise-1 {a noise file that is not the source's fails} -body {
 test check-noise-2 {a noise file with too few plots fails} -body {
     tapcal::block::timer::source_noise [noise_deck_file noise_small.raw] 4
 } -returnCodes error -match glob -result {*noise plots, not 4}
+
+test check-noise-3 {a noise file with more plots than asked for fails} -body {
+    tapcal::block::timer::source_noise [noise_deck_file noise_good.raw] 1
+} -returnCodes error -result {build/runs/case_noise_deck/noise_good.raw: 2 noise plots, not 1}
+
+# An ASCII raw file of one noise plot with COUNT devices of the source at two frequencies
+proc check_noise_devices {count} {
+    set lines [list "Title: devices" "Date: none" "Plotname: Noise Spectral Density Curves" "Flags: real" \
+        "No. Variables: [expr {$count + 1}]" "No. Points: 2" "Variables:" "\t0\tfrequency\tfrequency"]
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend lines "\t$index\tonoise.m.xsource.m$index\tvoltage-density"
+    }
+    lappend lines "Values:"
+    foreach point {0 1} frequency {10 100} {
+        lappend lines " $point\t$frequency"
+        for {set index 1} {$index <= $count} {incr index} {
+            lappend lines "\t1e-12"
+        }
+    }
+    set file [tapcal::path build tests noise_devices_$count.raw]
+    tapcal::write_file $file [join $lines \n]\n
+    return $file
+}
+
+test check-noise-4 {seven devices of the source pass, and one more fails} {
+    list [llength [tapcal::block::timer::source_noise [check_noise_devices 7] 1]] \
+        [catch {tapcal::block::timer::source_noise [check_noise_devices 8] 1} message] $message
+} {1 1 {build/tests/noise_devices_8.raw: 8 devices of the source in a plot, not 7}}
 
 test check-corners-1 {the headroom corner follows the CI corners, at its own supply} {
     set corners [tapcal::block::timer::corners [tapcal::load_spec timer]]

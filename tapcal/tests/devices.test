@@ -136,3 +136,75 @@ test devices-table-1 {a device table with a value that is not finite fails with 
 test devices-table-2 {a missing device table fails, naming it} -body {
     tapcal::devices::load [dict create name nokit_corner] pfet 10
 } -returnCodes error -match glob -result {*nokit_corner_pfet_w10.csv: no device table; run tapcal devices first}
+
+# A copy of the tt table of 10 um PMOS devices under another corner name, edited by a script.
+# Each gate step holds a row of every length, so every seventh row is always one of L = 20 um.
+proc devices_copy {name script} {
+    set source [tapcal::devices::file_of [tapcal::kit::corner tt] pfet 10]
+    set lines [split [string trimright [tapcal::read_file $source] \n] \n]
+    set lines [apply [list {lines} $script] $lines]
+    set corner [dict create name $name]
+    tapcal::write_file [tapcal::devices::file_of $corner pfet 10] [join $lines \n]\n
+    return $corner
+}
+
+test devices-table-3 {a table with every seventh row deleted and its key unchanged fails as it is read} -body {
+    set corner [devices_copy sparse {
+        set kept {}
+        set index 0
+        foreach line $lines {
+            if {$index == 0 || $index % 7 != 0} {
+                lappend kept $line
+            }
+            incr index
+        }
+        return $kept
+    }]
+    tapcal::devices::load $corner pfet 10
+} -returnCodes error -match glob -result {*sparse_pfet_w10.csv: no rows at L = 20, |VDS| = 0.05, VSB = 0}
+
+test devices-table-4 {a table with a row repeated fails, and so does one with a gate step out of place} -body {
+    set repeated [devices_copy repeated {linsert $lines 20 [lindex $lines 20]}]
+    set moved [devices_copy moved {
+        set row [split [lindex $lines 1] ,]
+        lset row 5 0.005
+        lreplace $lines 1 1 [join $row ,]
+    }]
+    list [catch {tapcal::devices::load $repeated pfet 10} one] $one [catch {tapcal::devices::load $moved pfet 10} other] $other
+} -match glob -result {1 {*repeated_pfet_w10.csv: 182 gate steps at L = 8, |VDS| = 0.05, VSB = 0, not 181} 1 {*moved_pfet_w10.csv: gate step 0 at L = 0.15, |VDS| = 0.05, VSB = 0 is 0.005 V}}
+
+# Every file of tt copied under another corner name, so that one can be taken away
+test devices-key-3 {the cache is not used when a noise table is missing} {
+    set tt [tapcal::kit::corner tt]
+    set copy [dict create name cachecopy]
+    foreach from [list {*}[tapcal::devices::files_of $tt] [tapcal::devices::key_of $tt]] to [list {*}[tapcal::devices::files_of $copy] [tapcal::devices::key_of $copy]] {
+        file copy -force $from $to
+    }
+    set key [tapcal::devices::key $tt]
+    set before [tapcal::devices::cached $copy $key]
+    file delete [tapcal::devices::noise_file_of $copy pfet 1]
+    list $before [tapcal::devices::cached $copy $key]
+} {1 0}
+
+# The current is interpolated on a log scale between the two drain points around it. At
+# 0.675 V it is the geometric mean of those at 0.45 and 0.9 V, and at 0.5 V it lies a ninth
+# of the way, from the lower side.
+test devices-current-3 {between the last two drain points the current follows their log interpolation} {
+    set corner [tapcal::kit::corner tt]
+    set low [dict get [tapcal::devices::at_vgs $corner pfet 1 1.0 0.45 0 1] id]
+    set high [dict get [tapcal::devices::at_vgs $corner pfet 1 1.0 0.9 0 1] id]
+    set middle [tapcal::devices::current_at $corner pfet 1 1.0 0.675 0 1]
+    set near [tapcal::devices::current_at $corner pfet 1 1.0 0.5 0 1]
+    list [expr {abs($middle / sqrt($low * $high) - 1.0) < 1e-9}] \
+        [expr {abs($near / exp(log($low) + (log($high) - log($low)) / 9.0) - 1.0) < 1e-9}] [expr {$high > $low}]
+} {1 1 1}
+
+test devices-nearest-1 {the nearest grid point from either side and in either order, the lower of two as near} {
+    list [tapcal::devices::nearest {0 0.3 0.6 0.9} 0.4] [tapcal::devices::nearest {0 0.3 0.6 0.9} 0.5] \
+        [tapcal::devices::nearest {0.9 0.6 0.3 0} 0.4] [tapcal::devices::nearest {0.9 0.6 0.3 0} 0.5] \
+        [tapcal::devices::nearest {0.75 0.5 0.25 0} 0.375] [tapcal::devices::nearest {0 0.3 0.6 0.9} 2.0]
+} {0.3 0.6 0.3 0.6 0.25 0.9}
+
+test devices-nearest-2 {an empty grid fails} -body {
+    tapcal::devices::nearest {} 0.4
+} -returnCodes error -result {an empty grid has no point near 0.4}

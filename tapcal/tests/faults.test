@@ -1,8 +1,12 @@
 # Planted faults in a copy of the library, each of which its own tests must catch
 
-# patch under tests/faults, test file, and the pattern of the tests that must catch it
+# patch under tests/faults, test file, pattern of the tests that run, and the tests that the
+# patch must fail
 set faults_planted {
-    {noise_weighting.patch noise.test noise-endpoint-*}
+    {noise_weighting.patch noise.test noise-endpoint-* {
+        noise-endpoint-1 noise-endpoint-2 noise-endpoint-3 noise-endpoint-5 noise-endpoint-7
+        noise-endpoint-8 noise-endpoint-10 noise-endpoint-12 noise-endpoint-18
+    }}
 }
 
 # Loads the package, sources the given library files over it and runs the matching tests of one
@@ -128,11 +132,30 @@ proc faults_run {folder targets file match} {
     return [lsort -dictionary $failures]
 }
 
-# The control run uses an unpatched copy, sourced the same way
+# A name on the list that the child never ran would pass unnoticed, so each must be a
+# matching test of the file
+proc faults_check_list {file match catching} {
+    if {![llength $catching]} {
+        error "no test of $file is named to catch the patch"
+    }
+    set tests {}
+    foreach {- name} [regexp -all -inline -line {^test\s+(\S+)} [tapcal::read_file [tapcal::path tapcal tests $file]]] {
+        lappend tests $name
+    }
+    foreach name $catching {
+        if {![string match $match $name] || $name ni $tests} {
+            error "$name is not a test of $file matching $match"
+        }
+    }
+}
+
+# The control run uses an unpatched copy, sourced the same way. The result names the tests
+# that fail without the patch and the listed tests that pass with it.
 foreach fault $faults_planted {
-    lassign $fault patch file match
+    lassign $fault patch file match catching
     set name [string map {_ -} [file rootname $patch]]
-    test faults-$name "$patch makes $match of $file fail, and an unpatched copy passes them" -body {
+    test faults-$name "$patch fails each listed test of $file, and an unpatched copy passes every $match" -body {
+        faults_check_list $file $match $catching
         set diff [tapcal::path tests faults $patch]
         set targets [faults_targets $diff]
         set folder [tapcal::path build tests faults [file rootname $patch]]
@@ -140,6 +163,6 @@ foreach fault $faults_planted {
         faults_copy $folder/patched $targets $diff
         set control [faults_run $folder/control $targets $file $match]
         set patched [faults_run $folder/patched $targets $file $match]
-        list $control [expr {[llength $patched] ? "caught" : "missed"}]
-    } -result {{} caught}
+        list $control [lmap listed $catching {expr {$listed in $patched ? [continue] : $listed}}]
+    } -result {{} {}}
 }

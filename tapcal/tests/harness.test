@@ -2,13 +2,17 @@
 
 # A runner that ignored -testdir would run this file again in every child, so a
 # child that gets here stops instead of starting runners of its own.
-proc harness_run {folder args} {
+proc harness_child {args} {
     if {[info exists ::env(TAPCAL_HARNESS_CHILD)]} {
         error "the runner ran the whole suite instead of the case folder"
     }
     lassign [child_run env TAPCAL_HARNESS_CHILD=1 [info nameofexecutable] [file join [tapcal::root] tapcal tests all.tcl] \
-        -testdir [file join $::cases harness $folder] {*}$args] status output
+        {*}$args] status output
     return [list $status [split $output \n]]
+}
+
+proc harness_run {folder args} {
+    harness_child -testdir [file join $::cases harness $folder] {*}$args
 }
 
 # exit code, the first line that matches, the closing line
@@ -89,3 +93,39 @@ test harness-folder-1 {a folder that does not exist fails on one line} {
 test harness-folder-2 {a folder with no test files fails on one line} {
     harness_run no_tests
 } {1 {{tests/cases/harness/no_tests: no test files} {0 passed, 1 failed}}}
+
+test harness-file-1 {-file runs one file of the folder, and a listed miss of the other file is not looked for} {
+    harness_run two_files -file a_pass.test
+} "0 {{all.tcl:\tTotal\t1\tPassed\t1\tSkipped\t0\tFailed\t0} {1 passed, 0 failed}}"
+
+test harness-file-2 {-file runs the other file, with its listed miss and its failing test} {
+    harness_outcome two_files {listed miss:*} -file b_fail.test
+} {1 {listed miss: harness-x-3 (expects 3 from a test that gives 1)} {0 passed, 1 failed}}
+
+test harness-file-3 {a pattern that matches no test file fails on one line} {
+    harness_run two_files -file nokit.test
+} {1 {{-file nokit.test: no test file of tests/cases/harness/two_files matches} {0 passed, 1 failed}}}
+
+test harness-file-4 {one pattern of a list that matches nothing fails the run} {
+    harness_run two_files -file {a_pass.test nokit.test}
+} {1 {{-file nokit.test: no test file of tests/cases/harness/two_files matches} {0 passed, 1 failed}}}
+
+test harness-file-5 {-file matches in the -testdir folder, not in the folder of the runner} {
+    harness_run two_files -file harness.test
+} {1 {{-file harness.test: no test file of tests/cases/harness/two_files matches} {0 passed, 1 failed}}}
+
+test harness-file-6 {-file ahead of -testdir picks the same file} {
+    harness_child -file a_pass.test -testdir [file join $cases harness two_files]
+} "0 {{all.tcl:\tTotal\t1\tPassed\t1\tSkipped\t0\tFailed\t0} {1 passed, 0 failed}}"
+
+test harness-file-7 {a list of patterns that covers the folder runs both files} {
+    harness_outcome two_files {listed miss:*} -file {a_pass.test b_*}
+} {1 {listed miss: harness-x-3 (expects 3 from a test that gives 1)} {1 passed, 1 failed}}
+
+test harness-file-8 {a listed name that is no test still fails when -file picks every file} {
+    harness_outcome listed_unknown {*harness-x-9*} -file pass.test
+} {1 {the listed miss harness-x-9 is not a test} {1 passed, 1 failed}}
+
+test harness-file-9 {a file that is not a test file is never picked} {
+    harness_run two_files -file misses.txt
+} {1 {{-file misses.txt: no test file of tests/cases/harness/two_files matches} {0 passed, 1 failed}}}

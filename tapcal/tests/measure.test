@@ -136,7 +136,7 @@ test measure-read-5 {a file of 9 samples fails} -body {
 
 test measure-read-6 {a repeated time point fails with its line} -body {
     tapcal::measure::read_waves [file join $cases ramp_repeated_time.dat]
-} -returnCodes error -result {tests/cases/ramp_repeated_time.dat:9: time does not increase}
+} -returnCodes error -result {tests/cases/ramp_repeated_time.dat:9: time does not increase by at least 1e-15 s}
 
 test measure-read-7 {an Inf sample where the 90% crossing lands fails with its line} -body {
     tapcal::measure::read_waves [file join $cases ramp_inf.dat]
@@ -166,6 +166,55 @@ proc uneven {name slope bow split} {
     tapcal::write_file $file [join $lines \n]\n
     return $file
 }
+
+# A copy of a straight ramp's file under build/tests, with lines replaced (index from 0) and
+# each time scaled
+proc edited_ramp {name replaced {scale 1.0}} {
+    set lines [split [string trimright [tapcal::read_file [synthetic straight_$name 0.5625e6 0 1.2e-3]] \n] \n]
+    set lines [lmap line $lines {
+        lassign $line time run time_again ramp
+        format "%.10e %s %.10e %s" [expr {$time * $scale}] $run [expr {$time_again * $scale}] $ramp
+    }]
+    foreach {index line} $replaced {
+        lset lines $index $line
+    }
+    set file [tapcal::path build tests edited_$name.dat]
+    tapcal::write_file $file [join $lines \n]\n
+    return $file
+}
+
+proc read_outcome {file} {
+    if {[catch {tapcal::measure::read_waves $file} message options]} {
+        return "[dict get $options -errorcode]: $message"
+    }
+    return passes
+}
+
+# The last line loses its end and its ramp value its last digits, yet keeps four columns
+test measure-read-9 {a file cut inside its last number fails with that line} {
+    set file [edited_ramp cut {}]
+    tapcal::write_file $file [string range [tapcal::read_file $file] 0 end-2]
+    read_outcome $file
+} {TAPCAL: build/tests/edited_cut.dat:3201: the last line has no end, so the file is truncated}
+
+test measure-read-10 {a hexadecimal time fails as not a number} {
+    read_outcome [edited_ramp hex {1 {0x1 0 0x1 0}}]
+} {TAPCAL: build/tests/edited_hex.dat:2: '0x1' is not a number}
+
+# Every time scaled by 1e165 leaves the range, and by 1e-300 leaves no femtosecond between points
+test measure-read-11 {absurd time scales fail with their line} {
+    list [read_outcome [edited_ramp large {} 1e165]] [read_outcome [edited_ramp small {} 1e-300]]
+} {{TAPCAL: build/tests/edited_large.dat:2: time 1.0000000000e+156 s lies outside 0 to 1 s} {TAPCAL: build/tests/edited_small.dat:2: time does not increase by at least 1e-15 s}}
+
+test measure-read-12 {a voltage just past either end of -100 to 100 V fails, and each end passes} {
+    lmap {name value} {under -100.01 low -100 high 100 over 100.01} {
+        read_outcome [edited_ramp $name [list 5 "5.0000000000e-09 0 5.0000000000e-09 $value"]]
+    }
+} {{TAPCAL: build/tests/edited_under.dat:6: -100.01 V lies outside -100 to 100 V} passes passes {TAPCAL: build/tests/edited_over.dat:6: 100.01 V lies outside -100 to 100 V}}
+
+test measure-read-13 {two time columns that differ fail with their line} {
+    read_outcome [edited_ramp columns {3 {3.0000000000e-09 0 3.1000000000e-09 0}}]
+} {TAPCAL: build/tests/edited_columns.dat:4: the two time columns differ}
 
 # ngspice lengthens its step where the ramp is smooth. Without weights the dense first half
 # would pull the slope toward its own, about 1.7% high on this bow.
@@ -282,17 +331,20 @@ test measure-noise-2 {two plots with their own C and temperature give their own 
     set outcome
 } {forward 2 0.1486 1 1 1 0.2153 1 1 1 backward 2 0.2153 1 1 1 0.1486 1 1 1}
 
-test measure-noise-3 {ramp_c_pf = 0 fails, naming the log, and 1e-6 pF passes} {
+# The log's line 1 is ngspice's, so the values stand on lines 2 and 3
+test measure-noise-3 {ramp_c_pf just past either end of 1 fF to 1 uF fails with its line, and each end passes} {
     set raw [bench_raw white 1e-25]
-    list [bench_outcome [bench_log c_zero {temp_c 27 ramp_c_pf 0}] $raw] \
-        [bench_outcome [bench_log c_small {temp_c 27 ramp_c_pf 1e-6}] $raw]
-} {{TAPCAL: build/tests/noise_bench/c_zero.log: ramp_c_pf = 0.0 is not positive} passes}
+    lmap {name value} {c_zero 0 c_under 0.99e-3 c_low 1e-3 c_high 1e6 c_over 1.01e6 c_absurd 1e-300} {
+        bench_outcome [bench_log $name [list temp_c 27 ramp_c_pf $value]] $raw
+    }
+} {{TAPCAL: build/tests/noise_bench/c_zero.log:3: ramp_c_pf = 0.0 lies outside 1e-3 to 1e6} {TAPCAL: build/tests/noise_bench/c_under.log:3: ramp_c_pf = 0.00099 lies outside 1e-3 to 1e6} passes passes {TAPCAL: build/tests/noise_bench/c_over.log:3: ramp_c_pf = 1010000.0 lies outside 1e-3 to 1e6} {TAPCAL: build/tests/noise_bench/c_absurd.log:3: ramp_c_pf = 1e-300 lies outside 1e-3 to 1e6}}
 
-test measure-noise-4 {temp_c = -273.15 fails, naming the log, and -273.14 passes} -body {
+test measure-noise-4 {temp_c just past either end of -200 to 500 C fails with its line, and each end passes} {
     set raw [bench_raw white 1e-25]
-    list [bench_outcome [bench_log kelvin_zero {temp_c -273.15 ramp_c_pf 2}] $raw] \
-        [bench_outcome [bench_log kelvin_above {temp_c -273.14 ramp_c_pf 2}] $raw]
-} -match glob -result {{TAPCAL: build/tests/noise_bench/kelvin_zero.log: temp_c = -273.15 *} passes}
+    lmap {name value} {t_under -200.01 t_low -200 t_high 500 t_over 500.01 t_absurd 1e9} {
+        bench_outcome [bench_log $name [list temp_c $value ramp_c_pf 2]] $raw
+    }
+} {{TAPCAL: build/tests/noise_bench/t_under.log:2: temp_c = -200.01 lies outside -200 to 500} passes passes {TAPCAL: build/tests/noise_bench/t_over.log:2: temp_c = 500.01 lies outside -200 to 500} {TAPCAL: build/tests/noise_bench/t_absurd.log:2: temp_c = 1000000000.0 lies outside -200 to 500}}
 
 test measure-noise-5 {one value more or fewer than the noise plots fails, for either name} {
     set raw [bench_raw pair {1e-25 9e-25}]
@@ -338,7 +390,24 @@ test measure-noise-9 {a garbled or cut raw file fails, naming it and the line} {
 # The spectrum's own checks in endpoint know nothing of the file, so bench must name it
 test measure-noise-10 {a plot of a single point fails, naming the raw file} -body {
     bench_outcome [bench_log white {temp_c 27 ramp_c_pf 2}] [bench_raw single 1e-25 onoise_spectrum 1]
-} -match glob -result {TAPCAL: build/tests/noise_bench/single.raw*}
+} -result {TAPCAL: build/tests/noise_bench/single.raw: plot 1: a spectrum needs at least 2 points, and this one has 1}
+
+# A density is a root of a power, so ngspice never writes one below zero. Point 3's value
+# stands on line 10 + 3 * 3 + 1.
+test measure-noise-11 {a negative or absurd density fails with its line in the raw file} {
+    set log [bench_log white {temp_c 27 ramp_c_pf 2}]
+    set text [tapcal::read_file [bench_raw white 1e-25]]
+    set lines [split $text \n]
+    set negative [tapcal::path build tests noise_bench negative.raw]
+    tapcal::write_file $negative [join [lreplace $lines 19 19 "\t-3.162277660168379e-13"] \n]
+    set absurd [tapcal::path build tests noise_bench absurd.raw]
+    tapcal::write_file $absurd [join [lreplace $lines 19 19 "\t1.0e150"] \n]
+    list [bench_outcome $log $negative] [bench_outcome $log $absurd]
+} {{TAPCAL: build/tests/noise_bench/negative.raw:20: onoise_spectrum -3.162277660168379e-13 lies outside 0 to 1, and a density is never negative} {TAPCAL: build/tests/noise_bench/absurd.raw:20: onoise_spectrum 1e+150 lies outside 0 to 1, and a density is never negative}}
+
+test measure-noise-12 {a plot of no points fails with the line of its count} {
+    bench_outcome [bench_log white {temp_c 27 ramp_c_pf 2}] [bench_raw empty 1e-25 onoise_spectrum 0]
+} {TAPCAL: build/tests/noise_bench/empty.raw:5: No. Points '0' is not a positive whole number}
 
 # Printed lines, with each figure rounded to 4 digits
 proc bench_lines {output} {
@@ -370,7 +439,7 @@ test measure-noise-command-3 {a file failure is a Tapcal error at the command li
     file delete $missing
     list [command_line measure noise $missing $raw] \
         [command_line measure noise [bench_log c_zero {ramp_time_s 1.6e-6 temp_c 27 ramp_c_pf 0}] $raw]
-} {{1 {tapcal measure: build/tests/noise_bench/missing.log: no such file}} {1 {tapcal measure: build/tests/noise_bench/c_zero.log: ramp_c_pf = 0.0 is not positive}}}
+} {{1 {tapcal measure: build/tests/noise_bench/missing.log: no such file}} {1 {tapcal measure: build/tests/noise_bench/c_zero.log:4: ramp_c_pf = 0.0 lies outside 1e-3 to 1e6}}}
 
 test measure-noise-command-4 {anything but a log and a raw file fails with the usage} {
     set log [bench_log white {temp_c 27 ramp_c_pf 2}]
@@ -398,4 +467,21 @@ test measure-noise-command-8 {without -time a log that prints no ramp time, or n
     set raw [bench_raw white 1e-25]
     list [command_line measure noise [bench_log no_time {temp_c 27 ramp_c_pf 2}] $raw] \
         [command_line measure noise [bench_log zero_time {ramp_time_s 0 temp_c 27 ramp_c_pf 2}] $raw]
-} {{1 {tapcal measure: build/tests/noise_bench/no_time.log: no value of ramp_time_s}} {1 {tapcal measure: build/tests/noise_bench/zero_time.log: ramp_time_s = 0.0 is not positive}}}
+} {{1 {tapcal measure: build/tests/noise_bench/no_time.log: no value of ramp_time_s}} {1 {tapcal measure: build/tests/noise_bench/zero_time.log:2: ramp_time_s = 0.0 lies outside 1e-12 to 1 s}}}
+
+test measure-noise-command-9 {-time and the log's ramp time just past either end of 1 ps to 1 s fail, and each end passes} {
+    set raw [bench_raw white 1e-25]
+    set log [bench_log white {temp_c 27 ramp_c_pf 2}]
+    set results [lmap value {0.99e-12 1e-12 1 1.01 1e300 1e-300} {
+        lindex [command_line measure noise -time $value $log $raw] 0
+    }]
+    lappend results [command_line measure noise [bench_log long_time {ramp_time_s 1.01 temp_c 27 ramp_c_pf 2}] $raw]
+} {1 0 0 1 1 1 {1 {tapcal measure: build/tests/noise_bench/long_time.log:2: ramp_time_s = 1.01 lies outside 1e-12 to 1 s}}}
+
+# Samples of v = t^2 at t = 0, 1, 3, 4 and 7 weigh 0.5, 1.5, 1.5, 2 and 1.5, half the span
+# to their neighbours. The weighted least squares then give a slope of 1051 / 139 = 7.561151
+# and an intercept of -9.249743, worked out from those weights alone.
+test measure-fit-1 {the weighted fit of five uneven samples against its hand value} {
+    lassign [tapcal::measure::fit {0 0 1 1 3 9 4 16 7 49}] slope intercept
+    list [format %.6f $slope] [format %.6f $intercept]
+} {7.561151 -9.249743}

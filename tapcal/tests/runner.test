@@ -32,7 +32,7 @@ test runner-run-1 {a real run in its own folder} {
 
 test runner-run-2 {a deck with an unknown model fails and names its log} -body {
     tapcal::ngspice::run test_error [tapcal::read_file [file join $cases tiny_error.sp]]
-} -returnCodes error -match glob -result {*build/runs/test_error*}
+} -returnCodes error -result {ngspice failed in build/runs/test_error (exit: child process exited abnormally); see build/runs/test_error/run.log}
 
 test runner-run-3 {a missing ngspice fails before anything runs} -body {
     set saved $env(PATH)

@@ -166,3 +166,63 @@ test size-noise-2 {tapcal size fails and writes nothing when the noise at full s
     list $code [regexp {noise at full scale would be 0\.1\d\d mV at \S+, over the 0.150 mV} $output] \
         [expr {[tapcal::read_file $copy/design/timer/sizes.tcl] eq $before}]
 } {1 1 1}
+
+# Reading spec and size files
+
+test size-spec-10 {a key set twice fails at its second line} -body {
+    set file [tapcal::path build tests spec_twice.tcl]
+    tapcal::write_file $file "set spec(kit) sky130\nset spec(vdd) 1.8\n# again\nset spec(vdd) 1.9\n"
+    tapcal::load_spec timer $file
+} -returnCodes error -result {build/tests/spec_twice.tcl:4: spec(vdd) is set again, after line 2}
+
+# A loop would run for ever, so only set lines may stand in a file of settings
+test size-spec-11 {a spec with a loop or a command substitution fails at its line instead of running} -body {
+    set loop [tapcal::path build tests spec_loop.tcl]
+    tapcal::write_file $loop "set spec(kit) sky130\nwhile 1 {}\n"
+    set command [tapcal::path build tests spec_command.tcl]
+    tapcal::write_file $command "set spec(kit) sky130\nset spec(vdd) \[expr {1.8}\]\n"
+    list [catch {tapcal::load_spec timer $loop} one] $one [catch {tapcal::load_spec timer $command} other] $other
+} -result {1 {build/tests/spec_loop.tcl:2: only 'set spec(key) value' lines may stand here} 1 {build/tests/spec_command.tcl:2: only 'set spec(key) value' lines may stand here}}
+
+test size-spec-12 {a hexadecimal count fails as not a number} -body {
+    spec_variant hex count 0x10
+} -match glob -result {*spec_hex.tcl:LINE: spec(count) = '0x10' is not a number}
+
+# Sizing against hand values
+
+# 1 / (1 + 1e-5 / 1e-7)^2 = 1 / 101^2, and the other way round 1 / (1 + 1e-7 / 1e-5)^2
+test size-cascode-1 {the cascode's noise share is its loop gain in power, for unequal values in either order} {
+    list [format %.6e [tapcal::block::timer::cascode_share 1e-5 1e-7]] [format %.6f [tapcal::block::timer::cascode_share 1e-7 1e-5]]
+} [list [format %.6e [expr {1.0 / 101.0 ** 2}]] [format %.6f [expr {1.0 / 1.01 ** 2}]]]
+
+test size-cascode-2 {a share of a device with no gain fails} -body {
+    tapcal::block::timer::cascode_share 1e-5 0
+} -returnCodes error -match glob -result {*have no noise share}
+
+# The source's saturation voltage is what the steering switch leaves less the cascode's and
+# two margins. A margin that leaves 1 mV under the least fails, and one that leaves 1 mV over
+# gets past that check.
+test size-vdsat-1 {sizing fails when the source would have less than its least saturation voltage} {
+    set spec [tapcal::load_spec timer]
+    set sizes [tapcal::size::read timer]
+    set corner [tapcal::block::timer::headroom_corner $spec]
+    set high [expr {[dict get $spec trim_high] * [tapcal::block::timer::nominal_current $spec]}]
+    lassign [tapcal::block::timer::steer_node $spec $sizes $corner $high] node
+    set cascode [tapcal::devices::at_gmid $corner pfet [dict get $spec casc_l] [dict get $spec casc_gmid]]
+    set room [expr {[dict get $corner vdd] - $node - [dict get $cascode vdsat]}]
+    set least $tapcal::block::timer::least_vdsat
+    set results {}
+    foreach leave {-0.001 0.001} {
+        set margin [expr {($room - $least - $leave) / 2.0}]
+        set failed [catch {tapcal::block::timer::sizes [dict replace $spec src_margin $margin]} message]
+        lappend results [expr {$failed && [string match "*too little for the cascode and the source" $message]}]
+    }
+    list $least $results
+} {0.05 {1 0}}
+
+# tt gives 0.1870 mV and ff_cold 0.1897 mV at the current that calibrates each, so a bound
+# between them passes tt and must fail at ff_cold
+test size-noise-3 {the noise bound is held at every CI corner, not at tt alone} -body {
+    set spec [tapcal::load_spec timer]
+    tapcal::block::timer::size [dict replace $spec src_noise 0.1885e-3]
+} -returnCodes error -match glob -result {*noise at full scale would be 0.190 mV at ff_cold*}

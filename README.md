@@ -35,7 +35,7 @@ Tapcal reads the sky130A kit from `$PDK_ROOT`, or from `/opt/pdk` when it is not
 
 ## Tests
 
-`tapcal/tests/all.tcl` runs every Tcl test and ends on `N passed, N failed`. A test that fails now and stays in is listed with its reason in `tapcal/tests/misses.txt`. It is printed as a listed miss and does not fail the run, while a listed test that passes does, so that the list stays true. A skipped test, a test name used twice, an error while a test file is read and a missing `misses.txt` each fail the run. `-testdir FOLDER` runs the test files and `misses.txt` of another folder, which is how `harness.test` checks the runner itself on the small cases in `tests/cases/harness/`.
+`tapcal/tests/all.tcl` runs every Tcl test and ends on `N passed, N failed`. A test that fails now and stays in is listed with its reason in `tapcal/tests/misses.txt`. It is printed as a listed miss and does not fail the run, while a listed test that passes does, so that the list stays true. A skipped test, a test name used twice, an error while a test file is read and a missing `misses.txt` each fail the run. `-testdir FOLDER` runs the test files and `misses.txt` of another folder, which is how `harness.test` checks the runner itself on the small cases in `tests/cases/harness/`. `-file PATTERN` runs only the test files of the folder whose names match the glob pattern (or any pattern of a list), and a pattern that matches no test file fails the run. A name in `misses.txt` that is no test is reported only when every file of the folder ran, because a listed miss from a file that was left out looks the same.
 
 ## Blocks
 
