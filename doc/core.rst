@@ -122,7 +122,7 @@ All lie under the 0.25 mV that the source may take, and ``tapcal size`` fails wi
 The noise bench
 ~~~~~~~~~~~~~~~
 
-``benches/noise.sp`` is the sign-off bench of the ``noise`` row. It holds the ramp node of ``source`` and ``ramp_s`` at 0.9 V and runs ``.noise`` of the current into it at 0.72, 1.0 and 1.45 times the nominal current. The bias copies stand in for the trim cell, so their lines are held by ideal 10 uF capacitors, and only the noise of ``source`` and ``ramp_s`` remains. An ``.ac`` run at 100 kHz reads the capacitance of the ramp node, wiring and switches included, and a behavioural source reads the temperature. ``tapcal measure noise`` weights the current noise by (T / C sinc(pi f T))^2 from 10 Hz to 1 GHz and adds the reset's sqrt(kT/C).
+``benches/noise.sp`` is the sign-off bench of the ``noise`` row. It holds the ramp node of ``source`` and ``ramp_s`` at 0.9 V and runs ``.noise`` of the current into it at 0.72, 1.0 and 1.45 times the nominal current. The bias copies stand in for the trim cell, so their lines are held by ideal 10 uF capacitors, and only the noise of ``source`` and ``ramp_s`` remains. An ``.ac`` run at 100 kHz reads the capacitance of the ramp node, wiring and switches included, and a behavioural source reads the temperature. The bench also prints T, the ramp time of 16 clocks that ``tapcal netlist`` writes into ``build/netlist/sizes.spice``. ``tapcal measure noise`` weights the current noise by (T / C sinc(pi f T))^2 from 10 Hz to 1 GHz and adds the reset's sqrt(kT/C). It holds every figure it reads to a physical range (1 fF to 1 uF, -200 to 500 C, densities from 0 to 1 per root hertz, T from 1 ps to 1 s) and fails with the file and line of one outside it.
 
 This is the slave's own term (sigma_s) of the closed-loop formula in the plan. The master's noise that the loop feeds back, the gm stage's noise sampled on C_int and the noise of ``buffer_s`` come with the timer, so the own row ``noise_closed_loop`` (the same figure, held to a bench of the whole timer) stays pending until then.
 
@@ -159,7 +159,7 @@ Weighted fit                    0.1742 mV
 Lorentzian sum, exact           4.522 uV
 ==============================  ==========================
 
-These figures come from the line ``trnoise at tt`` of ``build/tcltest.txt`` in the CI run of commit COMMIT, and they repeat from run to run. The fit figure lies 3.9% under the ``.noise`` figure because the fit leaves out the rise of the spectrum above 300 kHz, and this seed's spread lies 3.0 standard deviations above the fit figure.
+These figures come from the line ``trnoise at tt`` of ``build/tcltest.txt`` in the CI run of commit 27ee1e8, and they repeat from run to run. The fit figure lies 3.9% under the ``.noise`` figure because the fit leaves out the rise of the spectrum above 300 kHz, and this seed's spread lies 3.0 standard deviations above the fit figure.
 
 Master against slave
 --------------------

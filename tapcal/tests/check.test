@@ -219,7 +219,7 @@ test check-mismatch-1 {the capacitor term is the kit's constant over the side, t
     format %.5f [expr {100.0 * sqrt(2.0) * [dict get $matching cap] / ($side + $edge)}]
 } 0.02102
 
-# The parts at tt by hand, from I = 1.09584 uA, C = 1.99965 pF, vref = 0.9 V and the device
+# Hand values of the parts at tt, from I = 1.09584 uA, C = 1.99965 pF, vref = 0.9 V and the device
 # tables. Driver: 100 I 5 ns / 1.8 V / (C vref) = 0.16914 %/V. Reset: half of 1 um times
 # (3.7527 - 1.0838) fF/um over C vref = 0.07415 %/V. Steering: the cascode's 5.5 um at
 # 0.06216 fF/um, two open switches at 0.10483 fF, and the conducting switch's 2.4965 fF less
