@@ -27,7 +27,7 @@ foreach ratio 0.72 1.0 1.45 $CALIBRATED
   reset
   noise v(sense) Vin dec 20 10 1e9 1
   setplot noise1
-  write noise.raw onoise.m.xsource.xp1a.msky130_fd_pr__pfet_01v8 onoise.m.xsource.xp1b.msky130_fd_pr__pfet_01v8 onoise.m.xsource.xp2.msky130_fd_pr__pfet_01v8 onoise.m.xsource.xp3.msky130_fd_pr__pfet_01v8 onoise.m.xsource.xp4.msky130_fd_pr__pfet_01v8 onoise.m.xsource.xp5.msky130_fd_pr__pfet_01v8 onoise.m.xsource.xp6.msky130_fd_pr__pfet_01v8 onoise_spectrum
+  write noise.raw onoise.m.xsource.xp1a.msky130_fd_pr__pfet_01v8 onoise.m.xsource.xp1b.msky130_fd_pr__pfet_01v8 onoise.m.xsource.xp2a.msky130_fd_pr__pfet_01v8 onoise.m.xsource.xp2b.msky130_fd_pr__pfet_01v8 onoise.m.xsource.xp3.msky130_fd_pr__pfet_01v8 onoise.m.xsource.xp4.msky130_fd_pr__pfet_01v8 onoise.m.xsource.xp5.msky130_fd_pr__pfet_01v8 onoise.m.xsource.xp6.msky130_fd_pr__pfet_01v8 onoise_spectrum
   destroy all
 end
 .endc

@@ -30,7 +30,7 @@ foreach ratio 0.72 1.0 1.45
   let gm_casc = @m.xsource.xp3.msky130_fd_pr__pfet_01v8[gm]
   let gds_casc = @m.xsource.xp3.msky130_fd_pr__pfet_01v8[gds]
   let margin_fix = abs(@m.xsource.xp1b.msky130_fd_pr__pfet_01v8[vds]) - @m.xsource.xp1b.msky130_fd_pr__pfet_01v8[vdsat]
-  let margin_trim = abs(@m.xsource.xp2.msky130_fd_pr__pfet_01v8[vds]) - @m.xsource.xp2.msky130_fd_pr__pfet_01v8[vdsat]
+  let margin_trim = abs(@m.xsource.xp2a.msky130_fd_pr__pfet_01v8[vds]) - @m.xsource.xp2a.msky130_fd_pr__pfet_01v8[vdsat]
   let margin_casc = abs(@m.xsource.xp3.msky130_fd_pr__pfet_01v8[vds]) - @m.xsource.xp3.msky130_fd_pr__pfet_01v8[vdsat]
   echo current_$&index = $&current
   echo vsg_fix_$&index = $&vsg_fix

@@ -6,7 +6,7 @@ The ramp core is the analog timer of "Built-In Self Test for Pipeline ADC's" (se
 Circuit
 -------
 
-The fixed stack (``XP1a``, ``XP1b``, two long PMOS devices in series) carries 0.72 times the nominal 1.125 uA from a static gate ``vbp``. The trim output device ``XP2`` sits in parallel with it and carries 0 to 0.73 times nominal from ``vbt``, which is the only gate that moves from cycle to cycle. One cascode ``XP3`` (gate ``vbc``) sits over both.
+The fixed stack (``XP1a``, ``XP1b``, two long PMOS devices in series) carries 0.72 times the nominal 1.125 uA from a static gate ``vbp``. The trim output device, drawn as two fingers ``XP2a`` and ``XP2b``, sits in parallel with it and carries 0 to 0.73 times nominal from ``vbt``, which is the only gate that moves from cycle to cycle. One cascode ``XP3`` (gate ``vbc``) sits over both.
 
 Three equal steering switches (``XP4`` to ``vout_m``, ``XP5`` to ``vout_s``, ``XP6`` to ``vdump``) share the cascode drain. Each ramp switch is driven by a two-input NAND. The master's has its second input tied high and the slave's is blocked by ``run_m``, so the two drivers are alike and ``run_m`` wins when both runs are high. The dump switch is driven by a NAND of the two ramp switch gates, so it opens only after a ramp switch has closed and closes only after both have opened. The conducting switch has its gate at ground, so it holds the cascode drain one PMOS source-gate voltage above ground whichever node it feeds, and the drain barely moves at an edge.
 
@@ -43,13 +43,15 @@ Sizes
 
 ``tapcal size timer`` writes ``design/timer/sizes.tcl`` from ``design/timer/spec.tcl`` and the device tables. The source is sized for noise and headroom, not for matching, because master and slave share it.
 
-The headroom corner is ss at -40 C and 1.62 V, at 1.45 times the nominal current. There the conducting steering switch holds the cascode drain at 1.26 V (the plan estimated 1.17 V), which leaves 0.36 V for the source devices and the cascode. The cascode runs at gm/ID 18. The fixed stack and the trim device get the rest, less a margin of 65 mV for each, and run at the lowest gm/ID that this allows, because the current noise grows with gm/ID. The 65 mV are the 50 mV that every device must keep plus 15 mV for the prediction. The steering switches stay at 1 um, because the kit's models change between the 1 and 10 um tables and a 2 um switch sat 26 mV away from its prediction.
+The headroom corner is ss at -40 C and 1.62 V, at 1.45 times the nominal current. There the conducting steering switch holds the cascode drain at 1.26 V (the plan estimated 1.17 V), which leaves 0.36 V for the source devices and the cascode. The cascode runs at gm/ID 18. The fixed stack and the trim device get the rest, less a margin of 65 mV for each, and run at the lowest gm/ID that this allows, because the current noise grows with gm/ID. The 65 mV are the 50 mV that every device must keep plus 15 mV for the prediction. The steering switches stay at 1 um, because the kit's models are binned in width and a 2 um switch sat 26 mV away from its prediction.
+
+The trim device is 4 um long, so that its gate settles within the six clocks between the fall of ``integr`` and the next ramp (design review, DR2 and DR19). At 20 um, as first sized for noise, the gate of the trim device and its diode copy took more than 1 us to settle to 0.05% after a step across the calibrating range. At 4 um it costs 0.004 mV of predicted noise at full scale. The device is drawn as two fingers, one in each flank of ``source``, and the kit's models are binned in width, so the template and every copy in the benches use the same two fingers, and Tapcal reads them from the table nearest the finger's width. The device tables hold widths of 1, 3 and 10 um, and the sizing reads each device again from the table nearest the width it gives.
 
 ===============================  =======================  ==================================================
 Device                           W / L (um)               Sized for
 ===============================  =======================  ==================================================
 fixed stack ``XP1a``, ``XP1b``   27.67 / 20, two          65 mV of margin at the headroom corner, least noise
-trim device ``XP2``              14.03 / 20               the same at 0.73 times nominal
+trim device ``XP2a``, ``XP2b``   two fingers of 1.70 / 4  the same at 0.73 times nominal, short to settle
 cascode ``XP3``                  5.50 / 1                 gm/ID 18 at 1.45 times nominal
 steering ``XP4`` to ``XP6``      1 / 0.5
 discharge ``XN1``                1 / 0.5                  five time constants in a fifth of ``rst``
@@ -62,25 +64,28 @@ bench cascode diode              4.07 / 20                holds the source devic
 Predictions against simulation
 ------------------------------
 
-``tapcal check timer`` puts each prediction beside ngspice on the schematic netlists at every CI corner and at the headroom corner, at 0.72, 1.0 and 1.45 times the nominal current. It exits non-zero when any figure lies outside its tolerance, and ``make test`` runs it, so a prediction that drifts fails CI. The table below gives the worst figure of each kind from ``tapcal check timer`` at commit 9534401, as a fraction of its tolerance (1.0 would fail).
+``tapcal check timer`` puts each prediction beside ngspice on the schematic netlists at every CI corner and at the headroom corner, at 0.72, 1.0 and 1.45 times the nominal current. It exits non-zero when any figure lies outside its tolerance, and ``make test`` runs it, so a prediction that drifts fails CI. The table below gives the worst figure of each kind from ``tapcal check timer`` at commit COMMIT, as a fraction of its tolerance (1.0 would fail).
 
 ==========  ==============================================  ==================  ===========================
 Kind        Figures                                         Tolerance           Worst
 ==========  ==============================================  ==================  ===========================
-current     output current                                  3%                  0.17 (headroom, 1.45)
-voltage     gate and node voltages                          40 mV               0.36 (ff_cold, 0.72)
+current     output current                                  3%                  0.11 (ss_hot, 0.72)
+voltage     gate and node voltages                          40 mV               0.83 (ss_hot, 1.0, trim gate)
 margin      saturation margins                              30 mV               0.44 (ss_hot, 0.72)
-headroom    highest ramp with the cascode saturated         80 mV               0.09 (ff_cold, 1.45)
-gm          cascode gm                                      20%                 0.15 (ss_cold, 1.0)
+headroom    highest ramp with the cascode saturated         80 mV               0.09 (ff_cold, 0.72)
+gm          cascode gm                                      20%                 0.13 (ff_cold, 0.72)
 gds         cascode gds                                     factor 1.5          0.32 (ff_cold, 0.72)
-slope       slope of the ramp                               3%                  0.19 (headroom, 1.45)
-pedestal    ramp intercept at the start edge                0.3 mV              0.72 (headroom, 1.45)
-noise       source noise at full scale                      20%                 0.32 (headroom, 1.45)
-threshold   each switching part's threshold sensitivity     factor 1.5          0.56 (steering switch)
-sigma       kit Monte Carlo of master against slave         0.715 to 1.304      0.32 (tt)
+slope       slope of the ramp                               3%                  0.09 (ss_hot, 0.72)
+pedestal    ramp intercept at the start edge                0.3 mV              0.76 (headroom, 1.45)
+noise       source noise at full scale                      20%                 0.32 (ff_cold, 0.72)
+threshold   each switching part's threshold sensitivity     factor 1.5          0.41 (steering switch)
+sigma       kit Monte Carlo of master against slave         0.715 to 1.304      0.65 (tt)
+settle      trim gate after a step, bound                   600 ns              0.50 (ss_hot, down)
 ==========  ==============================================  ==================  ===========================
 
-The nominal current comes out 2 to 3% under 1.125 uA, because the bench's diode copies run at a source-drain voltage near 1.3 V and the source at 0.2 V. The prediction carries this, and the loop trims it out in the timer.
+The nominal current comes out 2 to 3% under 1.125 uA, because the bench's diode copies run at a source-drain voltage near 1.3 V and the source at 0.2 V. The prediction carries this, and the loop trims it out in the timer. The trim gate is predicted about 33 mV low at every corner, because its 1.70 um fingers are read from the 1 um table.
+
+``benches/trim_settle.sp`` steps the current through the trim device's diode copy across the range that calibrates the CI corners (0.16 to 0.40 times nominal above the fixed stack), up and down, and holds the time until its gate stays within 0.05% of the step under six clocks (600 ns). The gate settled in 131 to 168 ns after a step up and 226 to 299 ns after a step down at the CI corners. The source's output current has a slower tail than its gate, because the fixed stack's middle node answers the cascode's small move over microseconds. It is common to both ramps and to every cycle.
 
 The pedestal is the ramp's value at the start edge of its run input, and three parts make it. The reset switch gives most of it, half its channel and its overlap as its gate falls, read with no voltage across the switch, where its gate capacitance is the triode one. The slave switch's gate falls across its drain overlap, which adds about -0.1 mV. The rest grows with the current, because the current arrives only when the switch's NAND has switched, some 0.1 to 0.5 ns after the input's 5 ns edge crosses half the supply, and the ramp starts that much late. Tapcal steps the NAND's output through the input edge with currents from the device tables to find that delay (``drive_delay``), and the test ``check-delay-1`` holds it within 0.06 ns of a simulation of the NAND at tt (0.24 ns predicted, 0.21 ns simulated). At 0.3 mV the tolerance is under half of every pedestal predicted (1.13 to 1.55 mV), so a prediction off by a factor of 2 fails (``check-factor2-2``).
 
@@ -89,14 +94,14 @@ The INL of the ramp is held under a bound of 0.01% FS, a tenth of the design goa
 Headroom
 --------
 
-At ss, -40 C and 1.62 V and 1.45 times the nominal current every device of the source stays saturated (``make check`` at commit a50054d).
+At ss, -40 C and 1.62 V and 1.45 times the nominal current every device of the source stays saturated (``tapcal check timer`` at commit COMMIT).
 
 ==========================  =========  =========
 Device                      Predicted  Simulated
 ==========================  =========  =========
 fixed stack (lower device)  65 mV      57 mV
-trim device                 65 mV      66 mV
-cascode                     61 mV      66 mV
+trim device                 65 mV      68 mV
+cascode                     61 mV      65 mV
 ==========================  =========  =========
 
 The stack's simulated margin is that of its lower device, which leaves saturation first. The prediction treats the stack as one device of twice the length.
@@ -104,15 +109,15 @@ The stack's simulated margin is that of its lower device, which leaves saturatio
 Noise
 -----
 
-The source's own share of the slave's end-point noise at full scale is its current noise weighted by (T / C sinc(pi f T))^2 and integrated from 10 Hz to 1 GHz, with T = 1.6 us. ``benches/source_noise.sp`` holds the slave ramp at 0.9 V and takes each device's own noise from ``.noise``, so the bench's bias copies are left out. Tapcal predicts it from a noise table of every length and width in ``build/devices``. A series stack keeps the thermal floor of one device of the same gm and has a quarter of its flicker noise. The current is the one that calibrates each corner's capacitor.
+The source's own share of the slave's end-point noise at full scale is its current noise weighted by (T / C sinc(pi f T))^2 and integrated from 10 Hz to 1 GHz, with T = 1.6 us. ``benches/source_noise.sp`` holds the slave ramp at 0.9 V and takes each device's own noise from ``.noise``, so the bench's bias copies are left out. Tapcal predicts it from a noise table of every length and width in ``build/devices``. A series stack keeps the thermal floor of one device of the same gm and has a quarter of its flicker noise. The current is the one that calibrates each corner's capacitor. The figures come from ``tapcal check timer`` at commit COMMIT.
 
 =========  =======  ===============  ===============
 Corner     Current  Predicted (mV)   Simulated (mV)
 =========  =======  ===============  ===============
-tt         1.000    0.187            0.177
-ss_hot     1.122    0.184            0.176
-ff_cold    0.885    0.190            0.178
-ss_cold    1.122    0.168            0.159
+tt         1.000    0.191            0.183
+ss_hot     1.122    0.190            0.185
+ff_cold    0.885    0.192            0.182
+ss_cold    1.122    0.176            0.167
 =========  =======  ===============  ===============
 
 All lie under the 0.25 mV that the source may take, and ``tapcal size`` fails without writing when a prediction does not.
@@ -126,23 +131,23 @@ The noise bench
 
 This is the slave's own term (sigma_s) of the closed-loop formula in the plan. The master's noise that the loop feeds back, the gm stage's noise sampled on C_int and the noise of ``buffer_s`` come with the timer, so the own row ``noise_closed_loop`` (the same figure, held to a bench of the whole timer) stays pending until then.
 
-The figures come from ``signoff run signoff/timer.toml`` in the CI run of commit 2a9e2d3 (``.ci/run`` on a clean clone) on the extracted layout (``build/signoff/timer/spec/noise/CORNER/post.log``). C is the ramp node's capacitance as the bench reads it, and the total is the root sum of squares of the current and reset terms.
+The figures come from ``signoff run signoff/timer.toml`` in the CI run of commit COMMIT (``.ci/run`` on a clean clone) on the extracted layout (``build/signoff/timer/spec/noise/CORNER/post.log``). C is the ramp node's capacitance as the bench reads it, and the total is the root sum of squares of the current and reset terms.
 
 =======  =====  ======  ============  ==========  ==========
 Corner   Ratio  C (pF)  Current (mV)  Reset (mV)  Total (mV)
 =======  =====  ======  ============  ==========  ==========
 tt       0.72   2.103   0.141         0.044       0.147
-tt       1.0    2.103   0.174         0.044       0.179
-tt       1.45   2.103   0.200         0.044       0.205
-ss_hot   0.72   2.349   0.134         0.048       0.142
-ss_hot   1.0    2.349   0.164         0.048       0.171
-ss_hot   1.45   2.348   0.190         0.048       0.196
-ff_cold  0.72   1.872   0.149         0.041       0.155
-ff_cold  1.0    1.872   0.186         0.041       0.191
-ff_cold  1.45   1.872   0.213         0.041       0.217
+tt       1.0    2.103   0.178         0.044       0.183
+tt       1.45   2.103   0.216         0.044       0.220
+ss_hot   0.72   2.348   0.134         0.048       0.142
+ss_hot   1.0    2.348   0.167         0.048       0.174
+ss_hot   1.45   2.348   0.204         0.048       0.210
+ff_cold  0.72   1.872   0.150         0.041       0.155
+ff_cold  1.0    1.872   0.191         0.041       0.196
+ff_cold  1.45   1.872   0.231         0.041       0.235
 ss_cold  0.72   2.346   0.119         0.037       0.125
-ss_cold  1.0    2.346   0.148         0.037       0.153
-ss_cold  1.45   2.347   0.169         0.037       0.173
+ss_cold  1.0    2.346   0.152         0.037       0.157
+ss_cold  1.45   2.346   0.183         0.037       0.187
 =======  =====  ======  ============  ==========  ==========
 
 Every figure lies far under the specification's 1 mV and the design goal of 0.4 mV. The current noise is almost all thermal, because the fixed stack and the trim device have 20 um of length.
@@ -173,8 +178,8 @@ Part                                   Sensitivity         Threshold sigma      
                                        predicted (%/V)     (mV)                  side (%)
 =====================================  ==================  ====================  =============
 capacitor, 31.47 um side                                                         0.0149
-NAND input NMOS ``XN7``, 0.42 / 0.15   0.169               55.4                  0.0094
-NAND input PMOS ``XP7``, 0.84 / 0.15   0.169               16.5                  0.0028
+NAND input NMOS ``XN7``, 0.42 / 0.15   0.170               55.4                  0.0094
+NAND input PMOS ``XP7``, 0.84 / 0.15   0.170               16.5                  0.0028
 steering switch ``XP4``, 1 / 0.5       0.164               8.3                   0.0014
 discharge switch ``XN1``, 1 / 0.5      0.074               7.1                   0.0005
 =====================================  ==================  ====================  =============
@@ -188,15 +193,15 @@ Note that the NAND term scales with the input's edge time. A controller whose ``
 ==================  ================  ================
 Part                Predicted (%/V)   Simulated (%/V)
 ==================  ================  ================
-steering switch     0.164             0.205
-NAND input PMOS     0.169             0.175
-NAND input NMOS     0.169             0.186
-discharge switch    0.074             0.067
+steering switch     0.164             0.194
+NAND input PMOS     0.170             0.173
+NAND input NMOS     0.170             0.184
+discharge switch    0.074             0.066
 ==================  ================  ================
 
-The kit Monte Carlo runs 32 fixed seeds at tt, and both cores of each seed count, so there are 64 samples. Each order has a mean of its own, so the sigma is pooled about the two means with 62 degrees of freedom. From the chi-square quantiles of 0.0005 and 0.9995, a correct prediction lies within 0.715 to 1.304 of the simulated sigma with odds of 0.999, and a prediction off by a factor of 2 either way passes with odds under 1 in 10,000 (4 million draws of the same statistic agreed). A prediction 7% off fails in about one run of 130. ``tapcal check timer`` at commit 9534401 gave 0.0275% simulated against 0.0253% predicted, a ratio of 1.09.
+The kit Monte Carlo runs 32 fixed seeds at tt, and both cores of each seed count, so there are 64 samples. Each order has a mean of its own, so the sigma is pooled about the two means with 62 degrees of freedom. From the chi-square quantiles of 0.0005 and 0.9995, a correct prediction lies within 0.715 to 1.304 of the simulated sigma with odds of 0.999, and a prediction off by a factor of 2 either way passes with odds under 1 in 10,000 (4 million draws of the same statistic agreed). A prediction 7% off fails in about one run of 130. ``tapcal check timer`` at commit 9534401 gave 0.0275% simulated against 0.0253% predicted, a ratio of 1.09, and at commit COMMIT, whose source has one device more and so draws every device anew, 0.0301%, a ratio of 1.19. The prediction is probably some 5 to 10% low, which the band allows.
 
-The same bench on the extracted core, ``signoff sim signoff/timer.toml core --corner tt --samples 32`` at commit 9534401, gave a pooled sigma of 0.0234% over 64 samples, with order means of +0.0101% (master first) and -0.0042% (slave first). The own sign-off rows ``master_slave_mismatch`` and ``slave_master_mismatch`` hold each of 12 samples within 0.1% on the extracted core in either order. In the CI run of commit 9534401 the largest was 0.045%.
+The same bench on the extracted core, ``signoff sim signoff/timer.toml core --corner tt --samples 32`` at commit COMMIT, gave a pooled sigma of 0.0247% over 64 samples, with order means of +0.0050% (master first) and +0.0035% (slave first). The largest sample was -0.085%. The own sign-off rows ``master_slave_mismatch`` and ``slave_master_mismatch`` hold each of 12 samples within 0.1% on the extracted core in either order. In the CI run of commit COMMIT the largest was 0.043%.
 
 Step and tolerances
 ~~~~~~~~~~~~~~~~~~~
@@ -218,10 +223,10 @@ Layout
 =============  ================  ========
 Cell           Size (um)         Area
 =============  ================  ========
-``source``     99.06 x 28.03     2,777 um2
+``source``     88.42 x 28.03     2,478 um2
 ``ramp_m``     35.13 x 31.87     1,120 um2
 ``ramp_s``     35.13 x 31.87     1,120 um2
-``core``       172.12 x 34.47    5,933 um2
+``core``       161.48 x 34.47    5,566 um2
 =============  ================  ========
 
 The generators are ``design/timer/source_layout.tcl``, ``ramp_layout.tcl`` and ``core_layout.tcl``, with the drawing and routing they share in ``draw.tcl``. ``source`` is drawn about its vertical centre line. The master's switch, NAND and inverter are the mirror copies of the slave's, the cascode drain runs down the centre line, and the fixed stack and trim device sit in the two flanks, each split in halves so that both flanks match. The flanks are covered by a metal2 plate tied to ``vdd``, which ``vout_m`` and ``vout_s`` cross on metal4. ``ramp_m`` is the sideways copy of ``ramp_s``. Each has its switches under the capacitor, wired in metal1 and metal2 only.
@@ -233,23 +238,23 @@ Extracted, each ramp node carries 101.5 fF of wiring, within 0.01 fF of the othe
 Sign-off figures
 ----------------
 
-The ``ramp`` bench (``benches/ramp.sp``) runs ``source`` and ``ramp_s`` at 0.72, 1.0 and 1.45 times the nominal current. Each ramp runs for 2.9 us from the start edge, long enough to pass 90% of full scale at the low end. ``tapcal measure ramp`` fits a least-squares line between 10 and 90% of full scale (0.09 to 0.81 V) and prints its slope, its value at the start edge (the pedestal) and the largest distance of the ramp from it (the INL). The figures come from ``signoff run signoff/timer.toml`` at commit 9534401 on the extracted layout (``build/signoff/timer/spec/ramp/CORNER/post.log``), with the bench at its converged settings.
+The ``ramp`` bench (``benches/ramp.sp``) runs ``source`` and ``ramp_s`` at 0.72, 1.0 and 1.45 times the nominal current. Each ramp runs for 2.9 us from the start edge, long enough to pass 90% of full scale at the low end. ``tapcal measure ramp`` fits a least-squares line between 10 and 90% of full scale (0.09 to 0.81 V) and prints its slope, its value at the start edge (the pedestal) and the largest distance of the ramp from it (the INL). The figures come from ``signoff run signoff/timer.toml`` in the CI run of commit COMMIT on the extracted layout (``build/signoff/timer/spec/ramp/CORNER/post.log``), with the bench at its converged settings.
 
 =========  =====  ============  =============  ==========
 Corner     Ratio  Slope (V/us)  Pedestal (mV)  INL (% FS)
 =========  =====  ============  =============  ==========
-tt         0.72   0.3776        -1.34          0.0008    
-tt         1.0    0.5292        -1.42          0.0014    
-tt         1.45   0.7684        -1.54          0.0011    
-ss_hot     0.72   0.3405        -1.32          0.0009    
-ss_hot     1.0    0.4763        -1.43          0.0014    
-ss_hot     1.45   0.6907        -1.60          0.0012    
-ff_cold    0.72   0.4217        -1.32          0.0007    
-ff_cold    1.0    0.5925        -1.38          0.0014    
-ff_cold    1.45   0.8608        -1.45          0.0010    
-ss_cold    0.72   0.3363        -1.24          0.0010    
-ss_cold    1.0    0.4710        -1.36          0.0017    
-ss_cold    1.45   0.6831        -1.52          0.0014    
+tt         0.72   0.3777        -1.34          0.0009    
+tt         1.0    0.5249        -1.45          0.0005    
+tt         1.45   0.7597        -1.56          0.0002    
+ss_hot     0.72   0.3406        -1.32          0.0009    
+ss_hot     1.0    0.4730        -1.46          0.0006    
+ss_hot     1.45   0.6842        -1.62          0.0003    
+ff_cold    0.72   0.4219        -1.32          0.0007    
+ff_cold    1.0    0.5867        -1.41          0.0004    
+ff_cold    1.45   0.8491        -1.49          0.0002    
+ss_cold    0.72   0.3364        -1.25          0.0010    
+ss_cold    1.0    0.4676        -1.38          0.0007    
+ss_cold    1.45   0.6767        -1.54          0.0004    
 =========  =====  ============  =============  ==========
 
 The INL is far inside the specification's limit of 0.5% of full scale and the design goal of 0.1%. The extracted slopes lie about 3.4% below the schematic ones at tt, because the extraction adds the wiring of the ramp node, and both ramps carry the same. The loop calibrates the absolute slope.
@@ -259,5 +264,5 @@ Open points
 
 * Any load on ``vout_s`` changes the slope one for one, and the loop can't see it (the design review, DR16). ``tests/cases/vout_load.sp`` shows 50 fF moving the slope by 2.44% at tt, and the test ``review-case2-load`` stays in as a listed miss until ``buffer_s`` exists.
 * The bias copies in ``benches/source_bias.sp`` stand in for the trim cell. Their own noise and mismatch are not counted here, and the bias lines recover from an edge's kick in 0.5 to 1.6 us through them. The trim cell sets both.
-* The kit's models change between the 1 and 10 um device tables, so a device between them is predicted less well. The steering switches stay at 1 um for this reason.
+* The kit's models are binned in width, and the device tables hold 1, 3 and 10 um, so a device between them is predicted less well. The trim device's 1.70 um fingers are read from the 1 um table and their gate lies 33 mV from its prediction, inside the 40 mV tolerance. The steering switches stay at 1 um for this reason.
 * The NMOS at the input of each ramp's NAND (0.42 / 0.15 um) gives about a quarter of the master-against-slave variance with the bench's 5 ns edges. A larger device would cut it, and the timer's controller drives faster edges, which cut it too.

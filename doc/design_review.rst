@@ -26,7 +26,7 @@ First review of the plan
      - A matched mirror of about 490 µm² per device put some 8 pF on a gate driven by 4.5 µS, giving a time constant near 1.8 µs. The next ramp started 200 ns after ``integr`` and saw 41% of the update. A loop model then gave ``ready`` at cycle 11 instead of 4 for g = 0.8, and at cycle 19 for g = 1.6.
      - serious
      - Idle clocks follow ``integr`` (a 24-clock cycle), and Tapcal's loop model includes the pole. The planned gate buffer was dropped after DR19. The fixed stack's gate is now static, and only a small trim device's gate moves, settling in the six clocks between the fall of ``integr`` and the next ramp.
-     - Partly covered now. ``tapcal converge`` carries the pole, and its cycle map is held against a hand calculation (``loop-hand-3``) and its cycles against the controller's co-simulation with the same pole (``loop-cosim-1``, the same cycle at g = 0.5, 0.75 and 1.2). The trim path brings a ``.tran`` check of the settling, and the ``cal`` bench brings ``ready_cycles`` at every corner and the model's agreement with the transistor-level run within one cycle.
+     - Partly covered now. ``tapcal converge`` carries the pole, and its cycle map is held against a hand calculation (``loop-hand-3``) and its cycles against the controller's co-simulation with the same pole (``loop-cosim-1``, the same cycle at g = 0.5, 0.75 and 1.2). The trim device is now 4 um long, and ``tapcal check timer`` holds its gate's settling to 0.05% after a step across the calibrating range under six clocks (``trim_settle`` rows, 131 to 299 ns at the CI corners, the ramp core's datasheet). The trim cell brings the settling of the whole path, and the ``cal`` bench brings ``ready_cycles`` at every corner and the model's agreement with the transistor-level run within one cycle.
    * - DR3
      - With C_m halved to 1.0 pF the trim rests at its floor, the master ends near 1.2 V with ``above`` set in every cycle, and ``ready`` never rises. The slope ramp waited for ``ready``, so its measure failed and the run was void, which sign-off counts as no catch. A shared ``channel`` cell would also have halved the slave.
      - serious
@@ -156,7 +156,7 @@ Each later change of the plan was read by a reviewer who had no part in it, with
      - Three 1,700 µm² stacks put 25.5 pF on the mirror gate (ngspice ``.ac``, tt). Settling to 0.05% in 400 ns needs 485 µS. That is at least 21.6 µA at 125 C in the kindest single-pole case and about 43 µA for 60 degrees of phase margin, against a 15 µA goal and a 50 µA limit.
      - serious
      - The shared source (DR18) keeps the large fixed stack's gate static. Only a small trim device's gate moves, within the six clocks from the fall of ``integr`` to the next ramp, and Tapcal's loop model includes that pole.
-     - The trim path brings a ``.tran`` check of its settling. The controller and loop model bring the model's agreement with the transistor-level run within one cycle, and the ``cal`` bench brings ``idd_ua`` at every corner.
+     - Partly covered now. The trim device is 3.40 / 4 um in two fingers, and the ``trim_settle`` rows of ``tapcal check timer`` hold its gate's settling under six clocks at every corner. The trim cell brings the settling of its pair and mirror, the loop model's agreement with the transistor-level run within one cycle comes with the ``cal`` bench, and so does ``idd_ua`` at every corner.
    * - DR20
      - A buffer with a 95 ns time constant on 1 pF met the 500 ns settling rule but lagged the ramp by 53 mV (78 mV at 1.45 times nominal), and still by 4 to 6 mV at the 10% point. The fit then read -0.21% at nominal. At 1.45 times nominal it read -0.70% slope with 0.73% FS INL, which fails ``ramp_inl``.
      - serious

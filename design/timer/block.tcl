@@ -11,7 +11,7 @@ proc netlist_cells {} {
 
 # Sizes of one cell, with a ramp cell's own capacitor drawn as a square
 proc cell_values {sizes cell} {
-    set values [dict merge $sizes [dict create cell $cell]]
+    set values [dict merge $sizes [dict create cell $cell trim_finger [trim_finger $sizes]]]
     switch -- $cell {
         ramp_m {
             dict set values c_side [tapcal::kit::mim_side [dict get $sizes c_master]]
@@ -30,6 +30,7 @@ proc bench_parameters {spec sizes} {
     foreach key {fix_w fix_l trim_w trim_l bias_w bias_l} {
         lappend lines ".param $key=[dict get $sizes $key]"
     }
+    lappend lines ".param trim_finger=[trim_finger $sizes]"
     lappend lines ".param inom=[nominal_current $spec] trim_low=[dict get $spec trim_low]"
     lappend lines ".param ramp_time=[expr {[dict get $spec count] * [dict get $spec tclk]}]"
     return $lines
@@ -49,7 +50,7 @@ proc layout_cells {} {
 # bench's bias copy
 proc layout_values {sizes cell} {
     set values [cell_values $sizes $cell]
-    foreach key {cell c_master c_slave bias_w bias_l} {
+    foreach key {cell c_master c_slave bias_w bias_l trim_finger} {
         dict unset values $key
     }
     return $values

@@ -13,6 +13,10 @@ variable delay_step 10e-12
 variable threshold_shifts {0.02 -0.02}
 variable spectrum_points {psd_100hz 100 psd_10khz 1e4 psd_100khz 1e5}
 
+# noisy devices of the source: the stack's two, the trim device's two fingers, the cascode and
+# the three steering switches
+variable source_devices 8
+
 # op figures of the source, and the kind of each
 variable figures {
     current     current
@@ -253,6 +257,7 @@ proc corners {spec} {
 
 # Noise power density of the source's own devices in each plot of a noise run
 proc source_noise {file count} {
+    variable source_devices
     set plots [tapcal::noise::read_raw $file]
     if {[llength $plots] != $count} {
         tapcal::fail "[tapcal::relative $file]: [llength $plots] noise plots, not $count"
@@ -272,8 +277,8 @@ proc source_noise {file count} {
                 incr devices
             }
         }
-        if {$devices != 7} {
-            tapcal::fail "[tapcal::relative $file]: $devices devices of the source in a plot, not 7"
+        if {$devices != $source_devices} {
+            tapcal::fail "[tapcal::relative $file]: $devices devices of the source in a plot, not $source_devices"
         }
         lappend result [list $frequencies $psd]
     }
@@ -288,6 +293,7 @@ proc check {spec sizes} {
     variable spectrum_points
     variable notes
     tapcal::check::set_bound full_scale [dict get $spec src_noise]
+    tapcal::check::set_bound settle [expr {6 * [dict get $spec tclk]}]
     foreach cell {source ramp_m ramp_s core} {
         if {![file isfile [tapcal::path build netlist $cell.spice]]} {
             tapcal::fail "build/netlist/$cell.spice: no netlist; run tapcal netlist first"
@@ -308,6 +314,7 @@ proc check {spec sizes} {
         lappend jobs check_bench_$label [tapcal::ngspice::deck [tapcal::path benches noise.sp] $header]
         lappend jobs check_ramp_$label [tapcal::ngspice::deck [tapcal::path benches ramp.sp] $header]
         lappend jobs check_core_$label [tapcal::ngspice::deck [tapcal::path benches core_ramp.sp] $header]
+        lappend jobs check_settle_$label [tapcal::ngspice::deck [tapcal::path benches trim_settle.sp] $header]
     }
     set typical [tapcal::kit::corner tt]
     for {set seed 1} {$seed <= $seeds} {incr seed} {
@@ -388,6 +395,12 @@ proc check {spec sizes} {
         set values [tapcal::ngspice::values [dict get $logs check_core_$label] build/runs/check_core_$label/run.log {match_pct asymmetry_pct}]
         lappend rows [tapcal::check::row $label master_slave match 1.0 {} [lindex [dict get $values match_pct] 0]]
         lappend rows [tapcal::check::row $label asymmetry match 1.0 {} [lindex [dict get $values asymmetry_pct] 0]]
+
+        # the trim device's gate after a step across the calibrating range, either way
+        set values [tapcal::ngspice::values [dict get $logs check_settle_$label] build/runs/check_settle_$label/run.log {settle_up_s settle_down_s}]
+        foreach direction {up down} {
+            lappend rows [tapcal::check::row $label trim_settle_$direction settle 1.0 {} [lindex [dict get $values settle_${direction}_s] 0]]
+        }
     }
 
     # saturation at the headroom corner, top of the range

@@ -17,5 +17,5 @@ set sizes(sense_nw) 1
 set sizes(sense_pw) 1
 set sizes(steer_l) 0.5
 set sizes(steer_w) 1
-set sizes(trim_l) 20
-set sizes(trim_w) 14.03
+set sizes(trim_l) 4
+set sizes(trim_w) 3.40

@@ -108,10 +108,22 @@ proc sizes {spec} {
 
     # fixed and trim devices at that saturation voltage
     set devices [dict create]
+    # The models are binned in width, so the density is read again from the table nearest the
+    # width it gives, a fixed number of times.
     foreach {name current} [list fix $fixed trim $trim] {
         set length [dict get $spec ${name}_l]
-        set density [tapcal::devices::density_at_vdsat $corner pfet $length $vdsat $vds_src 0 10]
-        set width [tapcal::on_grid [expr {$current / $density * ($name eq "fix" ? $stack : 1)}]]
+        set count [expr {$name eq "fix" ? $stack : 1}]
+        set table 10
+        for {set pass 0} {$pass < 3} {incr pass} {
+            set density [tapcal::devices::density_at_vdsat $corner pfet $length $vdsat $vds_src 0 $table]
+            set width [tapcal::on_grid [expr {$current / $density * $count}]]
+            if {$name eq "trim"} {
+                set width [format %.2f [expr {2 * round($width / 0.02) * 0.01}]]
+                set table [expr {$width / 2}]
+            } else {
+                set table $width
+            }
+        }
         if {$width < 0.42} {
             tapcal::fail "the $name device would be [format %.3f $width] um wide at L = $length; choose a longer ${name}_l"
         }
@@ -213,6 +225,17 @@ proc stack_noise {psd count} {
     return $result
 }
 
+# The trim device is drawn as two parallel fingers, one in each flank, and the kit's models
+# are binned in width, so every copy of it is two fingers too
+proc trim_finger {sizes} {
+    set width [dict get $sizes trim_w]
+    set finger [expr {round($width / 2 * 100.0) / 100.0}]
+    if {abs(2 * $finger - $width) > 1e-9} {
+        tapcal::fail "trim_w = $width does not split into two fingers on the 10 nm grid"
+    }
+    return [format %.2f $finger]
+}
+
 # Share of the cascode's own current noise that reaches its drain. The source's output
 # conductance degenerates it, and the loop gain 1 + gm_c / gds_source divides it in power.
 proc cascode_share {gm_cascode gds_source} {
@@ -266,18 +289,21 @@ proc predict {spec sizes corner ratio} {
         }
         set count [expr {$name eq "fix" ? $stack : 1}]
         set width [expr {[dict get $sizes ${name}_w] / $count}]
+        set table [expr {$name eq "trim" ? [trim_finger $sizes] : $width}]
         set length [dict get $sizes ${name}_l]
-        set point [tapcal::devices::biased $corner pfet $length [expr {$part / $width}] $vds_src 0 $width]
+        set point [tapcal::devices::biased $corner pfet $length [expr {$part / $width}] $vds_src 0 $table]
 
         # The bench's diode copy sets the gate at its own drain voltage, the largest of the
         # tables, and the device carries what that gate gives at the source's drain voltage.
         set diode [tapcal::devices::biased $corner pfet $length [expr {$part / $width}] \
-            [lindex $tapcal::devices::drains end] 0 $width]
-        set copied [expr {$copied + [tapcal::devices::current_at $corner pfet $length [dict get $diode vgs] $vds_src 0 $width]}]
+            [lindex $tapcal::devices::drains end] 0 $table]
+        set copied [expr {$copied + [tapcal::devices::current_at $corner pfet $length [dict get $diode vgs] $vds_src 0 $table] \
+            * $width / $table}]
         dict set result vsg_$name [dict get $diode vgs]
         dict set result margin_$name [expr {$vds_src - [dict get $point vdsat]}]
         set gds_source [expr {$gds_source + [dict get $point gds] * $width}]
-        set noise [stack_noise [tapcal::devices::noise $corner pfet $length [expr {$part / $width}] $width] $count]
+        set noise [tapcal::devices::noise $corner pfet $length [expr {$part / $width}] $table]
+        set noise [stack_noise [lmap value $noise {expr {$value * $width / $table}}] $count]
         if {![llength $psd]} {
             set psd $noise
         } else {

@@ -1,10 +1,11 @@
 * shared current source, filled by tapcal netlist
 .subckt source vdd vss vbp vbt vbc run_m run_s vout_m vout_s vdump
 
-* fixed stack, trim output device and the cascode over both
+* fixed stack, trim output device in two fingers and the cascode over both
 XP1a fix vbp vdd vdd sky130_fd_pr__pfet_01v8 w={fix_w} l={fix_l}
 XP1b src vbp fix vdd sky130_fd_pr__pfet_01v8 w={fix_w} l={fix_l}
-XP2 src vbt vdd vdd sky130_fd_pr__pfet_01v8 w={trim_w} l={trim_l}
+XP2a src vbt vdd vdd sky130_fd_pr__pfet_01v8 w={trim_finger} l={trim_l}
+XP2b src vbt vdd vdd sky130_fd_pr__pfet_01v8 w={trim_finger} l={trim_l}
 XP3 casc vbc src vdd sky130_fd_pr__pfet_01v8 w={casc_w} l={casc_l}
 
 * steering switches into the master, the slave and the dump node

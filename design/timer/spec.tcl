@@ -14,7 +14,11 @@ set spec(c_ramp) 2.0e-12
 set spec(trim_low) 0.72
 set spec(trim_high) 1.45
 set spec(fix_l) 20
-set spec(trim_l) 20
+
+# The trim device's gate moves in every cycle and must settle within six clocks, so the
+# device is short. At 20 um its gate took over 1 us.
+set spec(trim_l) 4
+
 set spec(casc_gmid) 18
 set spec(casc_l) 1
 set spec(steer_w) 1

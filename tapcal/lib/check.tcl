@@ -3,8 +3,8 @@
 namespace eval tapcal::check {
     # Tolerance of each kind of figure: relative, absolute, a ratio either way, a band of the
     # ratio of simulation to prediction, a bound that the simulation must stay under where
-    # nothing is predicted, or a floor that it must stay above. The bound of the noise at full
-    # scale is the spec's src_noise.
+    # nothing is predicted, or a floor that it must stay above. A block may set a bound from its
+    # spec.
     #
     # The band of a sigma from 62 degrees of freedom holds a correct prediction with odds of
     # 0.999, from the chi-square quantiles of 0.0005 and 0.9995 (Wilson and Hilferty). A
@@ -26,6 +26,7 @@ namespace eval tapcal::check {
         inl        {bound 0.01}
         match      {bound 0.1}
         full_scale {bound 0.25e-3}
+        settle     {bound 600e-9}
         saturation {min 0.05}
     }
 }

@@ -7,7 +7,7 @@ namespace eval tapcal::devices {
     # Every length is swept at each width, drain voltage and reverse body bias below. The
     # kit's models are binned in width, so a 1 um switch differs from a 10 um device by
     # some 60 mV of threshold, and each device is read from the table nearest its width.
-    variable widths {1 10}
+    variable widths {1 3 10}
     variable drains {0.05 0.1 0.15 0.2 0.3 0.45 0.9}
     variable bodies {0 0.3 0.6 0.9}
 

@@ -74,7 +74,7 @@ test check-within-7 {every kind passes exactly at its limit and fails just past 
             [tapcal::check::within $kind $predicted [expr {$below - 1e-9 * abs($below)}]]
     }
     set results
-} {current 1 1 1 0 0 gm 1 1 1 0 0 gds 1 1 1 0 0 voltage 1 1 1 0 0 margin 1 1 1 0 0 headroom 1 1 1 0 0 slope 1 1 1 0 0 pedestal 1 1 1 0 0 noise 1 1 1 0 0 psd 1 1 1 0 0 sigma 1 1 1 0 0 threshold 1 1 1 0 0 inl 1 1 1 0 0 match 1 1 1 0 0 full_scale 1 1 1 0 0 saturation 1 1 1 1 0}
+} {current 1 1 1 0 0 gm 1 1 1 0 0 gds 1 1 1 0 0 voltage 1 1 1 0 0 margin 1 1 1 0 0 headroom 1 1 1 0 0 slope 1 1 1 0 0 pedestal 1 1 1 0 0 noise 1 1 1 0 0 psd 1 1 1 0 0 sigma 1 1 1 0 0 threshold 1 1 1 0 0 inl 1 1 1 0 0 match 1 1 1 0 0 full_scale 1 1 1 0 0 settle 1 1 1 0 0 saturation 1 1 1 1 0}
 
 test check-within-8 {a relative figure with a prediction of zero fails, even when the simulation is zero too} {
     list [tapcal::check::within current 0.0 0.0] [tapcal::check::within current 0.0 1e-9] \
@@ -107,17 +107,17 @@ test check-within-11 {a bound or a floor needs no prediction, but a relative fig
 # The limits as written here, so that a table edited by mistake fails
 test check-kinds-1 {every kind has the tolerance that the datasheet states} {
     dict remove $tapcal::check::kinds full_scale
-} {current {rel 0.03} gm {rel 0.20} gds {ratio 1.5} voltage {abs 0.04} margin {abs 0.03} headroom {abs 0.08} slope {rel 0.03} pedestal {abs 0.3e-3} noise {rel 0.20} psd {ratio 1.5} sigma {band 0.715 1.304} threshold {ratio 1.5} inl {bound 0.01} match {bound 0.1} saturation {min 0.05}}
+} {current {rel 0.03} gm {rel 0.20} gds {ratio 1.5} voltage {abs 0.04} margin {abs 0.03} headroom {abs 0.08} slope {rel 0.03} pedestal {abs 0.3e-3} noise {rel 0.20} psd {ratio 1.5} sigma {band 0.715 1.304} threshold {ratio 1.5} inl {bound 0.01} match {bound 0.1} settle {bound 600e-9} saturation {min 0.05}}
 
-# 0.1868 mV of current noise and sqrt(kT/C) = 45.5 uV at 27 C on 1.99965 pF make 0.1923 mV
-# in power, where a plain sum would give 0.2323 mV
+# 0.1910 mV of current noise and sqrt(kT/C) = 45.5 uV at 27 C on 1.99965 pF make 0.1964 mV
+# in power, where a plain sum would give 0.2365 mV
 test check-vout-1 {the noise bench's figure is the current's and the reset's in power} {
     set spec [tapcal::load_spec timer]
     set point [dict get [tapcal::block::timer::predictions $spec [tapcal::size::read timer] [tapcal::kit::corner tt] 1.0] 1.0]
     set reset [expr {sqrt(1.380649e-23 * 300.15 / 1.99965e-12)}]
     list [format %.4f [expr {[dict get $point noise] * 1e3}]] [format %.4f [expr {$reset * 1e3}]] \
         [format %.4f [expr {[dict get $point vout_rms] * 1e3}]]
-} {0.1868 0.0455 0.1923}
+} {0.1910 0.0455 0.1964}
 
 test check-worst-1 {the worst row is found in either order} {
     set small [tapcal::check::row tt vbc voltage 1.0 0.5 0.51]
@@ -219,17 +219,17 @@ test check-mismatch-1 {the capacitor term is the kit's constant over the side, t
     format %.5f [expr {100.0 * sqrt(2.0) * [dict get $matching cap] / ($side + $edge)}]
 } 0.02102
 
-# Hand values of the parts at tt, from I = 1.09584 uA, C = 1.99965 pF, vref = 0.9 V and the device
-# tables. Driver: 100 I 5 ns / 1.8 V / (C vref) = 0.16914 %/V. Reset: half of 1 um times
+# Hand values of the parts at tt, from I = 1.10099 uA, C = 1.99965 pF, vref = 0.9 V and the device
+# tables. Driver: 100 I 5 ns / 1.8 V / (C vref) = 0.16994 %/V. Reset: half of 1 um times
 # (3.7527 - 1.0838) fF/um over C vref = 0.07415 %/V. Steering: the cascode's 5.5 um at
-# 0.06216 fF/um, two open switches at 0.10483 fF, and the conducting switch's 2.4965 fF less
-# 0.10483 fF make 2.9432 fF, so 0.16354 %/V.
+# 0.06216 fF/um, two open switches at 0.10483 fF, and the conducting switch's 2.4977 fF less
+# 0.10483 fF make 2.9445 fF, so 0.16361 %/V.
 test check-mismatch-2 {each part's sensitivity matches its hand value at tt} {
     set terms [tapcal::block::timer::mismatch_terms [tapcal::load_spec timer] [tapcal::size::read timer] [tapcal::kit::corner tt]]
     lmap name {driver_p driver_n reset steering} {
         format %.4f [dict get $terms $name sensitivity]
     }
-} {0.1691 0.1691 0.0742 0.1635}
+} {0.1699 0.1699 0.0742 0.1636}
 
 # With 3.356 mV um (NMOS) and 5.856 mV um (PMOS) over the root of the gate area, and the NMOS
 # model's factors (1 + 0.064 / l - 0.008) (1 + 0.245 / w - 0.035) (1 + 0.056 / (w l) - 0.001)
@@ -327,7 +327,7 @@ test check-bow-1 {the bow of an output conductance matches the hand value} {
 
 test check-noise-1 {a noise file that is not the source's fails} -body {
     tapcal::block::timer::source_noise [noise_deck_file noise_good.raw] 2
-} -returnCodes error -match glob -result {*devices of the source in a plot, not 7}
+} -returnCodes error -match glob -result {*devices of the source in a plot, not 8}
 
 test check-noise-2 {a noise file with too few plots fails} -body {
     tapcal::block::timer::source_noise [noise_deck_file noise_small.raw] 4
@@ -356,10 +356,10 @@ proc check_noise_devices {count} {
     return $file
 }
 
-test check-noise-4 {seven devices of the source pass, and one more fails} {
-    list [llength [tapcal::block::timer::source_noise [check_noise_devices 7] 1]] \
-        [catch {tapcal::block::timer::source_noise [check_noise_devices 8] 1} message] $message
-} {1 1 {build/tests/noise_devices_8.raw: 8 devices of the source in a plot, not 7}}
+test check-noise-4 {eight devices of the source pass, and one more fails} {
+    list [llength [tapcal::block::timer::source_noise [check_noise_devices 8] 1]] \
+        [catch {tapcal::block::timer::source_noise [check_noise_devices 9] 1} message] $message
+} {1 1 {build/tests/noise_devices_9.raw: 9 devices of the source in a plot, not 8}}
 
 test check-corners-1 {the headroom corner follows the CI corners, at its own supply} {
     set corners [tapcal::block::timer::corners [tapcal::load_spec timer]]

@@ -22,8 +22,8 @@ test devices-body-1 {reverse body bias raises the gate voltage at a current, mor
 } {1 1}
 
 test devices-width-1 {a device is read from the table nearest its width on a log scale, from either side} {
-    lmap size {0.42 1 3.1 3.2 5.88 10 30} {tapcal::devices::table_width $size}
-} {1 1 1 10 10 10 10}
+    lmap size {0.42 1 1.7 1.8 5.4 5.5 10 30} {tapcal::devices::table_width $size}
+} {1 1 1 3 3 10 10 10}
 
 test devices-grid-1 {at a grid point the interpolation gives the table itself} {
     set corner [tapcal::kit::corner tt]

@@ -220,9 +220,22 @@ test size-vdsat-1 {sizing fails when the source would have less than its least s
     list $least $results
 } {0.05 {1 0}}
 
-# tt gives 0.1870 mV and ff_cold 0.1897 mV at the current that calibrates each, so a bound
-# between them passes tt and must fail at ff_cold
-test size-noise-3 {the noise bound is held at every CI corner, not at tt alone} -body {
+# A bound between the two largest corners' noise passes every corner but the largest, which
+# must not be tt for the case to tell a gate at every corner from one at tt alone
+test size-noise-3 {the noise bound is held at every CI corner, not at tt alone} {
     set spec [tapcal::load_spec timer]
-    tapcal::block::timer::size [dict replace $spec src_noise 0.1885e-3]
-} -returnCodes error -match glob -result {*noise at full scale would be 0.190 mV at ff_cold*}
+    set sizes [tapcal::size::read timer]
+    set noises {}
+    foreach corner [tapcal::kit::ci_corners] {
+        set ratio [tapcal::block::timer::calibrated_ratio $spec $sizes $corner]
+        lappend noises [dict get $corner name] [dict get [tapcal::block::timer::predict $spec $sizes $corner $ratio] noise]
+    }
+    set order [lsort -stride 2 -index 1 -real -decreasing $noises]
+    lassign $order largest most - next
+    if {$largest eq "tt"} {
+        error "tt has the largest noise, so the case can't tell the two gates apart"
+    }
+    set bound [expr {($most + $next) / 2}]
+    list [catch {tapcal::block::timer::size [dict replace $spec src_noise $bound]} message] \
+        [string match "*noise at full scale would be * mV at $largest,*" $message]
+} {1 1}

@@ -48,7 +48,7 @@ Tapcal reads the sky130A kit from `$PDK_ROOT`, or from `/opt/pdk` when it is not
 | `tapcal/` | the tool (`tapcal/tapcal`), its package in `lib/` and its tests in `tests/` |
 | `rtl/` | the controller `timer_ctrl.v`, its Icarus testbench and `check.sh`, which runs it |
 | `design/timer/` | the timer's own Tcl (`block.tcl`, which reads `sizing.tcl` and `check.tcl`), `spec.tcl` (targets), the templates of `source`, `ramp_m`, `ramp_s` and `core`, `sizes.tcl` (written by `tapcal size`) and the layout generators |
-| `benches/` | ngspice decks: `ramp.sp`, `noise.sp` and `core_ramp.sp` are the sign-off benches, and `tapcal measure` turns the files of the first two into figures. `source_op.sp` and `source_noise.sp` are Tapcal's characterisation, and `source_bias.sp` makes the source's gate voltages from currents for all of them |
+| `benches/` | ngspice decks: `ramp.sp`, `noise.sp` and `core_ramp.sp` are the sign-off benches, and `tapcal measure` turns the files of the first two into figures. `source_op.sp`, `source_noise.sp` and `trim_settle.sp` are Tapcal's characterisation, and `source_bias.sp` makes the source's gate voltages from currents for all of them |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | test inputs written here (`cases/`) and deliberate test bugs (`faults/`), each a patch that `faults.test` applies to a copy of the library and that its tests must catch. Files taken from elsewhere go in `fixtures/`, which holds nothing yet |
 | `doc/` | the design review table, the datasheets (`core.rst` for the ramp core) and the controller with its loop model (`controller.rst`) |
