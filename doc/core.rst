@@ -64,7 +64,7 @@ bench cascode diode              4.07 / 20                holds the source devic
 Predictions against simulation
 ------------------------------
 
-``tapcal check timer`` puts each prediction beside ngspice on the schematic netlists at every CI corner and at the headroom corner, at 0.72, 1.0 and 1.45 times the nominal current. It exits non-zero when any figure lies outside its tolerance, and ``make test`` runs it, so a prediction that drifts fails CI. The table below gives the worst figure of each kind from ``tapcal check timer`` at commit COMMIT, as a fraction of its tolerance (1.0 would fail).
+``tapcal check timer`` puts each prediction beside ngspice on the schematic netlists at every CI corner and at the headroom corner, at 0.72, 1.0 and 1.45 times the nominal current. It exits non-zero when any figure lies outside its tolerance, and ``make test`` runs it, so a prediction that drifts fails CI. The table below gives the worst figure of each kind from ``tapcal check timer`` at commit c5e3703, as a fraction of its tolerance (1.0 would fail).
 
 ==========  ==============================================  ==================  ===========================
 Kind        Figures                                         Tolerance           Worst
@@ -94,7 +94,7 @@ The INL of the ramp is held under a bound of 0.01% FS, a tenth of the design goa
 Headroom
 --------
 
-At ss, -40 C and 1.62 V and 1.45 times the nominal current every device of the source stays saturated (``tapcal check timer`` at commit COMMIT).
+At ss, -40 C and 1.62 V and 1.45 times the nominal current every device of the source stays saturated (``tapcal check timer`` at commit c5e3703).
 
 ==========================  =========  =========
 Device                      Predicted  Simulated
@@ -109,7 +109,7 @@ The stack's simulated margin is that of its lower device, which leaves saturatio
 Noise
 -----
 
-The source's own share of the slave's end-point noise at full scale is its current noise weighted by (T / C sinc(pi f T))^2 and integrated from 10 Hz to 1 GHz, with T = 1.6 us. ``benches/source_noise.sp`` holds the slave ramp at 0.9 V and takes each device's own noise from ``.noise``, so the bench's bias copies are left out. Tapcal predicts it from a noise table of every length and width in ``build/devices``. A series stack keeps the thermal floor of one device of the same gm and has a quarter of its flicker noise. The current is the one that calibrates each corner's capacitor. The figures come from ``tapcal check timer`` at commit COMMIT.
+The source's own share of the slave's end-point noise at full scale is its current noise weighted by (T / C sinc(pi f T))^2 and integrated from 10 Hz to 1 GHz, with T = 1.6 us. ``benches/source_noise.sp`` holds the slave ramp at 0.9 V and takes each device's own noise from ``.noise``, so the bench's bias copies are left out. Tapcal predicts it from a noise table of every length and width in ``build/devices``. A series stack keeps the thermal floor of one device of the same gm and has a quarter of its flicker noise. The current is the one that calibrates each corner's capacitor. The figures come from ``tapcal check timer`` at commit c5e3703.
 
 =========  =======  ===============  ===============
 Corner     Current  Predicted (mV)   Simulated (mV)
@@ -131,7 +131,7 @@ The noise bench
 
 This is the slave's own term (sigma_s) of the closed-loop formula in the plan. The master's noise that the loop feeds back, the gm stage's noise sampled on C_int and the noise of ``buffer_s`` come with the timer, so the own row ``noise_closed_loop`` (the same figure, held to a bench of the whole timer) stays pending until then.
 
-The figures come from ``signoff run signoff/timer.toml`` in the CI run of commit COMMIT (``.ci/run`` on a clean clone) on the extracted layout (``build/signoff/timer/spec/noise/CORNER/post.log``). C is the ramp node's capacitance as the bench reads it, and the total is the root sum of squares of the current and reset terms.
+The figures come from ``signoff run signoff/timer.toml`` in the CI run of commit c5e3703 (``.ci/run`` on a clean clone) on the extracted layout (``build/signoff/timer/spec/noise/CORNER/post.log``). C is the ramp node's capacitance as the bench reads it, and the total is the root sum of squares of the current and reset terms.
 
 =======  =====  ======  ============  ==========  ==========
 Corner   Ratio  C (pF)  Current (mV)  Reset (mV)  Total (mV)
@@ -199,9 +199,9 @@ NAND input NMOS     0.170             0.184
 discharge switch    0.074             0.066
 ==================  ================  ================
 
-The kit Monte Carlo runs 32 fixed seeds at tt, and both cores of each seed count, so there are 64 samples. Each order has a mean of its own, so the sigma is pooled about the two means with 62 degrees of freedom. From the chi-square quantiles of 0.0005 and 0.9995, a correct prediction lies within 0.715 to 1.304 of the simulated sigma with odds of 0.999, and a prediction off by a factor of 2 either way passes with odds under 1 in 10,000 (4 million draws of the same statistic agreed). A prediction 7% off fails in about one run of 130. ``tapcal check timer`` at commit 9534401 gave 0.0275% simulated against 0.0253% predicted, a ratio of 1.09, and at commit COMMIT, whose source has one device more and so draws every device anew, 0.0301%, a ratio of 1.19. The prediction is probably some 5 to 10% low, which the band allows.
+The kit Monte Carlo runs 32 fixed seeds at tt, and both cores of each seed count, so there are 64 samples. Each order has a mean of its own, so the sigma is pooled about the two means with 62 degrees of freedom. From the chi-square quantiles of 0.0005 and 0.9995, a correct prediction lies within 0.715 to 1.304 of the simulated sigma with odds of 0.999, and a prediction off by a factor of 2 either way passes with odds under 1 in 10,000 (4 million draws of the same statistic agreed). A prediction 7% off fails in about one run of 130. ``tapcal check timer`` at commit 9534401 gave 0.0275% simulated against 0.0253% predicted, a ratio of 1.09, and at commit c5e3703, whose source has one device more and so draws every device anew, 0.0301%, a ratio of 1.19. The prediction is probably some 5 to 10% low, which the band allows.
 
-The same bench on the extracted core, ``signoff sim signoff/timer.toml core --corner tt --samples 32`` at commit COMMIT, gave a pooled sigma of 0.0247% over 64 samples, with order means of +0.0050% (master first) and +0.0035% (slave first). The largest sample was -0.085%. The own sign-off rows ``master_slave_mismatch`` and ``slave_master_mismatch`` hold each of 12 samples within 0.1% on the extracted core in either order. In the CI run of commit COMMIT the largest was 0.043%.
+The same bench on the extracted core, ``signoff sim signoff/timer.toml core --corner tt --samples 32`` at commit c5e3703, gave a pooled sigma of 0.0247% over 64 samples, with order means of +0.0050% (master first) and +0.0035% (slave first). The largest sample was -0.085%. The own sign-off rows ``master_slave_mismatch`` and ``slave_master_mismatch`` hold each of 12 samples within 0.1% on the extracted core in either order. In the CI run of commit c5e3703 the largest was 0.043%.
 
 Step and tolerances
 ~~~~~~~~~~~~~~~~~~~
@@ -238,7 +238,7 @@ Extracted, each ramp node carries 101.5 fF of wiring, within 0.01 fF of the othe
 Sign-off figures
 ----------------
 
-The ``ramp`` bench (``benches/ramp.sp``) runs ``source`` and ``ramp_s`` at 0.72, 1.0 and 1.45 times the nominal current. Each ramp runs for 2.9 us from the start edge, long enough to pass 90% of full scale at the low end. ``tapcal measure ramp`` fits a least-squares line between 10 and 90% of full scale (0.09 to 0.81 V) and prints its slope, its value at the start edge (the pedestal) and the largest distance of the ramp from it (the INL). The figures come from ``signoff run signoff/timer.toml`` in the CI run of commit COMMIT on the extracted layout (``build/signoff/timer/spec/ramp/CORNER/post.log``), with the bench at its converged settings.
+The ``ramp`` bench (``benches/ramp.sp``) runs ``source`` and ``ramp_s`` at 0.72, 1.0 and 1.45 times the nominal current. Each ramp runs for 2.9 us from the start edge, long enough to pass 90% of full scale at the low end. ``tapcal measure ramp`` fits a least-squares line between 10 and 90% of full scale (0.09 to 0.81 V) and prints its slope, its value at the start edge (the pedestal) and the largest distance of the ramp from it (the INL). The figures come from ``signoff run signoff/timer.toml`` in the CI run of commit c5e3703 on the extracted layout (``build/signoff/timer/spec/ramp/CORNER/post.log``), with the bench at its converged settings.
 
 =========  =====  ============  =============  ==========
 Corner     Ratio  Slope (V/us)  Pedestal (mV)  INL (% FS)
