@@ -51,7 +51,7 @@ proc tapcal::loop::parameters {arguments} {
     }
     dict for {name value} $result {
         lassign [lindex [dict get $settings $name] 1] least most
-        if {![tapcal::is_number $value] || ![regexp {^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+        if {![tapcal::is_number $value]} {
             tapcal::fail "-$name '$value' is not a number"
         }
         if {$name eq "cycles" && ![string is integer -strict $value]} {
