@@ -2,11 +2,12 @@
 
 variable here [file dirname [file normalize [info script]]]
 source [file join $here sizing.tcl]
+source [file join $here loop.tcl]
 source [file join $here check.tcl]
 
 # Cells and the template of each, in the order tapcal netlist writes them
 proc netlist_cells {} {
-    return {source source ramp_m ramp ramp_s ramp core core}
+    return {source source ramp_m ramp ramp_s ramp core core trim trim integrator integrator}
 }
 
 # Sizes of one cell, with a ramp cell's own capacitor drawn as a square
@@ -18,6 +19,10 @@ proc cell_values {sizes cell} {
         }
         ramp_s {
             dict set values c_side [tapcal::kit::mim_side [dict get $sizes c_slave]]
+        }
+        integrator {
+            dict set values cint_side [tapcal::kit::mim_side [dict get $sizes c_int]]
+            dict set values caz_side [tapcal::kit::mim_side [dict get $sizes c_az]]
         }
     }
     return $values
@@ -31,7 +36,7 @@ proc bench_parameters {spec sizes} {
         lappend lines ".param $key=[dict get $sizes $key]"
     }
     lappend lines ".param trim_finger=[trim_finger $sizes]"
-    lappend lines ".param inom=[nominal_current $spec] trim_low=[dict get $spec trim_low]"
+    lappend lines ".param inom=[nominal_current $spec] trim_low=[dict get $spec trim_low] ibias=[dict get $spec ibias]"
     lappend lines ".param ramp_time=[expr {[dict get $spec count] * [dict get $spec tclk]}]"
     return $lines
 }
@@ -43,6 +48,8 @@ proc layout_cells {} {
         ramp_s ramp_layout.tcl   0
         ramp_m ramp_layout.tcl   1
         core   core_layout.tcl   0
+        trim   trim_layout.tcl   0
+        integrator integrator_layout.tcl 0
     }
 }
 
@@ -50,8 +57,13 @@ proc layout_cells {} {
 # bench's bias copy
 proc layout_values {sizes cell} {
     set values [cell_values $sizes $cell]
-    foreach key {cell c_master c_slave bias_w bias_l trim_finger} {
+    foreach key {cell c_master c_slave c_int c_az} {
         dict unset values $key
+    }
+    if {$cell ne "trim"} {
+        foreach key {bias_w bias_l trim_finger} {
+            dict unset values $key
+        }
     }
     return $values
 }

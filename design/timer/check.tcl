@@ -294,7 +294,9 @@ proc check {spec sizes} {
     variable notes
     tapcal::check::set_bound full_scale [dict get $spec src_noise]
     tapcal::check::set_bound settle [expr {6 * [dict get $spec tclk]}]
-    foreach cell {source ramp_m ramp_s core} {
+    tapcal::check::set_bound settled [dict get $spec settled_limit]
+    tapcal::check::set_bound droop [dict get $spec droop_limit]
+    foreach cell {source ramp_m ramp_s core trim integrator} {
         if {![file isfile [tapcal::path build netlist $cell.spice]]} {
             tapcal::fail "build/netlist/$cell.spice: no netlist; run tapcal netlist first"
         }
@@ -330,6 +332,7 @@ proc check {spec sizes} {
             }
         }
     }
+    lappend jobs {*}[loop_jobs $spec $sizes [corners $spec]]
     set logs [tapcal::ngspice::batch $jobs]
 
     set rows {}
@@ -437,8 +440,10 @@ proc check {spec sizes} {
     }
     set sigma [tapcal::check::pooled_deviation [dict values $orders]]
     lappend rows [tapcal::check::row tt mismatch_sigma sigma 1.0 [mismatch $spec $sizes $typical] $sigma]
-    set after [list "master against slave over $seeds seeds of the kit's mismatch at tt, both orders: sigma [format %.4f $sigma]%\
-        simulated, [format %.4f [mismatch $spec $sizes $typical]]% predicted from the capacitors and switches"]
+    lassign [loop_rows $spec $sizes [corners $spec] $logs] loop after
+    lappend rows {*}$loop
+    lappend after "master against slave over $seeds seeds of the kit's mismatch at tt, both orders: sigma [format %.4f $sigma]%\
+        simulated, [format %.4f [mismatch $spec $sizes $typical]]% predicted from the capacitors and switches"
     return [list $rows $notes $after]
 }
 

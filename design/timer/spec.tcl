@@ -38,3 +38,46 @@ set spec(headroom_vdd) 1.62
 
 # the source's own share of the slave's end-point noise at full scale
 set spec(src_noise) 0.25e-3
+
+# loop cells
+set spec(ibias) 1e-6
+set spec(c_int) 2.0e-12
+set spec(c_az) 0.5e-12
+
+# The loop gain sits above the plan's 0.75 at tt, because the resistor and the MiM
+# capacitor move together in the corners and the low end at ss_hot needs the room.
+set spec(loop_gain) 0.80
+set spec(mir_l) 2
+set spec(mir_gmid) 20
+set spec(finger_w) 4
+set spec(finger_l) 2
+set spec(pair_l) 1
+set spec(pair_gmid) 22
+set spec(gm_l) 1
+set spec(gm_gmid) 22
+set spec(transfer_taus) 1.8
+set spec(aux_ratio) 0.2
+set spec(load_l) 2
+set spec(load_gmid) 8
+set spec(follow_current) 1e-6
+set spec(fol_l) 1
+set spec(fol_gmid) 22
+set spec(folp_l) 2
+
+# The sense switch carries the transfer's current back into the master capacitor, so it is
+# wider than the other switches
+set spec(sense_w) 4
+
+# The trim range must hold the ratios that calibrate the corners, 0.88 to 1.12, and leave
+# out the 0.56 of a half-size master, with ibias 20% off either way
+set spec(bias_spread) 0.2
+set spec(cover_low) 0.88
+set spec(cover_high) 1.12
+set spec(half_size_ratio) 0.56
+set spec(g_low) 0.5
+set spec(g_high) 1.2
+
+# Injection and leakage together may leave this settled error of the master, and the offset
+# store may droop this much over a ramp
+set spec(settled_limit) 0.3e-3
+set spec(droop_limit) 0.1e-3

@@ -28,6 +28,10 @@ namespace eval tapcal::check {
         full_scale {bound 0.25e-3}
         settle     {bound 600e-9}
         saturation {min 0.05}
+        gain       {rel 0.2}
+        trim       {rel 0.06}
+        settled    {bound 0.3e-3}
+        droop      {bound 0.1e-3}
     }
 }
 

@@ -1,0 +1,109 @@
+# Loop cells: resistor, settled error, droop, the loop gain's band and the trim range
+
+set loop_spec [tapcal::load_spec timer]
+set loop_sizes [tapcal::size::read timer]
+
+test loop-resistor-1 {the kit's xhigh_po of 0.35 x 70 um against ngspice's 516.1 kohm at tt} {
+    set value [tapcal::block::timer::resistance [tapcal::kit::corner tt] 70]
+    expr {abs($value / 516.09e3 - 1) < 0.005}
+} 1
+
+test loop-resistor-2 {res high and res low move the sheet by 15% either way} {
+    list [tapcal::block::timer::sheet_resistance [tapcal::kit::corner ss_hot]] \
+        [tapcal::block::timer::sheet_resistance [tapcal::kit::corner ff_cold]] \
+        [tapcal::block::timer::sheet_resistance [tapcal::kit::corner tt]]
+} {2300.0 1700.0 2000.0}
+
+test loop-resistor-3 {a garbled sheet resistance fails} -body {
+    tapcal::block::timer::sheet_resistance [tapcal::kit::corner tt] [file join $cases res_params_garbled.spice]
+} -returnCodes error -match glob -result {*res_params_garbled.spice: no sheet resistance of res_xhigh_po}
+
+test loop-resistor-4 {the length for a resistance inverts the resistance of a length} {
+    set corner [tapcal::kit::corner ss_hot]
+    format %.6f [tapcal::block::timer::resistor_length $corner [tapcal::block::timer::resistance $corner 83.5]]
+} 83.500000
+
+test loop-settled-1 {a step of 0.2 mV with K_i of 0.8 settles 0.25 mV off} {
+    format %.6f [tapcal::block::timer::settled_error 0.2e-3 0.8]
+} 0.000250
+
+test loop-settled-2 {no transfer gain can't settle} -body {
+    tapcal::block::timer::settled_error 0.2e-3 0.0
+} -returnCodes error -result {a transfer gain of 0.0 can't settle the loop}
+
+test loop-settled-3 {the settled error bound fails just past 0.3 mV and passes just under, either sign} {
+    tapcal::check::set_bound settled 0.3e-3
+    list [tapcal::check::within settled {} 0.301e-3] [tapcal::check::within settled {} -0.301e-3] \
+        [tapcal::check::within settled {} 0.299e-3] [tapcal::check::within settled {} -0.299e-3]
+} {0 0 1 1}
+
+test loop-droop-1 {1 pA for 1.8 us on 0.5 pF is 3.6 mV, a fifth of it at the input} {
+    set corner [tapcal::kit::corner tt]
+    set store [tapcal::kit::mim_capacitance [tapcal::kit::mim_side 0.5e-12] typ]
+    set value [tapcal::block::timer::droop $loop_spec {c_az 0.5e-12} $corner 1e-12 1.0 5.0]
+    format %.4f [expr {$value / (1.8e-6 * 1e-12 / $store / 5)}]
+} 1.0000
+
+test loop-droop-2 {the droop bound fails just past 0.1 mV} {
+    tapcal::check::set_bound droop 0.1e-3
+    list [tapcal::check::within droop {} 0.1001e-3] [tapcal::check::within droop {} 0.0999e-3]
+} {0 1}
+
+test loop-gain-1 {a transfer gain just past its tolerance fails, either way} {
+    list [tapcal::check::within gain 0.8 0.961] [tapcal::check::within gain 0.8 0.639] \
+        [tapcal::check::within gain 0.8 0.959] [tapcal::check::within gain 0.8 0.641]
+} {0 0 1 1}
+
+test loop-gain-2 {the loop gain at tt is the spec's, over the used range} {
+    set corner [tapcal::kit::corner tt]
+    set gains [lmap point [tapcal::block::timer::used_gains $loop_spec $loop_sizes $corner] {dict get $point g}]
+    list [expr {abs([lindex $gains 0] - [dict get $loop_spec loop_gain]) < 0.01}] [expr {[lindex $gains 1] > [lindex $gains 0]}]
+} {1 1}
+
+test loop-limits-1 {a floor of the loop gain just above the lowest corner's fails} -body {
+    set spec $loop_spec
+    dict set spec g_low 0.55
+    tapcal::block::timer::loop_limits $spec $loop_sizes
+} -returnCodes error -match glob -result {the loop gain would be 0.5* at ss_hot, outside 0.55 to 1.2; nothing written}
+
+test loop-limits-2 {a ceiling of the loop gain just under the highest corner's fails} -body {
+    set spec $loop_spec
+    dict set spec g_high 1.08
+    tapcal::block::timer::loop_limits $spec $loop_sizes
+} -returnCodes error -match glob -result {the loop gain would be 1.0* at ff_cold, outside 0.5 to 1.08; nothing written}
+
+test loop-limits-3 {a bias spread of 25% takes the trim range past a corner's need} -body {
+    set spec $loop_spec
+    dict set spec bias_spread 0.25
+    tapcal::block::timer::loop_limits $spec $loop_sizes
+} -returnCodes error -match glob -result {the trim range at * with ibias times *}
+
+test loop-range-1 {the trim range is bounded by construction, 0.70 to 0.74 at the bottom and 1.42 to 1.47 at the top} {
+    set result {}
+    foreach corner [tapcal::kit::ci_corners] {
+        lassign [tapcal::block::timer::tuning_range $loop_spec $loop_sizes $corner 1.0] low high
+        lappend result [expr {$low > 0.70 && $low < 0.74 && $high > 1.42 && $high < 1.47}]
+    }
+    set result
+} {1 1 1 1}
+
+# One transfer of a 10 mV master error at a corner, returning K_i and the settled error
+proc transfer_run {name corner} {
+    set deck [tapcal::ngspice::deck [tapcal::path benches transfer.sp] [tapcal::kit::header $corner]]
+    set log [tapcal::ngspice::run $name $deck]
+    set values [tapcal::ngspice::values $log build/runs/$name/run.log {k_i offset}]
+    set k_i [lindex [dict get $values k_i] 0]
+    return [list $k_i [tapcal::block::timer::settled_error [lindex [dict get $values offset] 0] $k_i]]
+}
+
+test loop-crossing-1 {at ff and 125 C the switches leave at most 0.3 mV of settled error} {
+    lassign [transfer_run case_transfer_ff_125 [tapcal::block::timer::crossing_corner]] k_i settled
+    expr {abs($settled) <= [dict get $loop_spec settled_limit]}
+} 1
+
+test loop-headroom-1 {at ss, -40 C and 1.62 V the transfer gain is within 20% of its prediction} {
+    set corner [tapcal::block::timer::headroom_corner $loop_spec]
+    lassign [transfer_run case_transfer_ss_1v62 $corner] k_i settled
+    set predicted [dict get [tapcal::block::timer::integrator_gain $loop_spec $loop_sizes $corner] k_i]
+    tapcal::check::within gain $predicted $k_i
+} 1
