@@ -3,7 +3,7 @@ Design review
 
 The timer plan was reviewed before any design work by reviewers who had only the requirements and the plan. Every finding came with a failing case worked through the plan's own numbers or a short simulation, and the plan was changed as the fix column says. Later rounds found DR15 to DR29, and the headings below say which round found each row.
 
-The last column names the test or run that covers a finding. The ramp core (the shared current source ``source``, the ramp cells ``ramp_m`` and ``ramp_s``, and ``core``, which replaced the two channel cells of the first build), the ``ramp`` bench, ``tapcal check timer`` and the CI stage times exist. The noise bench, the controller ``timer_ctrl`` with its co-simulation, and Tapcal's loop model (``tapcal converge``) exist too. Everything else comes with a later part: the trim path, the integrator, the window, the buffers, the ``cal`` bench and its faults, the shaper and ``delaytest``, or the crossings run. Where a later finding changed a fix, the row keeps the case as it was found and gives the fix of the current plan.
+The last column names the test or run that covers a finding. The ramp core (the shared current source ``source``, the ramp cells ``ramp_m`` and ``ramp_s``, and ``core``, which replaced the two channel cells of the first build), the ``ramp`` bench, ``tapcal check timer`` and the CI stage times exist. The noise bench, the controller ``timer_ctrl`` with its co-simulation, and Tapcal's loop model (``tapcal converge``) exist too. The loop cells ``trim`` and ``integrator`` exist too. Everything else comes with a later part: the window, the buffers, the ``cal`` bench and its faults, the shaper and ``delaytest``, or the crossings run. Where a later finding changed a fix, the row keeps the case as it was found and gives the fix of the current plan.
 
 First review of the plan
 ------------------------
@@ -26,7 +26,7 @@ First review of the plan
      - A matched mirror of about 490 µm² per device put some 8 pF on a gate driven by 4.5 µS, giving a time constant near 1.8 µs. The next ramp started 200 ns after ``integr`` and saw 41% of the update. A loop model then gave ``ready`` at cycle 11 instead of 4 for g = 0.8, and at cycle 19 for g = 1.6.
      - serious
      - Idle clocks follow ``integr`` (a 24-clock cycle), and Tapcal's loop model includes the pole. The planned gate buffer was dropped after DR19. The fixed stack's gate is now static, and only a small trim device's gate moves, settling in the six clocks between the fall of ``integr`` and the next ramp.
-     - Partly covered now. ``tapcal converge`` carries the pole, and its cycle map is held against a hand calculation (``loop-hand-3``) and its cycles against the controller's co-simulation with the same pole (``loop-cosim-1``, the same cycle at g = 0.5, 0.75 and 1.2). The trim device is now 4 um long, and ``tapcal check timer`` holds its gate's settling to 0.05% after a step across the calibrating range under six clocks (``trim_settle`` rows, 131 to 299 ns at the CI corners, the ramp core's datasheet). The trim cell brings the settling of the whole path, and the ``cal`` bench brings ``ready_cycles`` at every corner and the model's agreement with the transistor-level run within one cycle.
+     - Partly covered now. ``tapcal converge`` carries the pole, and its cycle map is held against a hand calculation (``loop-hand-3``) and the controller's co-simulation (``loop-cosim-1``). ``tapcal check timer`` steps ``vctrl`` through the trim cell from the lowest to the highest calibrated ratio and holds the trim gate's settling to 0.05% under six clocks at every CI corner (``step_settle`` rows, 124 to 266 ns, the loop cells' page). The ``cal`` bench brings ``ready_cycles`` and the model's agreement within one cycle.
    * - DR3
      - With C_m halved to 1.0 pF the trim rests at its floor, the master ends near 1.2 V with ``above`` set in every cycle, and ``ready`` never rises. The slope ramp waited for ``ready``, so its measure failed and the run was void, which sign-off counts as no catch. A shared ``channel`` cell would also have halved the slave.
      - serious
@@ -41,7 +41,7 @@ First review of the plan
      - A minimum-length PMOS on ``vctrl`` leaks 2.2 nA when off at ff and 125 C. Leakage acts like injection, so the settled error grows to about 20 mV (2.2% of slope, outside the window) at the ff 125 C crossing and to about 1.2 mV at ss_hot.
      - serious
      - No minimum-length device touches ``vctrl`` (L of 0.5 µm or more, or a T-switch whose middle is held). Injection and leakage together leave at most 0.3 mV of settled error at every corner and crossing. DR22 extended the rule to the auto-zero storage.
-     - The integrator brings a ``tapcal check`` ``.op`` leakage line at ff and 125 C. The crossings run covers the rest.
+     - Partly covered now. No device on ``vctrl`` is shorter than 0.5 um, and ``tapcal check timer`` reads the leakage onto ``vctrl`` at ff and 125 C with ``.op`` (0.2 pA, under 1 uV of settled error) and the switches' injection as a settled error at every CI corner (0.04 to 0.24 mV against 0.3 mV). At the ff 125 C crossing the transfer leaves 0.56 mV, which the listed miss ``loop-crossing-1`` holds. The crossings run brings ``slope_error`` there.
    * - DR6
      - The old slope-error table added up to 1.09%, over the specification's 1% limit, and even a root sum plus bounds gave 0.82% against the 0.5% goal. It also left out the MiM ratio term (0.063% rather than 0.05%), the loop residual at the measured cycle and the ``vctrl`` noise. With those the worst case was about 1.4%.
      - serious
@@ -56,7 +56,7 @@ First review of the plan
      - g scales as 1/(U_T² C²), so a g of 0.8 at tt falls to about 0.35 at ss_hot and ``ready`` takes 12 to 14 cycles there. The trim pair's slope drops further near the ends of its range.
      - minor
      - Both stages are biased from a constant-gm cell, or the error is sampled on a capacitor. Since DR25, g stays between 0.5 and 1.2 over the used part of the trim range, and ``ready`` must come within 12 cycles at every corner.
-     - The controller and loop model bring the per-corner g report of ``tapcal size``. The ``cal`` bench brings ``ready_cycles`` at ss_hot.
+     - Partly covered now. The error is transferred as charge through C_int, so K_i is C_master / C_int times the transfer's completion, and the trim pair is degenerated by ``xhigh_po``. ``tapcal size timer`` reports g over each corner's used range (0.571 to 1.142 predicted) and fails outside 0.5 to 1.2. ``tapcal check timer`` holds K_i and gm_t against ngspice at every CI corner, which give 0.540 to 1.013 (the loop cells' page). The ``cal`` bench brings ``ready_cycles`` at ss_hot.
    * - DR9
      - At the low end of the tuning range 0.73 µA for 1.6 µs into 2.0 to 2.26 pF reaches only 0.52 to 0.66 V. That is short of 0.81 V (90% of FS), so the INL measure failed.
      - minor
@@ -66,7 +66,7 @@ First review of the plan
      - With a tuning floor of 0.65 and ``ibias`` 20% low, the floor becomes 0.52. That is below the 0.56 a half-size master needs at high capacitance, so the planted fault could be trimmed out.
      - minor
      - The range is 0.72 to 1.45 of the nominal current. It covers the corners with a ±20% bias spread and still leaves the half-size capacitor outside. The shared source bounds it by construction, with a fixed stack at 0.72 and a trim device that adds up to 0.73.
-     - The ``ramp`` bench runs at both ends of the range now. The trim path brings the tuning-range report of ``tapcal size`` per corner.
+     - Partly covered now. ``tapcal size timer`` reports the trim range at each CI corner with ``ibias`` at 0.8, 1.0 and 1.2 times its value and fails when a range misses the corner's calibrated ratio or holds half of it (floors 0.563 to 0.580 at 0.8, ceilings 1.138 to 1.166). ``tapcal check timer`` holds the trim cell's current at five control voltages within 6% of the prediction. The ``ramp`` bench runs at both ends of the range.
    * - DR11
      - The shaper's 50% delay is 232 ns, which is 14.5% of FS and not above 15% as the plan said. A 1.8 mV pedestal adds 3.2 ns, or 1.4% of that reading.
      - minor
@@ -81,7 +81,7 @@ First review of the plan
      - A mirror of 859 µm² at gm/ID 5.3 needs L near 59 µm. At ss and -40 C it leaves 0.27 V at the mirror input from 1.8 V, and only 0.09 V from 1.62 V.
      - minor
      - The mirror gave way to the shared source after DR18. The source's stack and cascode keep at least 50 mV of saturation margin at ss, -40 C, 1.62 V and 1.45 times nominal current, and so does every device of the bias generators.
-     - Covered now for the source. ``tapcal size timer`` sizes it for 65 mV of margin there, and ``tapcal check timer`` holds every device's simulated margin at 50 mV or more (57 mV for the stack, 66 mV for the trim device and the cascode, commit a50054d). The trim path brings the same lines for the bias generators.
+     - Covered now for the source and the loop cells' bias. ``tapcal check timer`` holds the saturation margin of every NMOS mirror output of ``trim`` and ``integrator`` at ss, -40 C and 1.62 V at 50 mV or more (107 mV at least), besides the source's devices.
    * - DR14
      - About 40 ngspice processes, 24 of them 50 µs transients, fit in 45 minutes on 8 cores only if one extracted ``cal`` run takes less than about 8 minutes. Nothing measured that time.
      - minor
@@ -156,7 +156,7 @@ Each later change of the plan was read by a reviewer who had no part in it, with
      - Three 1,700 µm² stacks put 25.5 pF on the mirror gate (ngspice ``.ac``, tt). Settling to 0.05% in 400 ns needs 485 µS. That is at least 21.6 µA at 125 C in the kindest single-pole case and about 43 µA for 60 degrees of phase margin, against a 15 µA goal and a 50 µA limit.
      - serious
      - The shared source (DR18) keeps the large fixed stack's gate static. Only a small trim device's gate moves, within the six clocks from the fall of ``integr`` to the next ramp, and Tapcal's loop model includes that pole.
-     - Partly covered now. The trim device is 3.40 / 4 um in two fingers, and the ``trim_settle`` rows of ``tapcal check timer`` hold its gate's settling under six clocks at every corner. The trim cell brings the settling of its pair and mirror, the loop model's agreement with the transistor-level run within one cycle comes with the ``cal`` bench, and so does ``idd_ua`` at every corner.
+     - Partly covered now. Only the trim device's gate moves, and the trim cell's path settles in 124 to 266 ns (``step_settle`` rows). The NMOS mirror is kept short (2 um) because its gate, shared by every sink, first took over 700 ns to recover from the pair's step. The ``cal`` bench brings ``idd_ua`` and the loop model's agreement with the transistor-level run.
    * - DR20
      - A buffer with a 95 ns time constant on 1 pF met the 500 ns settling rule but lagged the ramp by 53 mV (78 mV at 1.45 times nominal), and still by 4 to 6 mV at the 10% point. The fit then read -0.21% at nominal. At 1.45 times nominal it read -0.70% slope with 0.73% FS INL, which fails ``ramp_inl``.
      - serious
@@ -171,7 +171,7 @@ Each later change of the plan was read by a reviewer who had no part in it, with
      - A minimum-length off PMOS with 0.9 V across it leaked 6.4 nA at ff 125 C (1.8 pA at L = 0.5 µm). On 1 pF of offset storage held from clock 2 to clock 20 that is 11.5 mV of droop, a 1.28% slope error at the ff 125 C crossing, and 0.52 mV at ss_hot. The window shares the offset, so ``ready`` still rises.
      - serious
      - The rule for ``vctrl`` (L of 0.5 µm or more, or a held T-switch) also covers the auto-zero storage. Its droop of at most 0.1 mV is a line of the systematic budget.
-     - The integrator brings a ``tapcal check`` ``.op`` leakage line on that node at ff and 125 C. The crossings run brings ``slope_error`` at the ff 125 C crossing.
+     - Partly covered now. The offset store ``vaz`` is touched only by 0.5 um switches, and ``tapcal check timer`` reads its leakage at ff and 125 C with ``.op`` and holds the droop at the stage's input under 0.1 mV. ngspice reports no current into it there, so the row reads zero. The crossings run brings ``slope_error`` at the ff 125 C crossing.
    * - DR23
      - With ``half_size_mim`` the trim sits at its floor and the slave ramps at 0.405 V/µs. A 16-clock measure ramp stops at 0.648 V and never crosses 90% of FS, so the 10 to 90% fit fails and the run is void, as in DR3. At ss with the capacitor high (36% slow) the ramp reaches only 0.58 V.
      - serious
@@ -186,7 +186,7 @@ Each later change of the plan was read by a reviewer who had no part in it, with
      - ``ready`` needs the window to hold for consecutive cycles, and with two such cycles the slave of the next cycle carries (1 - g)²·delta. At g = 0.35 and delta = 5.4 mV that is 2.28 mV (0.25%) against the 0.05% budgeted, so the worst case rose to about 0.67%.
      - serious
      - g is held between 0.5 and 1.2 (constant-gm bias, or the error sampled on a capacitor), and ``ready`` needs three flag-free cycles. The budget line is (1 - g)³·delta, at most 0.68 mV (0.075%), and the worst case is 0.53%.
-     - Partly covered now. ``tapcal converge`` prints the slave's error in the measure cycle after ``ready`` beside the budget line, and the co-simulation matches it (0.047% against a bound of 0.05% at g = 0.5). The ``cal`` bench brings a run at ss_hot with delta at +3 sigma, compared with Tapcal's budget line.
+     - Partly covered now. ``tapcal converge`` prints the slave's error in the measure cycle after ``ready`` beside the budget line, and ``tapcal size timer`` holds g over the used range within 0.5 to 1.2 at every CI corner. The ``cal`` bench brings a run at ss_hot with delta at +3 sigma.
    * - DR26
      - A ``window_stuck`` fault leaves 28%·(1 - g)^n after n updates. With two cycles it fails the row only for g between about 0.4 and 0.8 and passes at g = 0.85. With a measure that lands one cycle late it passes at g = 0.7 as well.
      - serious

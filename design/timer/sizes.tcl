@@ -32,7 +32,7 @@ set sizes(mir_l) 2
 set sizes(mir_w) 0.79
 set sizes(pair_l) 1
 set sizes(pair_w) 2.52
-set sizes(res_l) 79.80
+set sizes(res_l) 74.57
 set sizes(sense_l) 0.5
 set sizes(sense_nw) 4
 set sizes(sense_pw) 4

@@ -44,9 +44,10 @@ set spec(ibias) 1e-6
 set spec(c_int) 2.0e-12
 set spec(c_az) 0.5e-12
 
-# The loop gain sits above the plan's 0.75 at tt, because the resistor and the MiM
-# capacitor move together in the corners and the low end at ss_hot needs the room.
-set spec(loop_gain) 0.80
+# The loop gain sits above the plan's 0.75 at tt. The resistor and the MiM capacitor move
+# together in the corners, which puts ss_hot at the bottom of the band, and ngspice reads
+# the trim path's slope about 10% under its prediction.
+set spec(loop_gain) 0.84
 set spec(mir_l) 2
 set spec(mir_gmid) 20
 set spec(finger_w) 4
