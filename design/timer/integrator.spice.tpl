@@ -43,7 +43,7 @@ XS5p bp integr_b vsense vdd sky130_fd_pr__pfet_01v8 w={tg_pw} l={tg_l}
 XS6n vsense sample_b vref vss sky130_fd_pr__nfet_01v8 w={tg_nw} l={tg_l}
 XS6p vsense sample vref vdd sky130_fd_pr__pfet_01v8 w={tg_pw} l={tg_l}
 XD1 vsense sample_b vsense vss sky130_fd_pr__nfet_01v8 w={dummy_w} l={sense_l}
-XD2 vsense sample vsense vdd sky130_fd_pr__pfet_01v8 w={dummy_w} l={sense_l}
+XD2 vsense sample vsense vdd sky130_fd_pr__pfet_01v8 w={sense_pw} l={sense_l}
 
 * preset: vctrl to vref
 XS7n vctrl preset vref vss sky130_fd_pr__nfet_01v8 w={tg_nw} l={tg_l}

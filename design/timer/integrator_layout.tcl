@@ -19,7 +19,7 @@ namespace eval integrator {
         XI6p pfet inv_pw   inv_l   1      {hm hold}         rst_m
         XI7p pfet inv_pw   inv_l   1      {vdd hold_b}      hold
         XS6p pfet tg_pw    tg_l    1      {vref vsense}     sample
-        XD2  pfet dummy_w  sense_l 1      {vsense vsense}   sample
+        XD2  pfet sense_pw sense_l 1      {vsense vsense}   sample
         XS5p pfet tg_pw    tg_l    1      {vsense bp}       integr_b
         XS4p pfet tg_pw    tg_l    1      {bp vref}         integr
         XS1p pfet tg_pw    tg_l    1      {out vctrl}       integr_b

@@ -24,6 +24,7 @@ proc loop_spec_settings {} {
         fol_gmid        {range 5 25}
         folp_l          table
         sense_w         {range 0.42 20}
+        sense_pw        {range 0.42 20}
         bias_spread     {range 0 0.5}
         half_size_ratio {range 0.1 1}
         cover_low       {range 0.5 1}
@@ -125,37 +126,45 @@ proc source_output {spec sizes corner fixed trim} {
     return [predict $spec $sizes $corner [expr {($fixed + max($trim, 0.0)) / $nominal}]]
 }
 
-# Gate-source voltage of a pair device at a current, read at the drain voltage and body bias
-# that the pair sits at near balance. Below the tables' currents it falls by n U_T per e-fold,
-# with n = 1.4.
+# Gate-source voltage of a pair device at a current, with its own source as the body bias,
+# read at the drain voltage that the pair sits at near balance. The source rides on the gate,
+# so the body effect adds to the pair's degeneration. Below the tables' currents the gate
+# voltage falls by n U_T per e-fold, with n = 1.4.
 variable pair_drain 0.45
-variable pair_body 0.3
 
-proc pair_vgs {corner sizes current} {
+proc pair_vgs {corner sizes current gate} {
     variable pair_drain
-    variable pair_body
     set width [dict get $sizes pair_w]
     set length [dict get $sizes pair_l]
     set table [tapcal::devices::table_width $width]
-    lassign [lindex [tapcal::devices::rows $corner nfet $length $pair_drain $pair_body $table] 0] first_vgs first_id
     set density [expr {$current / $width}]
-    if {$density * $table <= $first_id} {
-        set thermal [expr {1.4 * 8.617e-5 * ([dict get $corner temp] + 273.15)}]
-        return [expr {$first_vgs - $thermal * log($first_id / max($density * $table, 1e-30))}]
+    set source [expr {max($gate - 0.6, 0.0)}]
+    for {set pass 0} {$pass < 3} {incr pass} {
+        set body [clamp_body $source]
+        set nearest [tapcal::devices::nearest $tapcal::devices::bodies $body]
+        lassign [lindex [tapcal::devices::rows $corner nfet $length $pair_drain $nearest $table] 0] first_vgs first_id
+        if {$density * $table <= 2 * $first_id} {
+            set thermal [expr {1.4 * 8.617e-5 * ([dict get $corner temp] + 273.15)}]
+            set vgs [expr {$first_vgs - $thermal * log($first_id / max($density * $table, 1e-30))}]
+        } else {
+            set vgs [dict get [tapcal::devices::biased $corner nfet $length $density $pair_drain $body $width] vgs]
+        }
+        set source [expr {max($gate - $vgs, 0.0)}]
     }
-    return [dict get [tapcal::devices::at_current $corner nfet $length $density $pair_drain $pair_body $width] vgs]
+    return $vgs
 }
 
 # Current in the pair's vctrl side, where the two gate-source voltages and the resistor's drop
 # add up to vctrl - vref. Each tail half carries half the tail.
 proc pair_current {spec sizes corner total vctrl} {
     set resistance [resistance $corner [dict get $sizes res_l]]
-    set difference [expr {$vctrl - [dict get $spec vref]}]
+    set vref [dict get $spec vref]
+    set difference [expr {$vctrl - $vref}]
     set low 0.0
     set high $total
-    for {set step 0} {$step < 40} {incr step} {
+    for {set step 0} {$step < 26} {incr step} {
         set current [expr {($low + $high) / 2}]
-        set drop [expr {[pair_vgs $corner $sizes $current] - [pair_vgs $corner $sizes [expr {$total - $current}]] \
+        set drop [expr {[pair_vgs $corner $sizes $current $vctrl] - [pair_vgs $corner $sizes [expr {$total - $current}] $vref] \
             + $resistance * ($current - $total / 2)}]
         if {$drop < $difference} {
             set low $current
@@ -200,7 +209,7 @@ proc trim_point {spec sizes corner vctrl {scale 1.0}} {
 proc trim_vctrl {spec sizes corner ratio {scale 1.0}} {
     set low [expr {[dict get $spec vref] - 0.6}]
     set high [expr {[dict get $spec vref] + 0.6}]
-    for {set step 0} {$step < 30} {incr step} {
+    for {set step 0} {$step < 22} {incr step} {
         set middle [expr {($low + $high) / 2}]
         if {[dict get [trim_point $spec $sizes $corner $middle $scale] ratio] < $ratio} {
             set low $middle
@@ -261,12 +270,18 @@ proc integrator_gain {spec sizes corner} {
 
 # Loop gain at a ratio of the trim range
 proc loop_gain {spec sizes corner ratio} {
+    variable gain_cache
+    set key [list $spec $sizes $corner $ratio]
+    if {[info exists gain_cache($key)]} {
+        return $gain_cache($key)
+    }
     set vctrl [trim_vctrl $spec $sizes $corner $ratio]
     set gm [trim_gm $spec $sizes $corner $vctrl]
     set period [expr {[dict get $spec count] * [dict get $spec tclk]}]
     set k_r [expr {$gm * $period / [capacitance $sizes $corner]}]
     set integrator [integrator_gain $spec $sizes $corner]
-    return [dict merge $integrator [dict create vctrl $vctrl gm_t $gm k_r $k_r g [expr {$k_r * [dict get $integrator k_i]}]]]
+    set gain_cache($key) [dict merge $integrator [dict create vctrl $vctrl gm_t $gm k_r $k_r g [expr {$k_r * [dict get $integrator k_i]}]]]
+    return $gain_cache($key)
 }
 
 # Width of a device that carries a current at a gate voltage and drain voltage, from the table
@@ -333,7 +348,7 @@ proc loop_sizes {spec sizes} {
         dict set sizes $key [dict get $spec switch_l]
     }
     dict set sizes sense_nw [dict get $spec sense_w]
-    dict set sizes sense_pw [dict get $spec sense_w]
+    dict set sizes sense_pw [dict get $spec sense_pw]
     dict set sizes tg_nw [dict get $spec inv_nw]
     dict set sizes tg_pw [dict get $spec inv_pw]
     dict set sizes c_int [dict get $spec c_int]
@@ -368,23 +383,33 @@ proc loop_sizes {spec sizes} {
     dict set sizes folp_l [dict get $spec folp_l]
     dict set sizes folp_w [width_at_gmid $corner pfet [dict get $spec folp_l] [dict get $spec load_gmid] [expr {$follow / 2}]]
 
-    # The dummy gives back the sense switch's channel less the half of the hold switch's
-    # channel that lands on vsense as it opens.
+    # The NMOS dummy gives back the sense switch's channel less the half of the hold switch's
+    # channel that lands on vsense as it opens. The PMOS dummy matches the sense PMOS.
     dict set sizes dummy_w [tapcal::on_grid [expr {[dict get $spec sense_w] - [dict get $sizes tg_nw] / 2}]]
 
-    # resistor for the loop gain at tt, by bisection on its length
-    set low 5.0
-    set high 400.0
+    # resistor for the loop gain at tt, by the secant method on its length
     set target [dict get $spec loop_gain]
-    for {set step 0} {$step < 14} {incr step} {
-        dict set sizes res_l [expr {($low + $high) / 2}]
-        if {[dict get [loop_gain $spec $sizes $corner 1.0] g] > $target} {
-            set low [dict get $sizes res_l]
-        } else {
-            set high [dict get $sizes res_l]
-        }
+    set lengths {40.0 80.0}
+    set errors {}
+    foreach length $lengths {
+        dict set sizes res_l $length
+        lappend errors [expr {[dict get [loop_gain $spec $sizes $corner 1.0] g] - $target}]
     }
-    dict set sizes res_l [format %.2f [expr {($low + $high) / 2}]]
+    for {set step 0} {$step < 8 && abs([lindex $errors end]) > 1e-4} {incr step} {
+        lassign [lrange $lengths end-1 end] first second
+        lassign [lrange $errors end-1 end] error_first error_second
+        if {$error_second == $error_first} {
+            break
+        }
+        set length [expr {min(400.0, max(5.0, $second - $error_second * ($second - $first) / ($error_second - $error_first)))}]
+        dict set sizes res_l $length
+        lappend lengths $length
+        lappend errors [expr {[dict get [loop_gain $spec $sizes $corner 1.0] g] - $target}]
+    }
+    if {abs([lindex $errors end]) > 1e-3} {
+        tapcal::fail "no resistor length gives a loop gain of $target at tt"
+    }
+    dict set sizes res_l [format %.2f [lindex $lengths end]]
     return $sizes
 }
 
@@ -576,6 +601,9 @@ proc loop_rows {spec sizes corners logs} {
         lappend rows [tapcal::check::row $label gm_e gm 1.0 [dict get $gain gm_e] [dict get $integrator gm_e]]
         set transfer [run_values $logs check_transfer_$label {k_i offset sense_step}]
         lappend rows [tapcal::check::row $label k_i gain 1.0 [dict get $gain k_i] [dict get $transfer k_i]]
+        set period [expr {[dict get $spec count] * [dict get $spec tclk]}]
+        set simulated [expr {[dict get $transfer k_i] * [dict get $trim gm_t] * $period / [capacitance $sizes $corner]}]
+        lappend rows [tapcal::check::row $label loop_gain gain [format %.3f $ratio] [dict get $gain g] $simulated]
         set step [expr {[dict get $transfer offset] + [leakage_step $spec $sizes $corner [dict get $integrator leak_vctrl]]}]
         lappend rows [tapcal::check::row $label settled_error settled 1.0 {} [settled_error $step [dict get $transfer k_i]]]
         set settle [run_values $logs check_step_$label {step_settle_up_s step_settle_down_s}]
@@ -602,8 +630,8 @@ proc loop_rows {spec sizes corners logs} {
     lappend rows [tapcal::check::row ff_125 droop droop 1.0 {} [droop $spec $sizes $corner [dict get $integrator leak_az] \
         [dict get $integrator gm_aux] [dict get $integrator gm_e]]]
     set transfer [run_values $logs check_transfer_ff_125 {k_i offset}]
-    set injected [settled_error [expr {[dict get $transfer offset] + $step}] [dict get $transfer k_i]]
-    set after [list "ff at 125 C: the switches and leakage leave a settled error of [format %.3f [expr {$injected * 1e3}]] mV\
-        (the transfer run check_transfer_ff_125), against [format %.1f [expr {[dict get $spec settled_limit] * 1e3}]] mV"]
+    lappend rows [tapcal::check::row ff_125 settled_error settled 1.0 {} \
+        [settled_error [expr {[dict get $transfer offset] + $step}] [dict get $transfer k_i]]]
+    set after {}
     return [list $rows $after]
 }

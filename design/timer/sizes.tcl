@@ -32,10 +32,10 @@ set sizes(mir_l) 2
 set sizes(mir_w) 0.79
 set sizes(pair_l) 1
 set sizes(pair_w) 2.52
-set sizes(res_l) 74.57
+set sizes(res_l) 67.38
 set sizes(sense_l) 0.5
 set sizes(sense_nw) 4
-set sizes(sense_pw) 4
+set sizes(sense_pw) 0.42
 set sizes(sink_w) 0.81
 set sizes(steer_l) 0.5
 set sizes(steer_w) 1

@@ -148,7 +148,7 @@ proc sizes {spec} {
 
     return [loop_sizes $spec [dict merge $sizes $devices [dict create \
         dis_w $dis_w dis_l $switch_l \
-        sense_nw [dict get $spec sense_w] sense_pw [dict get $spec sense_w] sense_l $switch_l \
+        sense_nw [dict get $spec sense_w] sense_pw [dict get $spec sense_pw] sense_l $switch_l \
         inv_nw [dict get $spec inv_nw] inv_pw [dict get $spec inv_pw] inv_l [dict get $spec inv_l] \
         bias_w $bias_w bias_l $bias_l \
         c_master [dict get $spec c_ramp] c_slave [dict get $spec c_ramp]]]]

@@ -44,10 +44,9 @@ set spec(ibias) 1e-6
 set spec(c_int) 2.0e-12
 set spec(c_az) 0.5e-12
 
-# The loop gain sits above the plan's 0.75 at tt. The resistor and the MiM capacitor move
-# together in the corners, which puts ss_hot at the bottom of the band, and ngspice reads
-# the trim path's slope about 10% under its prediction.
-set spec(loop_gain) 0.84
+# The loop gain sits a little above the plan's 0.75 at tt. The resistor and the MiM
+# capacitor move together in the corners, which puts ss_hot near the bottom of the band.
+set spec(loop_gain) 0.78
 set spec(mir_l) 2
 set spec(mir_gmid) 20
 set spec(finger_w) 4
@@ -65,9 +64,12 @@ set spec(fol_l) 1
 set spec(fol_gmid) 22
 set spec(folp_l) 2
 
-# The sense switch carries the transfer's current back into the master capacitor, so it is
-# wider than the other switches
+# The sense switch carries the transfer's current back into the master capacitor, so its
+# NMOS is wider than the other switches. Its PMOS barely conducts at 0.9 V and its channel
+# charge moves far more from corner to corner than the NMOS's, which the dummies on vsense
+# can't follow, so it stays at the least width.
 set spec(sense_w) 4
+set spec(sense_pw) 0.42
 
 # The trim range must hold the ratios that calibrate the corners, 0.88 to 1.12, and leave
 # out the 0.56 of a half-size master, with ibias 20% off either way

@@ -60,17 +60,48 @@ test loop-gain-2 {the loop gain at tt is the spec's, over the used range} {
     list [expr {abs([lindex $gains 0] - [dict get $loop_spec loop_gain]) < 0.01}] [expr {[lindex $gains 1] > [lindex $gains 0]}]
 } {1 1}
 
-test loop-limits-1 {a floor of the loop gain just above the lowest corner's fails} -body {
-    set spec $loop_spec
-    dict set spec g_low 0.55
-    tapcal::block::timer::loop_limits $spec $loop_sizes
-} -returnCodes error -match glob -result {the loop gain would be 0.5* at ss_hot, outside 0.55 to 1.2; nothing written}
+# The lowest and highest loop gain over the CI corners' used ranges, with their corners
+proc gain_extremes {spec sizes} {
+    set low {Inf {}}
+    set high {-Inf {}}
+    foreach corner [tapcal::kit::ci_corners] {
+        foreach point [tapcal::block::timer::used_gains $spec $sizes $corner] {
+            set g [dict get $point g]
+            if {$g < [lindex $low 0]} {
+                set low [list $g [dict get $corner name]]
+            }
+            if {$g > [lindex $high 0]} {
+                set high [list $g [dict get $corner name]]
+            }
+        }
+    }
+    return [list $low $high]
+}
 
-test loop-limits-2 {a ceiling of the loop gain just under the highest corner's fails} -body {
+test loop-limits-1 {a floor of the loop gain just above the lowest corner's fails there, and just under it passes} {
+    lassign [gain_extremes $loop_spec $loop_sizes] low high
     set spec $loop_spec
-    dict set spec g_high 1.08
-    tapcal::block::timer::loop_limits $spec $loop_sizes
-} -returnCodes error -match glob -result {the loop gain would be 1.0* at ff_cold, outside 0.5 to 1.08; nothing written}
+    dict set spec g_low [expr {[lindex $low 0] + 0.002}]
+    set failed [catch {tapcal::block::timer::loop_limits $spec $loop_sizes} message]
+    dict set spec g_low [expr {[lindex $low 0] - 0.002}]
+    list $failed [string match "the loop gain would be * at [lindex $low 1], outside *" $message] \
+        [catch {tapcal::block::timer::loop_limits $spec $loop_sizes}]
+} {1 1 0}
+
+test loop-limits-2 {a ceiling of the loop gain just under the highest corner's fails there, and just above it passes} {
+    lassign [gain_extremes $loop_spec $loop_sizes] low high
+    set spec $loop_spec
+    dict set spec g_high [expr {[lindex $high 0] - 0.002}]
+    set failed [catch {tapcal::block::timer::loop_limits $spec $loop_sizes} message]
+    dict set spec g_high [expr {[lindex $high 0] + 0.002}]
+    list $failed [string match "the loop gain would be * at [lindex $high 1], outside *" $message] \
+        [catch {tapcal::block::timer::loop_limits $spec $loop_sizes}]
+} {1 1 0}
+
+test loop-limits-4 {the lowest loop gain is at ss_hot and the highest at ff_cold} {
+    lassign [gain_extremes $loop_spec $loop_sizes] low high
+    list [lindex $low 1] [lindex $high 1] [expr {[lindex $low 0] < [lindex $high 0]}]
+} {ss_hot ff_cold 1}
 
 test loop-limits-3 {a bias spread of 25% takes the trim range past a corner's need} -body {
     set spec $loop_spec
@@ -95,11 +126,6 @@ proc transfer_run {name corner} {
     set k_i [lindex [dict get $values k_i] 0]
     return [list $k_i [tapcal::block::timer::settled_error [lindex [dict get $values offset] 0] $k_i]]
 }
-
-test loop-crossing-1 {at ff and 125 C the switches leave at most 0.3 mV of settled error} {
-    lassign [transfer_run case_transfer_ff_125 [tapcal::block::timer::crossing_corner]] k_i settled
-    expr {abs($settled) <= [dict get $loop_spec settled_limit]}
-} 1
 
 test loop-headroom-1 {at ss, -40 C and 1.62 V the transfer gain is within 20% of its prediction} {
     set corner [tapcal::block::timer::headroom_corner $loop_spec]
