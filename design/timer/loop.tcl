@@ -467,6 +467,41 @@ proc loop_limits {spec sizes} {
     }
 }
 
+# Time constant of the trim device's gate: the gate capacitance of the trim device's two
+# fingers and of its diode copy's two, over the diode's gm, at a trim current
+proc trim_pole {spec sizes corner current} {
+    set width [trim_finger $sizes]
+    set point [tapcal::devices::at_current $corner pfet [dict get $sizes trim_l] [expr {max($current, 1e-9) / (2 * $width)}] {} {} $width]
+    return [expr {2 * [dict get $point cgg] / [dict get $point gm]}]
+}
+
+# Settling of the trim gate to a fraction of a step, at the current it settles to
+variable settle_fraction 0.0005
+
+proc trim_settling {spec sizes corner ratio} {
+    variable settle_fraction
+    set vctrl [trim_vctrl $spec $sizes $corner $ratio]
+    set current [dict get [trim_point $spec $sizes $corner $vctrl] current]
+    return [expr {[trim_pole $spec $sizes $corner $current] * log(1.0 / $settle_fraction)}]
+}
+
+# Settings of Tapcal's loop model at a corner: the loop gain and the trim pole at the
+# calibrated ratio, the slew of the saturated gm stage in master volts, the preset's start and
+# the trim range
+proc loop_model {spec sizes corner} {
+    set ratio [calibrated_ratio $spec $sizes $corner]
+    set gain [loop_gain $spec $sizes $corner $ratio]
+    set integrating [tapcal::kit::mim_capacitance [tapcal::kit::mim_side [dict get $sizes c_int]] [dict get $corner cap]]
+    set slew [expr {[dict get $gain tail] * [dict get $spec tclk] / $integrating * [dict get $gain k_r]}]
+    set current [expr {[dict get [trim_point $spec $sizes $corner $ratio] current]}]
+    lassign [tuning_range $spec $sizes $corner 1.0] low high
+    set start [dict get [trim_point $spec $sizes $corner [dict get $spec vref]] ratio]
+    return [list -g [format %.4f [dict get $gain g]] -slew [format %.4f [expr {min($slew, 2.0)}]] \
+        -tau [format %.4g [trim_pole $spec $sizes $corner $current]] -need [format %.4f $ratio] \
+        -start [format %.4f $start] -low [format %.4f $low] -high [format %.4f $high] \
+        -vref [dict get $spec vref] -tclk [dict get $spec tclk]]
+}
+
 proc loop_report {spec sizes} {
     puts "predicted loop gain over the used part of the trim range, from the schematic's ratio to the extracted one's"
     puts [format "%-8s %7s %7s %7s %7s %7s %9s %9s" corner ratio vctrl K_i K_r g gm_t(uS) gm_e(uS)]
@@ -481,6 +516,15 @@ proc loop_report {spec sizes} {
                 [dict get $point vctrl] [dict get $point k_i] [dict get $point k_r] [dict get $point g] \
                 [expr {[dict get $point gm_t] * 1e6}] [expr {[dict get $point gm_e] * 1e6}]]
         }
+    }
+    puts "predicted cycles of Tapcal's loop model from the preset, with each corner's gain, slew and trim pole"
+    puts [format "%-8s %7s %9s %9s %7s %7s %7s" corner g slew(V) tau(ns) start ready settle]
+    foreach corner [tapcal::kit::ci_corners] {
+        set options [loop_model $spec $sizes $corner]
+        set run [tapcal::loop::run [tapcal::loop::parameters $options]]
+        puts [format "%-8s %7.3f %9.4f %9.1f %7.3f %7d %7d" [dict get $corner name] [dict get $options -g] \
+            [dict get $options -slew] [expr {[dict get $options -tau] * 1e9}] [dict get $options -start] \
+            [dict get $run ready_cycles] [dict get $run settle_cycles]]
     }
     puts "predicted tuning range at the ends of the control swing, with ibias at 0.8, 1.0 and 1.2 times its value;"
     puts "each must hold the corner's calibrated ratio (the whole used range at 1.0) and leave out half of it, which a"
@@ -513,13 +557,7 @@ proc crossing_corner {} {
 proc loop_jobs {spec sizes corners} {
     variable extracted_share
     set jobs {}
-    set lowest Inf
-    set highest 0
-    foreach corner [tapcal::kit::ci_corners] {
-        lassign [used_range $spec $sizes $corner] first last
-        set lowest [expr {min($lowest, $first)}]
-        set highest [expr {max($highest, $last)}]
-    }
+    lassign [calibrating_span $spec $sizes] lowest highest
     foreach corner $corners {
         set label [dict get $corner label]
         set header [tapcal::kit::header $corner]
@@ -575,8 +613,21 @@ proc droop {spec sizes corner current gm_aux gm_e} {
     return [expr {abs($current) * 18 * [dict get $spec tclk] / $store * $gm_aux / $gm_e}]
 }
 
+# The lowest and highest ratio that the CI corners calibrate at, schematic and extracted
+proc calibrating_span {spec sizes} {
+    set lowest Inf
+    set highest 0
+    foreach corner [tapcal::kit::ci_corners] {
+        lassign [used_range $spec $sizes $corner] first last
+        set lowest [expr {min($lowest, $first)}]
+        set highest [expr {max($highest, $last)}]
+    }
+    return [list $lowest $highest]
+}
+
 proc loop_rows {spec sizes corners logs} {
     variable trim_offsets
+    lassign [calibrating_span $spec $sizes] lowest highest
     set rows {}
     set nominal [nominal_current $spec]
     foreach corner $corners {
@@ -607,8 +658,11 @@ proc loop_rows {spec sizes corners logs} {
         set step [expr {[dict get $transfer offset] + [leakage_step $spec $sizes $corner [dict get $integrator leak_vctrl]]}]
         lappend rows [tapcal::check::row $label settled_error settled 1.0 {} [settled_error $step [dict get $transfer k_i]]]
         set settle [run_values $logs check_step_$label {step_settle_up_s step_settle_down_s}]
-        foreach direction {up down} {
-            lappend rows [tapcal::check::row $label step_settle_$direction settle 1.0 {} [dict get $settle step_settle_${direction}_s]]
+        foreach direction {up down} ratio [list $highest $lowest] {
+            set simulated [dict get $settle step_settle_${direction}_s]
+            lappend rows [tapcal::check::row $label step_settle_$direction settle 1.0 {} $simulated]
+            lappend rows [tapcal::check::row $label step_time_$direction pole [format %.3f $ratio] \
+                [trim_settling $spec $sizes $corner $ratio] $simulated]
         }
     }
 

@@ -30,6 +30,7 @@ namespace eval tapcal::check {
         saturation {min 0.05}
         gain       {rel 0.2}
         trim       {rel 0.06}
+        pole       {ratio 1.5}
         settled    {bound 0.3e-3}
         droop      {bound 0.1e-3}
     }
