@@ -55,7 +55,7 @@ trim device ``XP2a``, ``XP2b``   two fingers of 1.70 / 4  the same at 0.73 times
 cascode ``XP3``                  5.50 / 1                 gm/ID 18 at 1.45 times nominal
 steering ``XP4`` to ``XP6``      1 / 0.5
 discharge ``XN1``                1 / 0.5                  five time constants in a fifth of ``rst``
-sense ``XN2``, ``XP1``           4 / 0.5                  returns the integrator's transfer to the master
+sense ``XN2``, ``XP1``           4 and 0.42 / 0.5         returns the integrator's transfer to the master
 logic                            0.42 and 0.84 / 0.15
 capacitor ``XC1``                31.47 x 31.47            2.0 pF at the nominal corner
 bench cascode diode              4.07 / 20                holds the source devices at their margin
