@@ -321,6 +321,21 @@ proc draw::reach {channel net x side} {
     land $channel $net $x
 }
 
+# Stub positions of each net over some channels, and the channels that each net reaches
+proc draw::reached {channels} {
+    variable reaches
+    set positions [dict create]
+    set channels_of [dict create]
+    foreach channel $channels {
+        foreach one [dict get $reaches $channel] {
+            lassign $one net x
+            dict lappend positions $net $x
+            dict set channels_of $net $channel 1
+        }
+    }
+    return [list $positions $channels_of]
+}
+
 # Point on a net's track
 proc draw::land {channel net x {extra ""}} {
     variable landings
@@ -683,6 +698,14 @@ proc draw::ports {list places} {
         port class $direction
         port use $use
     }
+}
+
+# The whole cell mirrored sideways, for a mirror copy
+proc draw::mirror {} {
+    select top cell
+    select area
+    sideways
+    select clear
 }
 
 proc draw::finish {cell} {

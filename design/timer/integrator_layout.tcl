@@ -275,15 +275,7 @@ proc integrator::build {params} {
     draw::land S bp [expr {$right + $tab}]
 
     # Metal3 jumpers join the channels that a net reaches, and take the pins to the bottom edge
-    set reached [dict create]
-    set channels_of [dict create]
-    foreach channel $channels {
-        foreach one [dict get $draw::reaches $channel] {
-            lassign $one net x
-            dict lappend reached $net $x
-            dict set channels_of $net $channel 1
-        }
-    }
+    lassign [draw::reached $channels] reached channels_of
     set low [draw::dbu $jumper_margin]
     set high [expr {$right - $low}]
     foreach net [concat $first [lsort [dict keys $channels_of]]] {
@@ -400,10 +392,7 @@ proc integrator::build {params} {
 
     # Mirror image when the block asks for one
     if {$mirror} {
-        select top cell
-        select area
-        sideways
-        select clear
+        draw::mirror
     }
     draw::finish $cell
 }

@@ -182,10 +182,7 @@ proc ramp::build {params} {
 
     # Mirror copy for the master
     if {$mirror} {
-        select top cell
-        select area
-        sideways
-        select clear
+        draw::mirror
     }
     draw::finish $cell
 }

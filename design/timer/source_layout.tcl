@@ -282,15 +282,7 @@ proc source::build {params} {
     # and vss mirrors vdump, so that both runs cross the bias tracks amid the same
     # neighbours. The vdd jumper runs through every channel, so it goes down the
     # centre line, where it crosses neither ramp output.
-    set reached [dict create]
-    set channels_of [dict create]
-    foreach channel {S C G B V} {
-        foreach one [dict get $draw::reaches $channel] {
-            lassign $one net x
-            dict lappend reached $net $x
-            dict set channels_of $net $channel 1
-        }
-    }
+    lassign [draw::reached {S C G B V}] reached channels_of
 
     # Shields join their net's jumper
     foreach {channel first last} $fixed {

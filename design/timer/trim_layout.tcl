@@ -157,15 +157,7 @@ proc trim::build {params} {
     lappend stubs [list resistor 0 vss $middle [lindex [dict get $shape ring] 3] tie]
 
     # Jumpers join the channels a net reaches and take every port to the bottom edge
-    set reached [dict create]
-    set channels_of [dict create]
-    foreach channel $channels {
-        foreach one [dict get $draw::reaches $channel] {
-            lassign $one net x
-            dict lappend reached $net $x
-            dict set channels_of $net $channel 1
-        }
-    }
+    lassign [draw::reached $channels] reached channels_of
     set pins {}
     foreach {net - -} $ports {
         lappend pins $net
