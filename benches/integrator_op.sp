@@ -1,4 +1,4 @@
-* Integrator at its operating point: gm stage, bias margins and the leakage onto vctrl and the offset store
+* Integrator at its operating point, auto-zeroed: the gm stage and its bias margins
 .include $ROOT/build/netlist/trim.spice
 .include $ROOT/build/netlist/integrator.spice
 .include $ROOT/build/netlist/sizes.spice
@@ -8,7 +8,6 @@ Vdd vdd 0 {vdd}
 Ibias vdd ibias {ibias}
 Vref vref 0 {vref}
 Vctrl vctrl 0 $VCAL
-Vaz vaz 0 {vref}
 Vsense vsense_in 0 {vref}
 Rsense vsense_in vsense 1
 Vpreset preset 0 0
@@ -18,8 +17,6 @@ Vintegr integr 0 0
 Xtrim vdd 0 ibias vctrl vref vbp vbt vbc trim
 Xintegrator vdd 0 ibias vref vsense vctrl preset rst_m sample integr integrator
 
-* The offset store is held at vref by a source, so the auto-zero state reads the stage at
-* balance. In the hold state the sources' currents are the leakage onto both nodes.
 .control
 set num_threads=1
 op
@@ -33,11 +30,5 @@ let margin = @m.xintegrator.xm6.msky130_fd_pr__nfet_01v8[vds] - @m.xintegrator.x
 echo margin_xm6 = $&margin
 let margin = @m.xintegrator.xf5.msky130_fd_pr__nfet_01v8[vds] - @m.xintegrator.xf5.msky130_fd_pr__nfet_01v8[vdsat]
 echo margin_xf5 = $&margin
-alter vrst dc = 0
-op
-let leak_vctrl = -i(vctrl)
-let leak_az = -i(vaz)
-echo leak_vctrl = $&leak_vctrl
-echo leak_az = $&leak_az
 .endc
 .end

@@ -240,6 +240,56 @@ proc stage_point {spec sizes corner} {
     return [dict create tail $tail gm [expr {[dict get $pair gm] * $width}] vgs [dict get $pair vgs]]
 }
 
+# Saturation margin of an NMOS of some fingers at a current and drain voltage
+proc nmos_margin {corner length width fingers current drain} {
+    set point [tapcal::devices::biased $corner nfet $length [expr {$current / $fingers / $width}] [clamp_drain $drain] 0 $width]
+    return [expr {$drain - [dict get $point vdsat]}]
+}
+
+# Source of an NMOS whose gate is at a voltage, at a current, with its source as the body bias
+proc follower_source {corner length width current gate} {
+    set source [expr {max($gate - 0.6, 0.0)}]
+    for {set pass 0} {$pass < 3} {incr pass} {
+        set point [tapcal::devices::biased $corner nfet $length [expr {$current / $width}] 0.45 [clamp_body $source] $width]
+        set source [expr {$gate - [dict get $point vgs]}]
+    }
+    return $source
+}
+
+# Margins of the mirror outputs of both loop cells at a control voltage: the stack's and the
+# cascode's sinks below their diodes, the tail halves below the pair, and the integrator's three
+# tails below their pairs, the gm stage's with both inputs at vref and the follower's at vctrl
+proc bias_margins {spec sizes corner vctrl} {
+    set vdd [dict get $corner vdd]
+    set vref [dict get $spec vref]
+    set mir_l [dict get $sizes mir_l]
+    set bias [trim_bias $spec $sizes $corner 1.0]
+    set fixed [dict get $bias fixed]
+    set point [source_output $spec $sizes $corner $fixed 0.0]
+    set result [dict create]
+    dict set result margin_xn1 [nmos_margin $corner $mir_l [dict get $sizes sink_w] 4 $fixed [expr {$vdd - [dict get $point vsg_fix]}]]
+    dict set result margin_xn2 [nmos_margin $corner $mir_l [dict get $sizes sink_w] 4 $fixed [dict get $point vbc]]
+    set total [dict get $bias total]
+    set current [pair_current $spec $sizes $corner $total $vctrl]
+    set source_a [expr {$vctrl - [pair_vgs $corner $sizes $current $vctrl]}]
+    set source_b [expr {$vref - [pair_vgs $corner $sizes [expr {$total - $current}] $vref]}]
+    dict set result margin_xn3a [nmos_margin $corner $mir_l [dict get $sizes tail_w] 2 [expr {$total / 2}] $source_a]
+    dict set result margin_xn3b [nmos_margin $corner $mir_l [dict get $sizes tail_w] 2 [expr {$total / 2}] $source_b]
+
+    set finger_l [dict get $sizes finger_l]
+    set finger_w [dict get $sizes finger_w]
+    set unit [tapcal::devices::current_at $corner nfet $finger_l [dict get $bias gate] 0.3 0 $finger_w]
+    # The auto-zero may steer the auxiliary pair fully, so its tail is read with the whole
+    # current in one device.
+    foreach {name count key gate share} [list xm5 tail_m gm_w $vref 0.5 xm6 aux_m az_w $vref 1.0 xf5 fol_m fol_w $vctrl 0.5] {
+        set current [expr {[dict get $sizes $count] * $unit}]
+        set length [dict get $sizes [expr {$name eq "xf5" ? "fol_l" : "gm_l"}]]
+        set drain [follower_source $corner $length [dict get $sizes $key] [expr {$current * $share}] $gate]
+        dict set result margin_$name [nmos_margin $corner $finger_l $finger_w [dict get $sizes $count] $current $drain]
+    }
+    return $result
+}
+
 # Resistance of the closed sense switch with both ends at vref
 proc sense_resistance {spec sizes corner} {
     set vdd [dict get $corner vdd]
@@ -568,6 +618,8 @@ proc loop_jobs {spec sizes corners} {
         lappend jobs check_integrator_$label [string map [list {$VCAL} $vcal] $integrator]
         if {[dict get $corner ci]} {
             lappend jobs check_transfer_$label [tapcal::ngspice::deck [tapcal::path benches transfer.sp] $header]
+            set hold [tapcal::ngspice::deck [tapcal::path benches hold.sp] $header]
+            lappend jobs check_hold_$label [string map [list {$VCAL} $vcal] $hold]
             set low [format %.4f [trim_vctrl $spec $sizes $corner $lowest]]
             set high [format %.4f [trim_vctrl $spec $sizes $corner $highest]]
             set step [tapcal::ngspice::deck [tapcal::path benches trim_step.sp] $header]
@@ -580,6 +632,8 @@ proc loop_jobs {spec sizes corners} {
     set integrator [tapcal::ngspice::deck [tapcal::path benches integrator_op.sp] $header]
     lappend jobs check_integrator_ff_125 [string map [list {$VCAL} $vcal] $integrator]
     lappend jobs check_transfer_ff_125 [tapcal::ngspice::deck [tapcal::path benches transfer.sp] $header]
+    set hold [tapcal::ngspice::deck [tapcal::path benches hold.sp] $header]
+    lappend jobs check_hold_ff_125 [string map [list {$VCAL} $vcal] $hold]
     return $jobs
 }
 
@@ -601,16 +655,12 @@ proc settled_error {step k_i} {
     return [expr {$step / $k_i}]
 }
 
-# Step of vctrl per cycle from a leakage current onto it
-proc leakage_step {spec sizes corner current} {
-    set integrating [tapcal::kit::mim_capacitance [tapcal::kit::mim_side [dict get $sizes c_int]] [dict get $corner cap]]
-    return [expr {$current * 24 * [dict get $spec tclk] / $integrating}]
-}
-
 # Droop of the stored offset over the ramp, clock 2 to clock 20, seen at the stage's input
-proc droop {spec sizes corner current gm_aux gm_e} {
-    set store [tapcal::kit::mim_capacitance [tapcal::kit::mim_side [dict get $sizes c_az]] [dict get $corner cap]]
-    return [expr {abs($current) * 18 * [dict get $spec tclk] / $store * $gm_aux / $gm_e}]
+proc droop {drift gm_aux gm_e} {
+    if {$gm_e <= 0} {
+        tapcal::fail "a gm stage of $gm_e S has no input to refer the droop to"
+    }
+    return [expr {abs($drift) * $gm_aux / $gm_e}]
 }
 
 # The lowest and highest ratio that the CI corners calibrate at, schematic and extracted
@@ -648,15 +698,18 @@ proc loop_rows {spec sizes corners logs} {
         set ratio [calibrated_ratio $spec $sizes $corner]
         set gain [loop_gain $spec $sizes $corner $ratio]
         lappend rows [tapcal::check::row $label gm_t gm [format %.3f $ratio] [dict get $gain gm_t] [dict get $trim gm_t]]
-        set integrator [run_values $logs check_integrator_$label {gm_e gm_aux leak_vctrl leak_az}]
+        set integrator [run_values $logs check_integrator_$label {gm_e gm_aux}]
+        set hold [run_values $logs check_hold_$label {vctrl_drift vaz_drift}]
         lappend rows [tapcal::check::row $label gm_e gm 1.0 [dict get $gain gm_e] [dict get $integrator gm_e]]
         set transfer [run_values $logs check_transfer_$label {k_i offset sense_step}]
         lappend rows [tapcal::check::row $label k_i gain 1.0 [dict get $gain k_i] [dict get $transfer k_i]]
         set period [expr {[dict get $spec count] * [dict get $spec tclk]}]
         set simulated [expr {[dict get $transfer k_i] * [dict get $trim gm_t] * $period / [capacitance $sizes $corner]}]
         lappend rows [tapcal::check::row $label loop_gain gain [format %.3f $ratio] [dict get $gain g] $simulated]
-        set step [expr {[dict get $transfer offset] + [leakage_step $spec $sizes $corner [dict get $integrator leak_vctrl]]}]
+        set step [expr {[dict get $transfer offset] + [dict get $hold vctrl_drift]}]
         lappend rows [tapcal::check::row $label settled_error settled 1.0 {} [settled_error $step [dict get $transfer k_i]]]
+        lappend rows [tapcal::check::row $label droop droop 1.0 {} \
+            [droop [dict get $hold vaz_drift] [dict get $integrator gm_aux] [dict get $integrator gm_e]]]
         set settle [run_values $logs check_step_$label {step_settle_up_s step_settle_down_s}]
         foreach direction {up down} ratio [list $highest $lowest] {
             set simulated [dict get $settle step_settle_${direction}_s]
@@ -671,21 +724,23 @@ proc loop_rows {spec sizes corners logs} {
     set label [dict get $corner label]
     set trim [run_values $logs check_trim_$label {margin_xn1 margin_xn2 margin_xn3a margin_xn3b}]
     set integrator [run_values $logs check_integrator_$label {margin_xm5 margin_xm6 margin_xf5}]
+    set vctrl [trim_vctrl $spec $sizes $corner [calibrated_ratio $spec $sizes $corner]]
+    set predicted [bias_margins $spec $sizes $corner $vctrl]
     dict for {name value} [dict merge $trim $integrator] {
+        lappend rows [tapcal::check::row $label $name margin 1.0 [dict get $predicted $name] $value]
         lappend rows [tapcal::check::row $label $name saturation 1.0 {} $value]
     }
 
-    # leakage onto vctrl and the offset store at the ff crossing
+    # leakage onto vctrl and the offset store at the ff crossing, with the switches' charge
     set corner [crossing_corner]
-    set integrator [run_values $logs check_integrator_ff_125 {gm_e gm_aux leak_vctrl leak_az}]
-    set k_i [dict get [integrator_gain $spec $sizes $corner] k_i]
-    set step [leakage_step $spec $sizes $corner [dict get $integrator leak_vctrl]]
-    lappend rows [tapcal::check::row ff_125 leak_error settled 1.0 {} [settled_error $step $k_i]]
-    lappend rows [tapcal::check::row ff_125 droop droop 1.0 {} [droop $spec $sizes $corner [dict get $integrator leak_az] \
-        [dict get $integrator gm_aux] [dict get $integrator gm_e]]]
+    set integrator [run_values $logs check_integrator_ff_125 {gm_e gm_aux}]
+    set hold [run_values $logs check_hold_ff_125 {vctrl_drift vaz_drift}]
     set transfer [run_values $logs check_transfer_ff_125 {k_i offset}]
+    lappend rows [tapcal::check::row ff_125 leak_error settled 1.0 {} [settled_error [dict get $hold vctrl_drift] [dict get $transfer k_i]]]
     lappend rows [tapcal::check::row ff_125 settled_error settled 1.0 {} \
-        [settled_error [expr {[dict get $transfer offset] + $step}] [dict get $transfer k_i]]]
+        [settled_error [expr {[dict get $transfer offset] + [dict get $hold vctrl_drift]}] [dict get $transfer k_i]]]
+    lappend rows [tapcal::check::row ff_125 droop droop 1.0 {} \
+        [droop [dict get $hold vaz_drift] [dict get $integrator gm_aux] [dict get $integrator gm_e]]]
     set after {}
     return [list $rows $after]
 }

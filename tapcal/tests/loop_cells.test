@@ -37,12 +37,13 @@ test loop-settled-3 {the settled error bound fails just past 0.3 mV and passes j
         [tapcal::check::within settled {} 0.299e-3] [tapcal::check::within settled {} -0.299e-3]
 } {0 0 1 1}
 
-test loop-droop-1 {1 pA for 1.8 us on 0.5 pF is 3.6 mV, a fifth of it at the input} {
-    set corner [tapcal::kit::corner tt]
-    set store [tapcal::kit::mim_capacitance [tapcal::kit::mim_side 0.5e-12] typ]
-    set value [tapcal::block::timer::droop $loop_spec {c_az 0.5e-12} $corner 1e-12 1.0 5.0]
-    format %.4f [expr {$value / (1.8e-6 * 1e-12 / $store / 5)}]
-} 1.0000
+test loop-droop-1 {a drift of 0.5 mV on the store with an auxiliary pair of a fifth of the gm reads 0.1 mV at the input, either sign} {
+    list [format %.6f [tapcal::block::timer::droop 0.5e-3 1.0e-5 5.0e-5]] [format %.6f [tapcal::block::timer::droop -0.5e-3 1.0e-5 5.0e-5]]
+} {0.000100 0.000100}
+
+test loop-droop-3 {a gm stage without gm fails} -body {
+    tapcal::block::timer::droop 0.5e-3 1.0e-5 0.0
+} -returnCodes error -result {a gm stage of 0.0 S has no input to refer the droop to}
 
 test loop-droop-2 {the droop bound fails just past 0.1 mV} {
     tapcal::check::set_bound droop 0.1e-3
