@@ -41,7 +41,7 @@ First review of the plan
      - A minimum-length PMOS on ``vctrl`` leaks 2.2 nA when off at ff and 125 C. Leakage acts like injection, so the settled error grows to about 20 mV (2.2% of slope, outside the window) at the ff 125 C crossing and to about 1.2 mV at ss_hot.
      - serious
      - No minimum-length device touches ``vctrl`` (L of 0.5 µm or more, or a T-switch whose middle is held). Injection and leakage together leave at most 0.3 mV of settled error at every corner and crossing. DR22 extended the rule to the auto-zero storage.
-     - Partly covered now. No device on ``vctrl`` is shorter than 0.5 um, and ``tapcal check timer`` reads the leakage onto ``vctrl`` at ff and 125 C with ``.op`` (0.2 pA, under 1 uV of settled error) and the switches' injection as a settled error at every CI corner and at ff and 125 C (-0.26 to 0.14 mV against 0.3 mV). The crossings run brings ``slope_error`` there.
+     - Partly covered now. No device on ``vctrl`` is shorter than 0.5 um, and ``tapcal check timer`` lets ``vctrl`` float for a cycle at ff and 125 C (``benches/hold.sp``, 1 uV of settled error) and holds the switches' injection as a settled error at every CI corner and at ff and 125 C (-0.26 to 0.14 mV against 0.3 mV). The crossings run brings ``slope_error`` there.
    * - DR6
      - The old slope-error table added up to 1.09%, over the specification's 1% limit, and even a root sum plus bounds gave 0.82% against the 0.5% goal. It also left out the MiM ratio term (0.063% rather than 0.05%), the loop residual at the measured cycle and the ``vctrl`` noise. With those the worst case was about 1.4%.
      - serious
@@ -171,7 +171,7 @@ Each later change of the plan was read by a reviewer who had no part in it, with
      - A minimum-length off PMOS with 0.9 V across it leaked 6.4 nA at ff 125 C (1.8 pA at L = 0.5 µm). On 1 pF of offset storage held from clock 2 to clock 20 that is 11.5 mV of droop, a 1.28% slope error at the ff 125 C crossing, and 0.52 mV at ss_hot. The window shares the offset, so ``ready`` still rises.
      - serious
      - The rule for ``vctrl`` (L of 0.5 µm or more, or a held T-switch) also covers the auto-zero storage. Its droop of at most 0.1 mV is a line of the systematic budget.
-     - Partly covered now. The offset store ``vaz`` is touched only by 0.5 um switches, and ``tapcal check timer`` reads its leakage at ff and 125 C with ``.op`` and holds the droop at the stage's input under 0.1 mV. ngspice reports no current into it there, so the row reads zero. The crossings run brings ``slope_error`` at the ff 125 C crossing.
+     - Partly covered now. The offset store ``vaz`` is touched only by 0.5 um switches, and ``tapcal check timer`` holds its drift from clock 2 to clock 20 after an auto-zero, at the stage's input, under 0.1 mV at every CI corner and at ff and 125 C (``benches/hold.sp``, under 0.1 uV). The crossings run brings ``slope_error`` at the ff 125 C crossing.
    * - DR23
      - With ``half_size_mim`` the trim sits at its floor and the slave ramps at 0.405 V/µs. A 16-clock measure ramp stops at 0.648 V and never crosses 90% of FS, so the 10 to 90% fit fails and the run is void, as in DR3. At ss with the capacitor high (36% slow) the ramp reaches only 0.58 V.
      - serious

@@ -1,7 +1,7 @@
 Loop cells
 ==========
 
-The loop closes through two cells. ``trim`` turns ``vctrl`` into the trim device's gate voltage ``vbt`` and biases the source's fixed stack (``vbp``) and cascode (``vbc``) from ``ibias``. ``integrator`` moves ``vctrl`` by the master's end-point error once a cycle. The figures on this page come from ``tapcal size timer`` and ``tapcal check timer`` at commit 440fb69.
+The loop closes through two cells. ``trim`` turns ``vctrl`` into the trim device's gate voltage ``vbt`` and biases the source's fixed stack (``vbp``) and cascode (``vbc``) from ``ibias``. ``integrator`` moves ``vctrl`` by the master's end-point error once a cycle. The figures on this page come from ``tapcal size timer`` and ``tapcal check timer`` at commit 440fb69, and the margins and holding figures from commit 5007b5a.
 
 Trim path
 ---------
@@ -58,12 +58,10 @@ trim      source current from the trim cell at five vctrl  6%          0.81 (ss_
 gain      K_i of one transfer, and the loop gain           20%         0.48 (ss_cold, loop gain)
 pole      trim gate's settling to 0.05% after a step       factor 1.5  0.44 (ss_hot, down)
 settled   injection and leakage as a settled error         0.3 mV      0.87 (ss_cold)
-droop     offset store over a ramp, at the stage's input   0.1 mV      0.00 (ff, 125 C)
+droop     offset store over a ramp, at the stage's input   0.1 mV      0.00 (ff_cold)
 ========  ===============================================  ==========  ===============================
 
-gm_t and gm_e are ``gm`` rows (20%). The trim path's step from the lowest to the highest calibrated ratio settles in 123 to 297 ns, and the pole predicts 136 to 355 ns. Every NMOS mirror output of both cells keeps at least 50 mV of saturation margin at ss, -40 C and 1.62 V (107 mV at least, on the integrator's auxiliary tail). The transfer runs two masters 10 mV above and below ``vref``, and their mean step of ``vctrl`` is what the switches add alone. Over K_i it is the settled error, -0.26 to 0.03 mV at the CI corners and 0.14 mV at ff and 125 C.
-
-At ff and 125 C ngspice reports 0.2 pA into ``vctrl`` and none into ``vaz``. Both nodes are reached only by transmission gates, whose NMOS and PMOS junctions leak in opposite directions, and the kit's models give little junction leakage. The droop row reads zero for that reason.
+gm_t and gm_e are ``gm`` rows (20%). The trim path's step from the lowest to the highest calibrated ratio settles in 123 to 297 ns, and the pole predicts 136 to 355 ns. Every NMOS mirror output of both cells keeps at least 50 mV of saturation margin at ss, -40 C and 1.62 V (107 mV at least, on the integrator's auxiliary tail), and each margin is predicted within 30 mV (``margin`` rows, 21 mV at worst on the cascode diode's sink). The auto-zero steers the auxiliary pair almost fully there, so its tail is predicted with the whole current in one device. The transfer runs two masters 10 mV above and below ``vref``, and their mean step of ``vctrl`` is what the switches add alone. ``benches/hold.sp`` lets ``vctrl`` float on C_int for a cycle and the offset store hold from clock 2 to clock 20, after an auto-zero. The transfer's step plus the hold's drift of ``vctrl``, over K_i, is the settled error, -0.26 to 0.03 mV at the CI corners and 0.14 mV at ff and 125 C. The drift alone is 1 uV of settled error at ff and 125 C, and the store's drift at the stage's input stays under 0.1 uV at every corner. Both nodes are reached only by transmission gates of 0.5 um, whose NMOS and PMOS junctions leak in opposite directions, and the kit's models give little junction leakage.
 
 At ss, -40 C and 1.62 V the transfer fails. The sense switch's NMOS has 0.72 V of gate drive against a threshold near 0.85 V with body effect, and the follower can't hold the dummy node, so no charge moves and ``vctrl`` wanders. The test ``loop-headroom-1`` is a listed miss. The bias margins hold there.
 
