@@ -1,4 +1,4 @@
-* Trim path: the source's current from the trim cell at five control voltages and at the one that calibrates the corner
+* Trim path: the source's current from the trim cell at five control voltages and at the one that calibrates the corner, and the slope where the current reaches the calibrated one
 .include $ROOT/build/netlist/source.spice
 .include $ROOT/build/netlist/trim.spice
 .include $ROOT/build/netlist/sizes.spice
@@ -53,5 +53,14 @@ let margin = @m.xtrim.xn3a.msky130_fd_pr__nfet_01v8[vds] - @m.xtrim.xn3a.msky130
 echo margin_xn3a = $&margin
 let margin = @m.xtrim.xn3b.msky130_fd_pr__nfet_01v8[vds] - @m.xtrim.xn3b.msky130_fd_pr__nfet_01v8[vdsat]
 echo margin_xn3b = $&margin
+
+* The sample's own slope where its current reaches the one that calibrates the corner
+dc Vctrl 0.5 1.3 0.002
+let current = i(vslave)
+let slope = deriv(current)
+meas dc vctrl_own find v(vctrl) when current=$TARGET
+meas dc gm_t_own find slope when current=$TARGET
+echo vctrl_own = $&vctrl_own
+echo gm_t_own = $&gm_t_own
 .endc
 .end

@@ -296,6 +296,8 @@ proc check {spec sizes} {
     tapcal::check::set_bound settle [expr {6 * [dict get $spec tclk]}]
     tapcal::check::set_bound settled [dict get $spec settled_limit]
     tapcal::check::set_bound droop [dict get $spec droop_limit]
+    tapcal::check::set_floor gain_floor [dict get $spec g_low]
+    tapcal::check::set_bound gain_ceiling [dict get $spec g_high]
     foreach cell {source ramp_m ramp_s core trim integrator} {
         if {![file isfile [tapcal::path build netlist $cell.spice]]} {
             tapcal::fail "build/netlist/$cell.spice: no netlist; run tapcal netlist first"

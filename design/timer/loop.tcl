@@ -433,9 +433,9 @@ proc loop_sizes {spec sizes} {
     dict set sizes folp_l [dict get $spec folp_l]
     dict set sizes folp_w [width_at_gmid $corner pfet [dict get $spec folp_l] [dict get $spec load_gmid] [expr {$follow / 2}]]
 
-    # The NMOS dummy gives back the sense switch's channel less the half of the hold switch's
-    # channel that lands on vsense as it opens. The PMOS dummy matches the sense PMOS.
-    dict set sizes dummy_w [tapcal::on_grid [expr {[dict get $spec sense_w] - [dict get $sizes tg_nw] / 2}]]
+    # Once the sense switch has closed, the master and vsense are one node, and the switch's
+    # whole channel came from it. The dummies give it back, so each matches its switch.
+    dict set sizes dummy_w [dict get $spec sense_w]
 
     # resistor for the loop gain at tt, by the secant method on its length
     set target [dict get $spec loop_gain]
@@ -597,6 +597,43 @@ proc loop_report {spec sizes} {
 # leakage onto vctrl and the offset store.
 variable trim_offsets {-0.2 -0.1 0 0.1 0.2}
 
+# Seeds of the kit's mismatch at the corners of the lowest and the highest loop gain
+variable gain_seeds 6
+
+# Names of the corners with the lowest and the highest of some gains, from {name gain} pairs;
+# the first of equal ones
+proc gain_extremes {pairs} {
+    if {![llength $pairs]} {
+        tapcal::fail "no loop gains to pick from"
+    }
+    lassign [lindex $pairs 0] low low_gain
+    lassign [lindex $pairs 0] high high_gain
+    foreach pair [lrange $pairs 1 end] {
+        lassign $pair name gain
+        if {$gain < $low_gain} {
+            lassign $pair low low_gain
+        }
+        if {$gain > $high_gain} {
+            lassign $pair high high_gain
+        }
+    }
+    return [list $low $high]
+}
+
+# The CI corners with the lowest and highest predicted loop gain at their calibrated ratio
+proc extreme_corners {spec sizes} {
+    set pairs {}
+    foreach corner [tapcal::kit::ci_corners] {
+        lappend pairs [list [dict get $corner name] [dict get [loop_gain $spec $sizes $corner [calibrated_ratio $spec $sizes $corner]] g]]
+    }
+    return [gain_extremes $pairs]
+}
+
+# The source's current that calibrates a corner, for the trim runs to find
+proc target_current {spec sizes corner} {
+    return [format %.6g [expr {[calibrated_ratio $spec $sizes $corner] * [nominal_current $spec]}]]
+}
+
 proc crossing_corner {} {
     set corner [tapcal::kit::corner ff_cold]
     dict set corner temp 125
@@ -613,7 +650,7 @@ proc loop_jobs {spec sizes corners} {
         set header [tapcal::kit::header $corner]
         set vcal [format %.4f [trim_vctrl $spec $sizes $corner [calibrated_ratio $spec $sizes $corner]]]
         set trim [tapcal::ngspice::deck [tapcal::path benches trim_op.sp] $header]
-        lappend jobs check_trim_$label [string map [list {$VCAL} $vcal] $trim]
+        lappend jobs check_trim_$label [string map [list {$VCAL} $vcal {$TARGET} [target_current $spec $sizes $corner]] $trim]
         set integrator [tapcal::ngspice::deck [tapcal::path benches integrator_op.sp] $header]
         lappend jobs check_integrator_$label [string map [list {$VCAL} $vcal] $integrator]
         if {[dict get $corner ci]} {
@@ -626,6 +663,19 @@ proc loop_jobs {spec sizes corners} {
             lappend jobs check_step_$label [string map [list {$VLOW} $low {$VHIGH} $high] $step]
         }
     }
+    # the loop gain over the kit's mismatch where it is lowest and highest
+    variable gain_seeds
+    foreach name [extreme_corners $spec $sizes] {
+        set corner [tapcal::kit::corner $name]
+        set vcal [format %.4f [trim_vctrl $spec $sizes $corner [calibrated_ratio $spec $sizes $corner]]]
+        for {set seed 1} {$seed <= $gain_seeds} {incr seed} {
+            set header [tapcal::kit::header $corner $seed]
+            set trim [tapcal::ngspice::deck [tapcal::path benches trim_op.sp] $header]
+            lappend jobs check_trim_${name}_seed_$seed [string map [list {$VCAL} $vcal {$TARGET} [target_current $spec $sizes $corner]] $trim]
+            lappend jobs check_transfer_${name}_seed_$seed [tapcal::ngspice::deck [tapcal::path benches transfer.sp] $header]
+        }
+    }
+
     set corner [crossing_corner]
     set header [tapcal::kit::header $corner]
     set vcal [format %.4f [trim_vctrl $spec $sizes $corner [calibrated_ratio $spec $sizes $corner]]]
@@ -685,7 +735,7 @@ proc loop_rows {spec sizes corners logs} {
         if {![dict get $corner ci]} {
             continue
         }
-        set names [list gm_t current_cal]
+        set names [list gm_t gm_t_own current_cal]
         foreach index {0 1 2 3 4} {
             lappend names current_$index
         }
@@ -704,7 +754,7 @@ proc loop_rows {spec sizes corners logs} {
         set transfer [run_values $logs check_transfer_$label {k_i offset sense_step}]
         lappend rows [tapcal::check::row $label k_i gain 1.0 [dict get $gain k_i] [dict get $transfer k_i]]
         set period [expr {[dict get $spec count] * [dict get $spec tclk]}]
-        set simulated [expr {[dict get $transfer k_i] * [dict get $trim gm_t] * $period / [capacitance $sizes $corner]}]
+        set simulated [expr {[dict get $transfer k_i] * [dict get $trim gm_t_own] * $period / [capacitance $sizes $corner]}]
         lappend rows [tapcal::check::row $label loop_gain gain [format %.3f $ratio] [dict get $gain g] $simulated]
         set step [expr {[dict get $transfer offset] + [dict get $hold vctrl_drift]}]
         lappend rows [tapcal::check::row $label settled_error settled 1.0 {} [settled_error $step [dict get $transfer k_i]]]
@@ -731,6 +781,24 @@ proc loop_rows {spec sizes corners logs} {
         lappend rows [tapcal::check::row $label $name saturation 1.0 {} $value]
     }
 
+    # the loop gain of each sample of the kit's mismatch, lowest and highest at each corner
+    variable gain_seeds
+    set period [expr {[dict get $spec count] * [dict get $spec tclk]}]
+    set after {}
+    foreach name [extreme_corners $spec $sizes] {
+        set corner [tapcal::kit::corner $name]
+        set gains {}
+        for {set seed 1} {$seed <= $gain_seeds} {incr seed} {
+            set trim [run_values $logs check_trim_${name}_seed_$seed {gm_t_own}]
+            set transfer [run_values $logs check_transfer_${name}_seed_$seed {k_i}]
+            lappend gains [expr {[dict get $transfer k_i] * [dict get $trim gm_t_own] * $period / [capacitance $sizes $corner]}]
+        }
+        set sorted [lsort -real $gains]
+        lappend rows [tapcal::check::row $name loop_gain_low gain_floor 1.0 {} [lindex $sorted 0]]
+        lappend rows [tapcal::check::row $name loop_gain_high gain_ceiling 1.0 {} [lindex $sorted end]]
+        lappend after "loop gain over $gain_seeds seeds of the kit's mismatch at $name: [join [lmap gain $gains {format %.3f $gain}] {, }]"
+    }
+
     # leakage onto vctrl and the offset store at the ff crossing, with the switches' charge
     set corner [crossing_corner]
     set integrator [run_values $logs check_integrator_ff_125 {gm_e gm_aux}]
@@ -741,6 +809,5 @@ proc loop_rows {spec sizes corners logs} {
         [settled_error [expr {[dict get $transfer offset] + [dict get $hold vctrl_drift]}] [dict get $transfer k_i]]]
     lappend rows [tapcal::check::row ff_125 droop droop 1.0 {} \
         [droop [dict get $hold vaz_drift] [dict get $integrator gm_aux] [dict get $integrator gm_e]]]
-    set after {}
     return [list $rows $after]
 }

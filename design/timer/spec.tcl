@@ -44,9 +44,9 @@ set spec(ibias) 1e-6
 set spec(c_int) 2.0e-12
 set spec(c_az) 0.5e-12
 
-# The loop gain sits a little above the plan's 0.75 at tt. The resistor and the MiM
+# The loop gain sits above the plan's 0.75 at tt. The resistor and the MiM
 # capacitor move together in the corners, which puts ss_hot near the bottom of the band.
-set spec(loop_gain) 0.78
+set spec(loop_gain) 0.80
 set spec(mir_l) 2
 set spec(mir_gmid) 20
 set spec(finger_w) 4
@@ -55,7 +55,7 @@ set spec(pair_l) 1
 set spec(pair_gmid) 22
 set spec(gm_l) 1
 set spec(gm_gmid) 22
-set spec(transfer_taus) 1.8
+set spec(transfer_taus) 2.4
 set spec(aux_ratio) 0.2
 set spec(load_l) 2
 set spec(load_gmid) 8

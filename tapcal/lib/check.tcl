@@ -31,6 +31,8 @@ namespace eval tapcal::check {
         gain       {rel 0.2}
         trim       {rel 0.06}
         pole       {ratio 1.5}
+        gain_floor {min 0.5}
+        gain_ceiling {bound 1.2}
         settled    {bound 0.3e-3}
         droop      {bound 0.1e-3}
     }
@@ -200,6 +202,18 @@ proc tapcal::check::set_bound {kind limit} {
         tapcal::fail "the bound of $kind, '$limit', is not a positive number"
     }
     dict set kinds $kind [list bound $limit]
+}
+
+# Sets the limit of a floor, which a block may take from its spec
+proc tapcal::check::set_floor {kind limit} {
+    variable kinds
+    if {![dict exists $kinds $kind] || [lindex [dict get $kinds $kind] 0] ne "min"} {
+        tapcal::fail "'$kind' is not a floor"
+    }
+    if {![tapcal::is_number $limit]} {
+        tapcal::fail "the floor of $kind, '$limit', is not a number"
+    }
+    dict set kinds $kind [list min $limit]
 }
 
 # Every prediction of a block beside its simulation. The block runs its benches and returns

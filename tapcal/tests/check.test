@@ -74,7 +74,7 @@ test check-within-7 {every kind passes exactly at its limit and fails just past 
             [tapcal::check::within $kind $predicted [expr {$below - 1e-9 * abs($below)}]]
     }
     set results
-} {current 1 1 1 0 0 gm 1 1 1 0 0 gds 1 1 1 0 0 voltage 1 1 1 0 0 margin 1 1 1 0 0 headroom 1 1 1 0 0 slope 1 1 1 0 0 pedestal 1 1 1 0 0 noise 1 1 1 0 0 psd 1 1 1 0 0 sigma 1 1 1 0 0 threshold 1 1 1 0 0 inl 1 1 1 0 0 match 1 1 1 0 0 full_scale 1 1 1 0 0 settle 1 1 1 0 0 saturation 1 1 1 1 0 gain 1 1 1 0 0 trim 1 1 1 0 0 pole 1 1 1 0 0 settled 1 1 1 0 0 droop 1 1 1 0 0}
+} {current 1 1 1 0 0 gm 1 1 1 0 0 gds 1 1 1 0 0 voltage 1 1 1 0 0 margin 1 1 1 0 0 headroom 1 1 1 0 0 slope 1 1 1 0 0 pedestal 1 1 1 0 0 noise 1 1 1 0 0 psd 1 1 1 0 0 sigma 1 1 1 0 0 threshold 1 1 1 0 0 inl 1 1 1 0 0 match 1 1 1 0 0 full_scale 1 1 1 0 0 settle 1 1 1 0 0 saturation 1 1 1 1 0 gain 1 1 1 0 0 trim 1 1 1 0 0 pole 1 1 1 0 0 gain_floor 1 1 1 1 0 gain_ceiling 1 1 1 0 0 settled 1 1 1 0 0 droop 1 1 1 0 0}
 
 test check-within-8 {a relative figure with a prediction of zero fails, even when the simulation is zero too} {
     list [tapcal::check::within current 0.0 0.0] [tapcal::check::within current 0.0 1e-9] \
@@ -107,7 +107,7 @@ test check-within-11 {a bound or a floor needs no prediction, but a relative fig
 # The limits as written here, so that a table edited by mistake fails
 test check-kinds-1 {every kind has the tolerance that the datasheet states} {
     dict remove $tapcal::check::kinds full_scale
-} {current {rel 0.03} gm {rel 0.20} gds {ratio 1.5} voltage {abs 0.04} margin {abs 0.03} headroom {abs 0.08} slope {rel 0.03} pedestal {abs 0.3e-3} noise {rel 0.20} psd {ratio 1.5} sigma {band 0.715 1.304} threshold {ratio 1.5} inl {bound 0.01} match {bound 0.1} settle {bound 600e-9} saturation {min 0.05} gain {rel 0.2} trim {rel 0.06} pole {ratio 1.5} settled {bound 0.3e-3} droop {bound 0.1e-3}}
+} {current {rel 0.03} gm {rel 0.20} gds {ratio 1.5} voltage {abs 0.04} margin {abs 0.03} headroom {abs 0.08} slope {rel 0.03} pedestal {abs 0.3e-3} noise {rel 0.20} psd {ratio 1.5} sigma {band 0.715 1.304} threshold {ratio 1.5} inl {bound 0.01} match {bound 0.1} settle {bound 600e-9} saturation {min 0.05} gain {rel 0.2} trim {rel 0.06} pole {ratio 1.5} gain_floor {min 0.5} gain_ceiling {bound 1.2} settled {bound 0.3e-3} droop {bound 0.1e-3}}
 
 # 0.1910 mV of current noise and sqrt(kT/C) = 45.5 uV at 27 C on 1.99965 pF make 0.1964 mV
 # in power, where a plain sum would give 0.2365 mV
@@ -376,3 +376,25 @@ test check-delay-1 {the drive delay lies within 0.06 ns of the slave NAND's simu
     set predicted [tapcal::block::timer::drive_delay [tapcal::load_spec timer] [tapcal::size::read timer] $corner]
     expr {abs($predicted - $simulated) <= 0.06e-9 ? "within" : "predicted $predicted s, simulated $simulated s"}
 } within
+
+test check-limit-1 {a floor and a bound take a limit from the block, and fail just past it} {
+    set saved $tapcal::check::kinds
+    tapcal::check::set_floor gain_floor 0.6
+    tapcal::check::set_bound gain_ceiling 1.1
+    set result [list [tapcal::check::within gain_floor {} 0.5999] [tapcal::check::within gain_floor {} 0.6] \
+        [tapcal::check::within gain_ceiling {} 1.1001] [tapcal::check::within gain_ceiling {} 1.1]]
+    set tapcal::check::kinds $saved
+    set result
+} {0 1 0 1}
+
+test check-limit-2 {a floor set on a kind that is not one fails} -body {
+    tapcal::check::set_floor gain 0.6
+} -returnCodes error -result {'gain' is not a floor}
+
+test check-limit-3 {a garbled floor fails} -body {
+    tapcal::check::set_floor gain_floor 0,6
+} -returnCodes error -result {the floor of gain_floor, '0,6', is not a number}
+
+test check-limit-4 {a bound set on a kind that is not one fails} -body {
+    tapcal::check::set_bound gain_floor 0.6
+} -returnCodes error -result {'gain_floor' is not a bound}

@@ -134,3 +134,16 @@ test loop-headroom-1 {at ss, -40 C and 1.62 V the transfer gain is within 20% of
     set predicted [dict get [tapcal::block::timer::integrator_gain $loop_spec $loop_sizes $corner] k_i]
     tapcal::check::within gain $predicted $k_i
 } 1
+
+test loop-extremes-1 {the lowest and highest gains are found with the corners in either order} {
+    list [tapcal::block::timer::gain_extremes {{a 0.8} {b 0.55} {c 1.1} {d 0.6}}] \
+        [tapcal::block::timer::gain_extremes {{d 0.6} {c 1.1} {b 0.55} {a 0.8}}]
+} {{b c} {b c}}
+
+test loop-extremes-2 {of equal gains the first is taken} {
+    tapcal::block::timer::gain_extremes {{a 0.7} {b 0.7}}
+} {a a}
+
+test loop-extremes-3 {no gains fail} -body {
+    tapcal::block::timer::gain_extremes {}
+} -returnCodes error -result {no loop gains to pick from}
