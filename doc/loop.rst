@@ -1,12 +1,12 @@
 Loop cells
 ==========
 
-The loop closes through two cells. ``trim`` turns ``vctrl`` into the trim device's gate voltage ``vbt`` and biases the source's fixed stack (``vbp``) and cascode (``vbc``) from ``ibias``. ``integrator`` moves ``vctrl`` by the master's end-point error once a cycle. The figures on this page come from ``tapcal size timer`` and ``tapcal check timer`` at commit 440fb69, and the margins and holding figures from commit 5007b5a.
+The loop closes through two cells. ``trim`` turns ``vctrl`` into the trim device's gate voltage ``vbt`` and biases the source's fixed stack (``vbp``) and cascode (``vbc``) from ``ibias``. ``integrator`` moves ``vctrl`` by the master's end-point error once a cycle. The figures on this page come from ``tapcal size timer`` and ``tapcal check timer`` at commit f6419ea.
 
 Trim path
 ---------
 
-A five-finger NMOS diode sinks ``ibias`` (1 uA). Its mirror sinks the currents of the fixed stack's diode copy and of the cascode's long diode, about 0.8 uA each, and the two halves of the pair's tail, 0.82 uA together. The pair compares ``vctrl`` with ``vref``, and a 0.35 um ``xhigh_po`` resistor of 67 um between its sources degenerates it. The ``vctrl`` side feeds the trim device's diode copy (two fingers of 1.70 / 4 um, like the source's), and the other side feeds a twin, so both sides see the same drain voltage. The trim current therefore runs from nothing to the whole tail, and the range is bounded by construction.
+A five-finger NMOS diode sinks ``ibias`` (1 uA). Its mirror sinks the currents of the fixed stack's diode copy and of the cascode's long diode, about 0.8 uA each, and the two halves of the pair's tail, 0.82 uA together. The pair compares ``vctrl`` with ``vref``, and a 0.35 um ``xhigh_po`` resistor of 76 um between its sources degenerates it. The ``vctrl`` side feeds the trim device's diode copy (two fingers of 1.70 / 4 um, like the source's), and the other side feeds a twin, so both sides see the same drain voltage. The trim current therefore runs from nothing to the whole tail, and the range is bounded by construction.
 
 The mirror is 2 um long. Every sink shares its gate, and at 8 um the gate took over 700 ns to recover after the pair's sources stepped with ``vctrl``.
 
@@ -15,10 +15,10 @@ Tapcal sizes the stack's sink so that the geometric mean of the floor over the C
 ==========  ===========  ============  ============  ============
 Corner      used range   ibias x 0.8   ibias x 1.0   ibias x 1.2
 ==========  ===========  ============  ============  ============
-tt          1.000-1.046  0.572-1.156   0.717-1.445   0.868-1.732
-ss_hot      1.122-1.173  0.582-1.165   0.733-1.451   0.901-1.725
-ff_cold     0.885-0.925  0.568-1.146   0.710-1.433   0.851-1.718
-ss_cold     1.122-1.173  0.563-1.138   0.705-1.423   0.851-1.704
+tt          1.000-1.046  0.572-1.156   0.718-1.444   0.873-1.728
+ss_hot      1.122-1.173  0.583-1.164   0.739-1.446   0.913-1.713
+ff_cold     0.885-0.925  0.568-1.146   0.710-1.433   0.852-1.718
+ss_cold     1.122-1.173  0.563-1.138   0.706-1.422   0.857-1.696
 ==========  ===========  ============  ============  ============
 
 The prediction solves the pair with each device's gate-source voltage read at its own source as the body bias, because the sources ride on the gates and the body effect adds about a third to the devices' share of the degeneration. Leaving it out put gm_t 10% high.
@@ -26,42 +26,46 @@ The prediction solves the pair with each device's gate-source voltage read at it
 Integrator
 ----------
 
-The integrator transfers the master's error charge instead of integrating a gm stage's current for a fixed time. While ``integr`` is high the bottom plate of C_int (2 pF MiM) sits on ``vsense`` and the gm stage drives its top plate, ``vctrl``. The stage's current passes through C_int and the closed sense switch into the master capacitor until ``vsense`` is back at ``vref``, so ``vctrl`` moves by the master's error times C_master / C_int, less what is left after T_int. The gain is then a ratio of capacitors, and only the completion depends on the stage's gm and the sense switch. Otherwise the bottom plate sits on ``vref``, and the stage's output sits on a dummy node that a follower holds at ``vctrl``. During ``rst_m`` the output drives the offset store ``vaz`` (0.5 pF MiM), which an auxiliary pair of a fifth of the main pair's width reads, so the stage nulls itself. ``preset`` ties ``vctrl`` to ``vref``.
+The integrator transfers the master's error charge instead of integrating a gm stage's current for a fixed time. While ``integr`` is high the bottom plate of C_int (2 pF MiM) sits on ``vsense`` and the gm stage drives its top plate, ``vctrl``. The stage's current passes through C_int and the closed sense switch into the master capacitor until ``vsense`` is back at ``vref``, so ``vctrl`` moves by the master's error times C_master / C_int, less what is left after T_int. The gain is then a ratio of capacitors, and only the completion depends on the stage's gm and the sense switch. Tapcal sizes the stage's tail (about 7 uA) for a time constant of T_int / 2.4, so the transfer is 84 to 95% complete at the CI corners, and the slow corners lose little. Otherwise the bottom plate sits on ``vref``, and the stage's output sits on a dummy node that a follower holds at ``vctrl``. During ``rst_m`` the output drives the offset store ``vaz`` (0.5 pF MiM), which an auxiliary pair of a fifth of the main pair's width reads, so the stage nulls itself. ``preset`` ties ``vctrl`` to ``vref``.
 
-The sense switch in both ramp cells has a 4 / 0.5 um NMOS, so that its resistance does not set the transfer's time constant, and a PMOS of the least width. At 0.9 V the PMOS barely conducts, and its channel charge moves far more from corner to corner than the NMOS's. Two dummies on ``vsense`` give back most of the switch's channel charge as it closes. The NMOS dummy is the switch's width less half the hold switch's, and the PMOS dummy matches the switch's PMOS.
+The sense switch in both ramp cells has a 4 / 0.5 um NMOS, so that its resistance does not set the transfer's time constant, and a PMOS of the least width. At 0.9 V the PMOS barely conducts, and its channel charge moves far more from corner to corner than the NMOS's. Once the switch has closed, the master and ``vsense`` are one node, and the switch's whole channel came from it, so two dummies on ``vsense`` as wide as the switch's NMOS and PMOS give it back.
 
 Loop gain
 ---------
 
-g = K_i K_r, with K_i = (1 - exp(-T_int / tau)) C_master / C_int and K_r = gm_t T / C_master, so g carries the trim path's slope and C_int but not C_master. The resistor and both capacitors move together in the corners (res high with cap high at ss), which makes ss_hot the lowest corner, so we set 0.78 at tt rather than the plan's 0.75.
+g = K_i K_r, with K_i = (1 - exp(-T_int / tau)) C_master / C_int and K_r = gm_t T / C_master, so g carries the trim path's slope and C_int but not C_master. The resistor and both capacitors move together in the corners (res high with cap high at ss), which makes ss_hot the lowest corner, so we set 0.80 at tt rather than the plan's 0.75.
 
 ========  =====  =====  ===========  ==============  ========  ==================
 Corner    K_i    K_r    g predicted  g from ngspice  gm_t, uS  loop model, ready
 ========  =====  =====  ===========  ==============  ========  ==================
-tt        0.831  0.938  0.780        0.823           1.222     6
-ss_hot    0.734  0.741  0.544        0.581           1.068     6
-ff_cold   0.890  1.153  1.026        1.050           1.299     5
-ss_cold   0.784  0.783  0.614        0.674           1.143     6
+tt        0.908  0.881  0.800        0.846           1.153     5
+ss_hot    0.836  0.696  0.581        0.617           1.006     6
+ff_cold   0.945  1.088  1.029        1.100           1.240     5
+ss_cold   0.845  0.732  0.619        0.677           1.074     6
 ========  =====  =====  ===========  ==============  ========  ==================
 
-The predicted columns are at each corner's calibrated ratio, and the prediction over the used range stays within 0.539 to 1.066. ngspice's g multiplies the transfer run's K_i by the slope of the source's current from ``benches/trim_op.sp`` (gm_t in the table). The last column is the calibration cycle at which Tapcal's loop model raises ``ready`` from the preset, with each corner's gain, the slew of the saturated gm stage and the trim pole (16 to 22 ns).
+The predicted columns are at each corner's calibrated ratio, and the prediction over the used range stays within 0.576 to 1.066. ngspice's g multiplies the transfer run's K_i by the slope of the source's current from ``benches/trim_op.sp`` where that current reaches the calibrated one. gm_t in the table is ngspice's slope at the predicted control voltage. The last column is the calibration cycle at which Tapcal's loop model raises ``ready`` from the preset, with each corner's gain, the slew of the saturated gm stage and the trim pole (17 to 21 ns).
+
+The kit's mismatch spreads g by about 10% either way. Six fixed seeds at ss_hot and at ff_cold, the corners of the lowest and the highest predicted gain, read 0.533 to 0.637 and 1.045 to 1.124, each at the sample's own calibrated point. ``tapcal check`` holds the lowest at 0.5 or more and the highest at 1.2 or less. Both sit at 0.94 of their room, so a larger draw may well find a sample outside.
 
 Checks
 ------
 
 ``tapcal check timer`` adds these kinds.
 
-========  ===============================================  ==========  ===============================
-Kind      Figures                                          Tolerance   Worst
-========  ===============================================  ==========  ===============================
-trim      source current from the trim cell at five vctrl  6%          0.81 (ss_cold, 0.70 V)
-gain      K_i of one transfer, and the loop gain           20%         0.48 (ss_cold, loop gain)
-pole      trim gate's settling to 0.05% after a step       factor 1.5  0.44 (ss_hot, down)
-settled   injection and leakage as a settled error         0.3 mV      0.87 (ss_cold)
-droop     offset store over a ramp, at the stage's input   0.1 mV      0.00 (ff_cold)
-========  ===============================================  ==========  ===============================
+============  ===============================================  ==========  ======================
+Kind          Figures                                          Tolerance   Worst
+============  ===============================================  ==========  ======================
+trim          source current from the trim cell at five vctrl  6%          0.84 (ss_cold, 0.70 V)
+gain          K_i of one transfer, and the loop gain           20%         0.46 (ss_cold, g)
+pole          trim gate's settling to 0.05% after a step       factor 1.5  0.41 (ss_hot, down)
+settled       injection and leakage as a settled error         0.3 mV      0.84 (ss_cold)
+droop         offset store over a ramp, at the stage's input   0.1 mV      0.00 (ff_cold)
+gain_floor    lowest g of the mismatch samples                 0.5         0.94 (ss_hot)
+gain_ceiling  highest g of the mismatch samples                1.2         0.94 (ff_cold)
+============  ===============================================  ==========  ======================
 
-gm_t and gm_e are ``gm`` rows (20%). The trim path's step from the lowest to the highest calibrated ratio settles in 123 to 297 ns, and the pole predicts 136 to 355 ns. Every NMOS mirror output of both cells keeps at least 50 mV of saturation margin at ss, -40 C and 1.62 V (107 mV at least, on the integrator's auxiliary tail), and each margin is predicted within 30 mV (``margin`` rows, 21 mV at worst on the cascode diode's sink). The auto-zero steers the auxiliary pair almost fully there, so its tail is predicted with the whole current in one device. The transfer runs two masters 10 mV above and below ``vref``, and their mean step of ``vctrl`` is what the switches add alone. ``benches/hold.sp`` lets ``vctrl`` float on C_int for a cycle and the offset store hold from clock 2 to clock 20, after an auto-zero. The transfer's step plus the hold's drift of ``vctrl``, over K_i, is the settled error, -0.26 to 0.03 mV at the CI corners and 0.14 mV at ff and 125 C. The drift alone is 1 uV of settled error at ff and 125 C, and the store's drift at the stage's input stays under 0.1 uV at every corner. Both nodes are reached only by transmission gates of 0.5 um, whose NMOS and PMOS junctions leak in opposite directions, and the kit's models give little junction leakage.
+gm_t and gm_e are ``gm`` rows (20%). The trim path's step from the lowest to the highest calibrated ratio settles in 122 to 300 ns, and the pole predicts 136 to 355 ns. Every NMOS mirror output of both cells keeps at least 50 mV of saturation margin at ss, -40 C and 1.62 V (119 mV at least, on the cascode diode's sink and the integrator's auxiliary tail), and each margin is predicted within 30 mV (``margin`` rows, 21 mV at worst on the cascode diode's sink). The auto-zero steers the auxiliary pair almost fully there, so its tail is predicted with the whole current in one device. The transfer runs two masters 10 mV above and below ``vref``, and their mean step of ``vctrl`` is what the switches add alone. ``benches/hold.sp`` lets ``vctrl`` float on C_int for a cycle and the offset store hold from clock 2 to clock 20, after an auto-zero. The transfer's step plus the hold's drift of ``vctrl``, over K_i, is the settled error, -0.25 to 0.09 mV at the CI corners and 0.21 mV at ff and 125 C. The drift alone is 1 uV of settled error at ff and 125 C, and the store's drift at the stage's input stays under 0.1 uV at every corner. Both nodes are reached only by transmission gates of 0.5 um, whose NMOS and PMOS junctions leak in opposite directions, and the kit's models give little junction leakage.
 
 At ss, -40 C and 1.62 V the transfer fails. The sense switch's NMOS has 0.72 V of gate drive against a threshold near 0.85 V with body effect, and the follower can't hold the dummy node, so no charge moves and ``vctrl`` wanders. The test ``loop-headroom-1`` is a listed miss. The bias margins hold there.
 
