@@ -525,14 +525,25 @@ proc trim_pole {spec sizes corner current} {
     return [expr {2 * [dict get $point cgg] / [dict get $point gm]}]
 }
 
-# Settling of the trim gate to a fraction of a step, at the current it settles to
+# Settling of the trim gate to a fraction of a step between two ratios, at the pole of the
+# current it settles to. The diode answers a large step faster than its pole, so the pole
+# counts only over the last n U_T of the gate's move.
 variable settle_fraction 0.0005
 
-proc trim_settling {spec sizes corner ratio} {
+proc trim_settling {spec sizes corner from to} {
     variable settle_fraction
-    set vctrl [trim_vctrl $spec $sizes $corner $ratio]
-    set current [dict get [trim_point $spec $sizes $corner $vctrl] current]
-    return [expr {[trim_pole $spec $sizes $corner $current] * log(1.0 / $settle_fraction)}]
+    set width [trim_finger $sizes]
+    set length [dict get $sizes trim_l]
+    set gates {}
+    set currents {}
+    foreach ratio [list $from $to] {
+        set current [dict get [trim_point $spec $sizes $corner [trim_vctrl $spec $sizes $corner $ratio]] current]
+        lappend currents $current
+        lappend gates [dict get [tapcal::devices::at_current $corner pfet $length [expr {max($current, 1e-9) / (2 * $width)}] {} {} $width] vgs]
+    }
+    set step [expr {abs([lindex $gates 1] - [lindex $gates 0])}]
+    set linear [expr {min($step, 1.4 * 8.617e-5 * ([dict get $corner temp] + 273.15))}]
+    return [expr {[trim_pole $spec $sizes $corner [lindex $currents 1]] * log($linear / ($settle_fraction * $step))}]
 }
 
 # Settings of Tapcal's loop model at a corner: the loop gain and the trim pole at the
@@ -761,11 +772,11 @@ proc loop_rows {spec sizes corners logs} {
         lappend rows [tapcal::check::row $label droop droop 1.0 {} \
             [droop [dict get $hold vaz_drift] [dict get $integrator gm_aux] [dict get $integrator gm_e]]]
         set settle [run_values $logs check_step_$label {step_settle_up_s step_settle_down_s}]
-        foreach direction {up down} ratio [list $highest $lowest] {
+        foreach direction {up down} from [list $lowest $highest] to [list $highest $lowest] {
             set simulated [dict get $settle step_settle_${direction}_s]
             lappend rows [tapcal::check::row $label step_settle_$direction settle 1.0 {} $simulated]
-            lappend rows [tapcal::check::row $label step_time_$direction pole [format %.3f $ratio] \
-                [trim_settling $spec $sizes $corner $ratio] $simulated]
+            lappend rows [tapcal::check::row $label step_time_$direction pole [format %.3f $to] \
+                [trim_settling $spec $sizes $corner $from $to] $simulated]
         }
     }
 

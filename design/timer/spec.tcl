@@ -47,7 +47,9 @@ set spec(c_az) 0.5e-12
 # The loop gain sits above the plan's 0.75 at tt. The resistor and the MiM
 # capacitor move together in the corners, which puts ss_hot near the bottom of the band.
 set spec(loop_gain) 0.80
-set spec(mir_l) 2
+# The mirror's gate is shared by every sink, so short devices recover fast after the pair's
+# sources step, while their area sets how far each sample's floor and tail halves move.
+set spec(mir_l) 4
 set spec(mir_gmid) 20
 set spec(finger_w) 4
 set spec(finger_l) 2

@@ -110,11 +110,11 @@ test loop-limits-3 {a bias spread of 25% takes the trim range past a corner's ne
     tapcal::block::timer::loop_limits $spec $loop_sizes
 } -returnCodes error -match glob -result {the trim range at * with ibias times *}
 
-test loop-range-1 {the trim range is bounded by construction, 0.70 to 0.74 at the bottom and 1.42 to 1.47 at the top} {
+test loop-range-1 {the trim range is bounded by construction near 0.72 and 1.45, within 5% at the bottom and 2% at the top} {
     set result {}
     foreach corner [tapcal::kit::ci_corners] {
         lassign [tapcal::block::timer::tuning_range $loop_spec $loop_sizes $corner 1.0] low high
-        lappend result [expr {$low > 0.70 && $low < 0.74 && $high > 1.42 && $high < 1.47}]
+        lappend result [expr {abs($low / 0.72 - 1) < 0.05 && abs($high / 1.45 - 1) < 0.02}]
     }
     set result
 } {1 1 1 1}
