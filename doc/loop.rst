@@ -1,24 +1,24 @@
 Loop cells
 ==========
 
-The loop closes through two cells. ``trim`` turns ``vctrl`` into the trim device's gate voltage ``vbt`` and biases the source's fixed stack (``vbp``) and cascode (``vbc``) from ``ibias``. ``integrator`` moves ``vctrl`` by the master's end-point error once a cycle. The figures on this page come from ``tapcal size timer`` and ``tapcal check timer`` at commit f6419ea.
+The loop closes through two cells. ``trim`` turns ``vctrl`` into the trim device's gate voltage ``vbt`` and biases the source's fixed stack (``vbp``) and cascode (``vbc``) from ``ibias``. ``integrator`` moves ``vctrl`` by the master's end-point error once a cycle. The figures on this page come from ``tapcal size timer`` and ``tapcal check timer`` at commit 192bd97.
 
 Trim path
 ---------
 
-A five-finger NMOS diode sinks ``ibias`` (1 uA). Its mirror sinks the currents of the fixed stack's diode copy and of the cascode's long diode, about 0.8 uA each, and the two halves of the pair's tail, 0.82 uA together. The pair compares ``vctrl`` with ``vref``, and a 0.35 um ``xhigh_po`` resistor of 76 um between its sources degenerates it. The ``vctrl`` side feeds the trim device's diode copy (two fingers of 1.70 / 4 um, like the source's), and the other side feeds a twin, so both sides see the same drain voltage. The trim current therefore runs from nothing to the whole tail, and the range is bounded by construction.
+A five-finger NMOS diode sinks ``ibias`` (1 uA). Its mirror sinks the currents of the fixed stack's diode copy and of the cascode's long diode, about 0.8 uA each, and the two halves of the pair's tail, 0.82 uA together. The pair compares ``vctrl`` with ``vref``, and a 0.35 um ``xhigh_po`` resistor of 74 um between its sources degenerates it. The ``vctrl`` side feeds the trim device's diode copy (two fingers of 1.70 / 4 um, like the source's), and the other side feeds a twin, so both sides see the same drain voltage. The trim current therefore runs from nothing to the whole tail, and the range is bounded by construction.
 
-The mirror is 2 um long. Every sink shares its gate, and at 8 um the gate took over 700 ns to recover after the pair's sources stepped with ``vctrl``.
+The mirror's fingers are 1.56 / 4 um. Every sink shares its gate, and at 8 um long the gate took over 700 ns to recover after the pair's sources stepped with ``vctrl``. At 0.79 / 2 um the fingers were so small that the kit's mismatch moved the floor and the tail halves far enough to put 4 of 32 samples at ff_cold on the knee of the pair, with g of 0.15 to 0.47.
 
 Tapcal sizes the stack's sink so that the geometric mean of the floor over the CI corners sits in the middle of the window that a 20% bias spread leaves, between 0.56 / 0.8 and 0.88 / 1.2. The tail is sized for 0.73 times nominal at tt. The range below is predicted at ``vctrl`` = ``vref`` +- 0.5 V. The used range runs from the ratio that calibrates the schematic to 4.6% above it, where the extracted ramp nodes put it. ``tapcal size`` fails when a range misses a corner's calibrated ratio (the whole used range at nominal bias) or holds half of it, which a half-size master would need.
 
 ==========  ===========  ============  ============  ============
 Corner      used range   ibias x 0.8   ibias x 1.0   ibias x 1.2
 ==========  ===========  ============  ============  ============
-tt          1.000-1.046  0.572-1.156   0.718-1.444   0.873-1.728
-ss_hot      1.122-1.173  0.583-1.164   0.739-1.446   0.913-1.713
-ff_cold     0.885-0.925  0.568-1.146   0.710-1.433   0.852-1.718
-ss_cold     1.122-1.173  0.563-1.138   0.706-1.422   0.857-1.696
+tt          1.000-1.046  0.575-1.158   0.721-1.445   0.877-1.730
+ss_hot      1.122-1.173  0.585-1.162   0.745-1.449   0.919-1.715
+ff_cold     0.885-0.925  0.572-1.153   0.716-1.441   0.857-1.724
+ss_cold     1.122-1.173  0.571-1.151   0.716-1.438   0.868-1.711
 ==========  ===========  ============  ============  ============
 
 The prediction solves the pair with each device's gate-source voltage read at its own source as the body bias, because the sources ride on the gates and the body effect adds about a third to the devices' share of the degeneration. Leaving it out put gm_t 10% high.
@@ -26,7 +26,7 @@ The prediction solves the pair with each device's gate-source voltage read at it
 Integrator
 ----------
 
-The integrator transfers the master's error charge instead of integrating a gm stage's current for a fixed time. While ``integr`` is high the bottom plate of C_int (2 pF MiM) sits on ``vsense`` and the gm stage drives its top plate, ``vctrl``. The stage's current passes through C_int and the closed sense switch into the master capacitor until ``vsense`` is back at ``vref``, so ``vctrl`` moves by the master's error times C_master / C_int, less what is left after T_int. The gain is then a ratio of capacitors, and only the completion depends on the stage's gm and the sense switch. Tapcal sizes the stage's tail (about 7 uA) for a time constant of T_int / 2.4, so the transfer is 84 to 95% complete at the CI corners, and the slow corners lose little. Otherwise the bottom plate sits on ``vref``, and the stage's output sits on a dummy node that a follower holds at ``vctrl``. During ``rst_m`` the output drives the offset store ``vaz`` (0.5 pF MiM), which an auxiliary pair of a fifth of the main pair's width reads, so the stage nulls itself. ``preset`` ties ``vctrl`` to ``vref``.
+The integrator transfers the master's error charge instead of integrating a gm stage's current for a fixed time. While ``integr`` is high the bottom plate of C_int (2 pF MiM) sits on ``vsense`` and the gm stage drives its top plate, ``vctrl``. The stage's current passes through C_int and the closed sense switch into the master capacitor until ``vsense`` is back at ``vref``, so ``vctrl`` moves by the master's error times C_master / C_int, less what is left after T_int. The gain is then a ratio of capacitors, and only the completion depends on the stage's gm and the sense switch. Tapcal sizes the stage's tail (about 7 uA) for a time constant of T_int / 2.4, so the transfer is 83 to 94% complete at the CI corners, and the slow corners lose little. Otherwise the bottom plate sits on ``vref``, and the stage's output sits on a dummy node that a follower holds at ``vctrl``. During ``rst_m`` the output drives the offset store ``vaz`` (0.5 pF MiM), which an auxiliary pair of a fifth of the main pair's width reads, so the stage nulls itself. ``preset`` ties ``vctrl`` to ``vref``.
 
 The sense switch in both ramp cells has a 4 / 0.5 um NMOS, so that its resistance does not set the transfer's time constant, and a PMOS of the least width. At 0.9 V the PMOS barely conducts, and its channel charge moves far more from corner to corner than the NMOS's. Once the switch has closed, the master and ``vsense`` are one node, and the switch's whole channel came from it, so two dummies on ``vsense`` as wide as the switch's NMOS and PMOS give it back.
 
@@ -38,15 +38,15 @@ g = K_i K_r, with K_i = (1 - exp(-T_int / tau)) C_master / C_int and K_r = gm_t 
 ========  =====  =====  ===========  ==============  ========  ==================
 Corner    K_i    K_r    g predicted  g from ngspice  gm_t, uS  loop model, ready
 ========  =====  =====  ===========  ==============  ========  ==================
-tt        0.908  0.881  0.800        0.846           1.153     5
-ss_hot    0.836  0.696  0.581        0.617           1.006     6
-ff_cold   0.945  1.088  1.029        1.100           1.240     5
-ss_cold   0.845  0.732  0.619        0.677           1.074     6
+tt        0.912  0.877  0.800        0.822           1.137     5
+ss_hot    0.873  0.693  0.606        0.597           0.985     5
+ff_cold   0.931  1.077  1.003        1.068           1.245     5
+ss_cold   0.829  0.732  0.607        0.644           1.056     6
 ========  =====  =====  ===========  ==============  ========  ==================
 
-The predicted columns are at each corner's calibrated ratio, and the prediction over the used range stays within 0.576 to 1.066. ngspice's g multiplies the transfer run's K_i by the slope of the source's current from ``benches/trim_op.sp`` where that current reaches the calibrated one. gm_t in the table is ngspice's slope at the predicted control voltage. The last column is the calibration cycle at which Tapcal's loop model raises ``ready`` from the preset, with each corner's gain, the slew of the saturated gm stage and the trim pole (17 to 21 ns).
+The predicted columns are at each corner's calibrated ratio, and the prediction over the used range stays within 0.600 to 1.041. ngspice's g multiplies the transfer run's K_i by the slope of the source's current from ``benches/trim_op.sp`` where that current reaches the calibrated one. gm_t in the table is ngspice's slope at the predicted control voltage. The last column is the calibration cycle at which Tapcal's loop model raises ``ready`` from the preset, with each corner's gain, the slew of the saturated gm stage and the trim pole (17 to 21 ns).
 
-The kit's mismatch spreads g by about 10% either way. Six fixed seeds at ss_hot and at ff_cold, the corners of the lowest and the highest predicted gain, read 0.533 to 0.637 and 1.045 to 1.124, each at the sample's own calibrated point. ``tapcal check`` holds the lowest at 0.5 or more and the highest at 1.2 or less. Both sit at 0.94 of their room, so a larger draw may well find a sample outside.
+The kit's mismatch spreads g by about 4% (one sigma). Six fixed seeds at ss_hot and at ff_cold, the corners of the lowest and the highest predicted gain, read 0.564 to 0.606 and 1.030 to 1.084, each at the sample's own calibrated point, and ``tapcal check`` holds the lowest at 0.5 or more and the highest at 1.2 or less. A run of seeds 7 to 38 outside CI, with the same benches and the sizes of that commit, gave 0.528 to 0.630 (sigma 0.019) at ss_hot and 0.984 to 1.146 (sigma 0.042) at ff_cold.
 
 Checks
 ------
@@ -56,16 +56,16 @@ Checks
 ============  ===============================================  ==========  ======================
 Kind          Figures                                          Tolerance   Worst
 ============  ===============================================  ==========  ======================
-trim          source current from the trim cell at five vctrl  6%          0.84 (ss_cold, 0.70 V)
-gain          K_i of one transfer, and the loop gain           20%         0.46 (ss_cold, g)
-pole          trim gate's settling to 0.05% after a step       factor 1.5  0.41 (ss_hot, down)
-settled       injection and leakage as a settled error         0.3 mV      0.84 (ss_cold)
-droop         offset store over a ramp, at the stage's input   0.1 mV      0.00 (ff_cold)
-gain_floor    lowest g of the mismatch samples                 0.5         0.94 (ss_hot)
-gain_ceiling  highest g of the mismatch samples                1.2         0.94 (ff_cold)
+trim          source current from the trim cell at five vctrl  6%          0.47 (ss_cold, 0.70 V)
+gain          K_i of one transfer, and the loop gain           20%         0.32 (ff_cold, g)
+pole          trim gate's settling to 0.05% after a step       factor 1.5  0.74 (ss_hot, up)
+settled       injection and leakage as a settled error         0.3 mV      0.79 (ss_cold)
+droop         offset store over a ramp, at the stage's input   0.1 mV      0.00 (ss_hot)
+gain_floor    lowest g of the mismatch samples                 0.5         0.89 (ss_hot)
+gain_ceiling  highest g of the mismatch samples                1.2         0.90 (ff_cold)
 ============  ===============================================  ==========  ======================
 
-gm_t and gm_e are ``gm`` rows (20%). The trim path's step from the lowest to the highest calibrated ratio settles in 122 to 300 ns, and the pole predicts 136 to 355 ns. Every NMOS mirror output of both cells keeps at least 50 mV of saturation margin at ss, -40 C and 1.62 V (119 mV at least, on the cascode diode's sink and the integrator's auxiliary tail), and each margin is predicted within 30 mV (``margin`` rows, 21 mV at worst on the cascode diode's sink). The auto-zero steers the auxiliary pair almost fully there, so its tail is predicted with the whole current in one device. The transfer runs two masters 10 mV above and below ``vref``, and their mean step of ``vctrl`` is what the switches add alone. ``benches/hold.sp`` lets ``vctrl`` float on C_int for a cycle and the offset store hold from clock 2 to clock 20, after an auto-zero. The transfer's step plus the hold's drift of ``vctrl``, over K_i, is the settled error, -0.25 to 0.09 mV at the CI corners and 0.21 mV at ff and 125 C. The drift alone is 1 uV of settled error at ff and 125 C, and the store's drift at the stage's input stays under 0.1 uV at every corner. Both nodes are reached only by transmission gates of 0.5 um, whose NMOS and PMOS junctions leak in opposite directions, and the kit's models give little junction leakage.
+gm_t and gm_e are ``gm`` rows (20%). The trim path's step from the lowest to the highest calibrated ratio settles in 104 to 286 ns. The prediction takes the pole of the current the gate settles to over the last n U_T of its move, because the diode answers a large step faster, and gives 123 to 332 ns. Every NMOS mirror output of both cells keeps at least 50 mV of saturation margin at ss, -40 C and 1.62 V (116 mV at least, on the cascode diode's sink), and each margin is predicted within 30 mV (``margin`` rows, 21 mV at worst on the cascode diode's sink). The auto-zero steers the auxiliary pair almost fully there, so its tail is predicted with the whole current in one device. The transfer runs two masters 10 mV above and below ``vref``, and their mean step of ``vctrl`` is what the switches add alone. ``benches/hold.sp`` lets ``vctrl`` float on C_int for a cycle and the offset store hold from clock 2 to clock 20, after an auto-zero. The transfer's step plus the hold's drift of ``vctrl``, over K_i, is the settled error, -0.24 to -0.04 mV at the CI corners and 0.12 mV at ff and 125 C. The drift alone is 1 uV of settled error at ff and 125 C, and the store's drift at the stage's input stays under 0.1 uV at every corner. Both nodes are reached only by transmission gates of 0.5 um, whose NMOS and PMOS junctions leak in opposite directions, and the kit's models give little junction leakage.
 
 At ss, -40 C and 1.62 V the transfer fails. The sense switch's NMOS has 0.72 V of gate drive against a threshold near 0.85 V with body effect, and the follower can't hold the dummy node, so no charge moves and ``vctrl`` wanders. The test ``loop-headroom-1`` is a listed miss. The bias margins hold there.
 
