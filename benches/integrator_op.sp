@@ -8,8 +8,7 @@ Vdd vdd 0 {vdd}
 Ibias vdd ibias {ibias}
 Vref vref 0 {vref}
 Vctrl vctrl 0 $VCAL
-Vsense vsense_in 0 {vref}
-Rsense vsense_in vsense 1
+Vsense vsense 0 {vref}
 Vpreset preset 0 0
 Vrst rst_m 0 {vdd}
 Vsample sample 0 0

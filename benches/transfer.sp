@@ -29,9 +29,6 @@ meas tran up_before find v(vctrl_up) at=340n
 meas tran up_after find v(vctrl_up) at=650n
 meas tran down_before find v(vctrl_down) at=340n
 meas tran down_after find v(vctrl_down) at=650n
-meas tran sensed_up find v(master_up) at=345n
-let sense_step = sensed_up - 0.9 - 0.01
-echo sense_step = $&sense_step
 let k_i = -((up_after - up_before) - (down_after - down_before)) / 0.02
 let offset = ((up_after - up_before) + (down_after - down_before)) / 2
 echo k_i = $&k_i

@@ -1,4 +1,4 @@
-* Trim path: the source's current from the trim cell at five control voltages and at the one that calibrates the corner, and the slope where the current reaches the calibrated one
+* Trim path: the source's current from the trim cell at five control voltages, and its slope at the predicted calibrated control voltage and where the current reaches the calibrated one
 .include $ROOT/build/netlist/source.spice
 .include $ROOT/build/netlist/trim.spice
 .include $ROOT/build/netlist/sizes.spice
@@ -43,8 +43,6 @@ let gm_t = ($up - $down) / 0.01
 echo gm_t = $&gm_t
 alter vctrl dc = $VCAL
 op
-let current = i(vslave)
-echo current_cal = $&current
 let margin = @m.xtrim.xn1.msky130_fd_pr__nfet_01v8[vds] - @m.xtrim.xn1.msky130_fd_pr__nfet_01v8[vdsat]
 echo margin_xn1 = $&margin
 let margin = @m.xtrim.xn2.msky130_fd_pr__nfet_01v8[vds] - @m.xtrim.xn2.msky130_fd_pr__nfet_01v8[vdsat]

@@ -54,43 +54,6 @@ proc loop_size_settings {} {
     return $result
 }
 
-# xhigh_po of 0.35 um: the kit's sheet resistance at a corner, and the width that the model
-# takes for the body and its heads
-variable res_width 0.35
-variable res_trim 0.0592
-
-proc sheet_resistance {corner {file {}}} {
-    set res [dict get $corner res]
-    if {$res eq "typ"} {
-        set res nom
-    }
-    if {$file eq ""} {
-        set file [file join [tapcal::kit::folder] continuous parameters_res_$res.spice]
-    }
-    if {![regexp {sw_sky130_fd_pr__res_xhigh_po_rs = \{([-0-9.e+]+)\+corner_factor\*([-0-9.e+]+)\}} \
-            [tapcal::read_file $file] -> base shift]} {
-        tapcal::fail "[tapcal::relative $file]: no sheet resistance of res_xhigh_po"
-    }
-    return [expr {$base + $shift}]
-}
-
-proc resistor_width {} {
-    variable res_width
-    return [expr {$res_width - 0.056 - 0.0672 * (0.69 - $res_width)}]
-}
-
-proc resistance {corner length} {
-    variable res_trim
-    set width [resistor_width]
-    return [expr {[sheet_resistance $corner] * ($length - $res_trim) / $width + 2 * 188.2 / ($width + 1.41)}]
-}
-
-proc resistor_length {corner resistance} {
-    variable res_trim
-    set width [resistor_width]
-    return [expr {($resistance - 2 * 188.2 / ($width + 1.41)) * $width / [sheet_resistance $corner] + $res_trim}]
-}
-
 # Drain voltages held inside the device tables
 proc clamp_drain {value} {
     return [expr {min(max($value, [lindex $tapcal::devices::drains 0]), [lindex $tapcal::devices::drains end])}]
@@ -126,16 +89,14 @@ proc source_output {spec sizes corner fixed trim} {
     return [predict $spec $sizes $corner [expr {($fixed + max($trim, 0.0)) / $nominal}]]
 }
 
-# Gate-source voltage of a pair device at a current, with its own source as the body bias,
-# read at the drain voltage that the pair sits at near balance. The source rides on the gate,
-# so the body effect adds to the pair's degeneration. Below the tables' currents the gate
-# voltage falls by n U_T per e-fold, with n = 1.4.
+# Gate-source voltage of an NMOS at a current, with its own source as the body bias, read at
+# the drain voltage of a pair near balance. The source rides on the gate, so the body effect
+# adds to a pair's degeneration. Below the tables' currents the gate voltage falls by n U_T
+# per e-fold, with n = 1.4.
 variable pair_drain 0.45
 
-proc pair_vgs {corner sizes current gate} {
+proc gate_source {corner length width current gate} {
     variable pair_drain
-    set width [dict get $sizes pair_w]
-    set length [dict get $sizes pair_l]
     set table [tapcal::devices::table_width $width]
     set density [expr {$current / $width}]
     set source [expr {max($gate - 0.6, 0.0)}]
@@ -154,10 +115,14 @@ proc pair_vgs {corner sizes current gate} {
     return $vgs
 }
 
+proc pair_vgs {corner sizes current gate} {
+    return [gate_source $corner [dict get $sizes pair_l] [dict get $sizes pair_w] $current $gate]
+}
+
 # Current in the pair's vctrl side, where the two gate-source voltages and the resistor's drop
 # add up to vctrl - vref. Each tail half carries half the tail.
 proc pair_current {spec sizes corner total vctrl} {
-    set resistance [resistance $corner [dict get $sizes res_l]]
+    set resistance [tapcal::kit::xhigh_resistance $corner [dict get $sizes res_l]]
     set vref [dict get $spec vref]
     set difference [expr {$vctrl - $vref}]
     set low 0.0
@@ -230,11 +195,16 @@ proc trim_gm {spec sizes corner vctrl} {
     return [expr {($up - $down) * [nominal_current $spec] / (2 * $trim_step)}]
 }
 
+# Current of one finger of the integrator's tails at the mirror gate, below a pair at vref
+proc finger_current {spec sizes corner gate} {
+    return [tapcal::devices::current_at $corner nfet [dict get $sizes finger_l] $gate \
+        [clamp_drain [expr {[dict get $spec vref] - 0.6}]] 0 [dict get $sizes finger_w]]
+}
+
 # gm stage: the pair's gm at half its tail, and the tail from the mirror gate
 proc stage_point {spec sizes corner} {
     set gate [dict get [trim_bias $spec $sizes $corner 1.0] gate]
-    set tail [expr {[dict get $sizes tail_m] * [tapcal::devices::current_at $corner nfet [dict get $sizes finger_l] $gate \
-        [clamp_drain [expr {[dict get $spec vref] - 0.6}]] 0 [dict get $sizes finger_w]]}]
+    set tail [expr {[dict get $sizes tail_m] * [finger_current $spec $sizes $corner $gate]}]
     set width [dict get $sizes gm_w]
     set pair [tapcal::devices::biased $corner nfet [dict get $sizes gm_l] [expr {$tail / 2 / $width}] 0.45 0.3 $width]
     return [dict create tail $tail gm [expr {[dict get $pair gm] * $width}] vgs [dict get $pair vgs]]
@@ -244,16 +214,6 @@ proc stage_point {spec sizes corner} {
 proc nmos_margin {corner length width fingers current drain} {
     set point [tapcal::devices::biased $corner nfet $length [expr {$current / $fingers / $width}] [clamp_drain $drain] 0 $width]
     return [expr {$drain - [dict get $point vdsat]}]
-}
-
-# Source of an NMOS whose gate is at a voltage, at a current, with its source as the body bias
-proc follower_source {corner length width current gate} {
-    set source [expr {max($gate - 0.6, 0.0)}]
-    for {set pass 0} {$pass < 3} {incr pass} {
-        set point [tapcal::devices::biased $corner nfet $length [expr {$current / $width}] 0.45 [clamp_body $source] $width]
-        set source [expr {$gate - [dict get $point vgs]}]
-    }
-    return $source
 }
 
 # Margins of the mirror outputs of both loop cells at a control voltage: the stack's and the
@@ -278,13 +238,13 @@ proc bias_margins {spec sizes corner vctrl} {
 
     set finger_l [dict get $sizes finger_l]
     set finger_w [dict get $sizes finger_w]
-    set unit [tapcal::devices::current_at $corner nfet $finger_l [dict get $bias gate] 0.3 0 $finger_w]
+    set unit [finger_current $spec $sizes $corner [dict get $bias gate]]
     # The auto-zero may steer the auxiliary pair fully, so its tail is read with the whole
     # current in one device.
     foreach {name count key gate share} [list xm5 tail_m gm_w $vref 0.5 xm6 aux_m az_w $vref 1.0 xf5 fol_m fol_w $vctrl 0.5] {
         set current [expr {[dict get $sizes $count] * $unit}]
         set length [dict get $sizes [expr {$name eq "xf5" ? "fol_l" : "gm_l"}]]
-        set drain [follower_source $corner $length [dict get $sizes $key] [expr {$current * $share}] $gate]
+        set drain [expr {$gate - [gate_source $corner $length [dict get $sizes $key] [expr {$current * $share}] $gate]}]
         dict set result margin_$name [nmos_margin $corner $finger_l $finger_w [dict get $sizes $count] $current $drain]
     }
     return $result
@@ -411,10 +371,9 @@ proc loop_sizes {spec sizes} {
     }
     set stage [expr {2.0 / $inverse / [dict get $spec gm_gmid]}]
     set finger_w [dict get $spec finger_w]
-    set finger_l [dict get $spec finger_l]
-    set unit [tapcal::devices::current_at $corner nfet $finger_l $gate [clamp_drain [expr {$vref - 0.6}]] 0 $finger_w]
     dict set sizes finger_w $finger_w
-    dict set sizes finger_l $finger_l
+    dict set sizes finger_l [dict get $spec finger_l]
+    set unit [finger_current $spec $sizes $corner $gate]
     dict set sizes tail_m [expr {max(1, int(round($stage / $unit)))}]
     set stage [expr {[dict get $sizes tail_m] * $unit}]
     dict set sizes gm_l [dict get $spec gm_l]
@@ -567,13 +526,8 @@ proc loop_report {spec sizes} {
     puts "predicted loop gain over the used part of the trim range, from the schematic's ratio to the extracted one's"
     puts [format "%-8s %7s %7s %7s %7s %7s %9s %9s" corner ratio vctrl K_i K_r g gm_t(uS) gm_e(uS)]
     foreach corner [tapcal::kit::ci_corners] {
-        foreach point [used_gains $spec $sizes $corner] ratio [list [calibrated_ratio $spec $sizes $corner] {}] {
-            set shown [expr {$ratio eq "" ? "" : [format %.3f $ratio]}]
-            if {$ratio eq ""} {
-                variable extracted_share
-                set shown [format %.3f [expr {[calibrated_ratio $spec $sizes $corner] * (1 + $extracted_share)}]]
-            }
-            puts [format "%-8s %7s %7.3f %7.3f %7.3f %7.3f %9.3f %9.2f" [dict get $corner name] $shown \
+        foreach point [used_gains $spec $sizes $corner] ratio [used_range $spec $sizes $corner] {
+            puts [format "%-8s %7.3f %7.3f %7.3f %7.3f %7.3f %9.3f %9.2f" [dict get $corner name] $ratio \
                 [dict get $point vctrl] [dict get $point k_i] [dict get $point k_r] [dict get $point g] \
                 [expr {[dict get $point gm_t] * 1e6}] [expr {[dict get $point gm_e] * 1e6}]]
         }
@@ -746,7 +700,7 @@ proc loop_rows {spec sizes corners logs} {
         if {![dict get $corner ci]} {
             continue
         }
-        set names [list gm_t gm_t_own current_cal]
+        set names [list gm_t gm_t_own]
         foreach index {0 1 2 3 4} {
             lappend names current_$index
         }
@@ -762,7 +716,7 @@ proc loop_rows {spec sizes corners logs} {
         set integrator [run_values $logs check_integrator_$label {gm_e gm_aux}]
         set hold [run_values $logs check_hold_$label {vctrl_drift vaz_drift}]
         lappend rows [tapcal::check::row $label gm_e gm 1.0 [dict get $gain gm_e] [dict get $integrator gm_e]]
-        set transfer [run_values $logs check_transfer_$label {k_i offset sense_step}]
+        set transfer [run_values $logs check_transfer_$label {k_i offset}]
         lappend rows [tapcal::check::row $label k_i gain 1.0 [dict get $gain k_i] [dict get $transfer k_i]]
         set period [expr {[dict get $spec count] * [dict get $spec tclk]}]
         set simulated [expr {[dict get $transfer k_i] * [dict get $trim gm_t_own] * $period / [capacitance $sizes $corner]}]

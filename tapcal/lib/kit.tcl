@@ -238,3 +238,43 @@ proc tapcal::kit::vth_sigma {type width length} {
     }
     return [expr {[dict get [matching] $type] / sqrt($width * $length) * $factor}]
 }
+
+# res_xhigh_po of 0.35 um: the kit's sheet resistance at a corner, and the resistance of a
+# length, with the width that the model takes for the body (current crowding below 0.69 um)
+# and its two heads
+namespace eval tapcal::kit {
+    variable xhigh_width 0.35
+    variable xhigh_trim 0.0592
+}
+
+proc tapcal::kit::xhigh_sheet {corner {file {}}} {
+    set res [dict get $corner res]
+    if {$res eq "typ"} {
+        set res nom
+    }
+    if {$file eq ""} {
+        set file [file join [folder] continuous parameters_res_$res.spice]
+    }
+    if {![regexp {sw_sky130_fd_pr__res_xhigh_po_rs = \{([-0-9.e+]+)\+corner_factor\*([-0-9.e+]+)\}} \
+            [tapcal::read_file $file] -> base shift]} {
+        tapcal::fail "[tapcal::relative $file]: no sheet resistance of res_xhigh_po"
+    }
+    return [expr {$base + $shift}]
+}
+
+proc tapcal::kit::xhigh_body_width {} {
+    variable xhigh_width
+    return [expr {$xhigh_width - 0.056 - 0.0672 * (0.69 - $xhigh_width)}]
+}
+
+proc tapcal::kit::xhigh_resistance {corner length} {
+    variable xhigh_trim
+    set width [xhigh_body_width]
+    return [expr {[xhigh_sheet $corner] * ($length - $xhigh_trim) / $width + 2 * 188.2 / ($width + 1.41)}]
+}
+
+proc tapcal::kit::xhigh_length {corner resistance} {
+    variable xhigh_trim
+    set width [xhigh_body_width]
+    return [expr {($resistance - 2 * 188.2 / ($width + 1.41)) * $width / [xhigh_sheet $corner] + $xhigh_trim}]
+}

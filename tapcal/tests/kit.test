@@ -95,3 +95,25 @@ test kit-matching-2 {a kit without a matching constant fails, naming it} -body {
         set ::env(PDK_ROOT) $saved
     }
 } -returnCodes error -match glob -result {*models_global.spice: no sw_mm_cmim}
+
+# res_xhigh_po of 0.35 um
+
+test kit-xhigh-1 {the kit's xhigh_po of 0.35 x 70 um against ngspice's 516.1 kohm at tt} {
+    set value [tapcal::kit::xhigh_resistance [tapcal::kit::corner tt] 70]
+    expr {abs($value / 516.09e3 - 1) < 0.005}
+} 1
+
+test kit-xhigh-2 {res high and res low move the sheet by 15% either way} {
+    list [tapcal::kit::xhigh_sheet [tapcal::kit::corner ss_hot]] \
+        [tapcal::kit::xhigh_sheet [tapcal::kit::corner ff_cold]] \
+        [tapcal::kit::xhigh_sheet [tapcal::kit::corner tt]]
+} {2300.0 1700.0 2000.0}
+
+test kit-xhigh-3 {a garbled sheet resistance fails} -body {
+    tapcal::kit::xhigh_sheet [tapcal::kit::corner tt] [file join $cases res_params_garbled.spice]
+} -returnCodes error -match glob -result {*res_params_garbled.spice: no sheet resistance of res_xhigh_po}
+
+test kit-xhigh-4 {the length for a resistance inverts the resistance of a length} {
+    set corner [tapcal::kit::corner ss_hot]
+    format %.6f [tapcal::kit::xhigh_length $corner [tapcal::kit::xhigh_resistance $corner 83.5]]
+} 83.500000

@@ -3,26 +3,6 @@
 set loop_spec [tapcal::load_spec timer]
 set loop_sizes [tapcal::size::read timer]
 
-test loop-resistor-1 {the kit's xhigh_po of 0.35 x 70 um against ngspice's 516.1 kohm at tt} {
-    set value [tapcal::block::timer::resistance [tapcal::kit::corner tt] 70]
-    expr {abs($value / 516.09e3 - 1) < 0.005}
-} 1
-
-test loop-resistor-2 {res high and res low move the sheet by 15% either way} {
-    list [tapcal::block::timer::sheet_resistance [tapcal::kit::corner ss_hot]] \
-        [tapcal::block::timer::sheet_resistance [tapcal::kit::corner ff_cold]] \
-        [tapcal::block::timer::sheet_resistance [tapcal::kit::corner tt]]
-} {2300.0 1700.0 2000.0}
-
-test loop-resistor-3 {a garbled sheet resistance fails} -body {
-    tapcal::block::timer::sheet_resistance [tapcal::kit::corner tt] [file join $cases res_params_garbled.spice]
-} -returnCodes error -match glob -result {*res_params_garbled.spice: no sheet resistance of res_xhigh_po}
-
-test loop-resistor-4 {the length for a resistance inverts the resistance of a length} {
-    set corner [tapcal::kit::corner ss_hot]
-    format %.6f [tapcal::block::timer::resistor_length $corner [tapcal::block::timer::resistance $corner 83.5]]
-} 83.500000
-
 test loop-settled-1 {a step of 0.2 mV with K_i of 0.8 settles 0.25 mV off} {
     format %.6f [tapcal::block::timer::settled_error 0.2e-3 0.8]
 } 0.000250
