@@ -3,7 +3,7 @@ Design review
 
 The timer plan was reviewed before any design work by reviewers who had only the requirements and the plan. Every finding came with a failing case worked through the plan's own numbers or a short simulation, and the plan was changed as the fix column says. Later rounds found DR15 to DR29, and the headings below say which round found each row.
 
-The last column names the test or run that covers a finding. The ramp core (the shared current source ``source``, the ramp cells ``ramp_m`` and ``ramp_s``, and ``core``, which replaced the two channel cells of the first build), the ``ramp`` bench, ``tapcal check timer`` and the CI stage times exist. The noise bench, the controller ``timer_ctrl`` with its co-simulation, and Tapcal's loop model (``tapcal converge``) exist too. The loop cells ``trim`` and ``integrator`` exist too. Everything else comes with a later part: the window, the buffers, the ``cal`` bench and its faults, the shaper and ``delaytest``, or the crossings run. Where a later finding changed a fix, the row keeps the case as it was found and gives the fix of the current plan.
+The last column names the test or run that covers a finding. The ramp core (the shared current source ``source``, the ramp cells ``ramp_m`` and ``ramp_s``, and ``core``, which replaced the two channel cells of the first build), the ``ramp`` bench, ``tapcal check timer`` and the CI stage times exist. The noise bench, the controller ``timer_ctrl`` with its co-simulation, and Tapcal's loop model (``tapcal converge``) exist too. The loop cells ``trim`` and ``integrator`` exist too, and so do the ramp buffers ``buffer_s`` and ``buffer_m``, which are not yet in the ``ramp`` bench. Everything else comes with a later part: the window, the buffers in the benches, the ``cal`` bench and its faults, the shaper and ``delaytest``, or the crossings run. Where a later finding changed a fix, the row keeps the case as it was found and gives the fix of the current plan.
 
 First review of the plan
 ------------------------
@@ -36,7 +36,7 @@ First review of the plan
      - The loop settles at the gm stage's zero, which the old bounds let sit 3.5 mV from ``vref``, while a window edge could be as close as 2.0 mV. With a gm offset of +2.5 mV and the upper latch 1.2 mV low, ``above`` is set in every cycle and ``ready`` never rises. The chance of this is about 4% in each 12-sample set, and nearer the edge noise makes ``ready`` chatter.
      - serious
      - The window latches read the gm stage's own output against ±gm_e·delta, and the gm stage is auto-zeroed during ``rst_m``. The settled error plus 4 sigma of master noise must stay below the lowest delta (2.0 mV).
-     - The window and the ``cal`` bench bring ``ready_cycles_mismatch`` and a case in ``tests/cases/`` that adds a +3 sigma gm offset in the bench and must still see ``ready``.
+     - Open, because the window is not built yet. The window and the ``cal`` bench bring ``ready_cycles_mismatch`` and a case in ``tests/cases/`` that adds a +3 sigma gm offset in the bench and must still see ``ready``. A first window was simulated outside CI (the loop cells' page, section Window). Its thresholds fell 2.3 to 5.6 mV from ``vref`` at the four CI corners, where the band is 2.0 to 5.4 mV.
    * - DR5
      - A minimum-length PMOS on ``vctrl`` leaks 2.2 nA when off at ff and 125 C. Leakage acts like injection, so the settled error grows to about 20 mV (2.2% of slope, outside the window) at the ff 125 C crossing and to about 1.2 mV at ss_hot.
      - serious
@@ -111,7 +111,7 @@ The second review read the plan and the specification again and simulated nothin
      - Any load on ``vout_s`` changes the slave slope, and the loop cannot correct it because it sees only the master. A load of 50 fF gives 1 - 2.00/2.05 = 2.4%, and a discharged 0.5 pF sampler connected after the stop edge takes 20% off the reading. On the landed channel at tt, ``tests/cases/vout_load.sp`` measures 2.44% for 50 fF on the bare slave ramp node.
      - serious
      - ``buffer_s`` drives ``vout_s``, which may carry at most 1 pF and settles to 0.05% of FS 500 ns after the stop edge. A twin ``buffer_m`` loads the master ramp node alike, and the master is still sensed on its bare node. The benches put 1 pF on ``vout_s``.
-     - Open until ``buffer_s`` exists, and the test ``review-case2-load`` stays a listed miss until then. The sign-off row ``slope_error_loaded`` (``slope_error`` with 50 fF on ``vout_s``) stays pending until the ``cal`` bench and the buffer exist. The buffers also bring a test that 0 and 1 pF on ``vout_s`` give slopes within 0.05%.
+     - Open. ``buffer_s`` and ``buffer_m`` exist and pass drc, lvs and pex in ``signoff run``. The test ``review-case2-load`` now runs ``core`` with both buffers and puts 0 and 1 pF on ``vout_s``, and it must read slopes within 0.05%. It reads 3.1% at tt and stays a listed miss, because the buffer saturates while the slave is held in reset and recovers too late (the buffers' page, section Start-up from reset). The sign-off row ``slope_error_loaded`` stays pending until the ``cal`` bench exists.
    * - DR17
      - The slope was measured only at cycle 20, so a ``ready`` that came too early passed every binding row. With both window latches stuck low, g = 0.35 and a 10% start error, ``ready`` rises at cycle 2 with 4.2% of error left, and the loop has long settled by the measure.
      - serious
@@ -161,12 +161,12 @@ Each later change of the plan was read by a reviewer who had no part in it, with
      - A buffer with a 95 ns time constant on 1 pF met the 500 ns settling rule but lagged the ramp by 53 mV (78 mV at 1.45 times nominal), and still by 4 to 6 mV at the 10% point. The fit then read -0.21% at nominal. At 1.45 times nominal it read -0.70% slope with 0.73% FS INL, which fails ``ramp_inl``.
      - serious
      - The time constant is at most 40 ns with 1 pF at the slowest corner (about -0.03% slope and 0.07% FS INL). That needs about 25 µS, some 2 µA per buffer.
-     - The buffers bring ``ramp`` at 1.45 times nominal with 1 pF at ss_hot, and a ``tapcal check`` line of the buffer's time constant against ``.ac``.
+     - Partly covered. ``tapcal check timer`` reads the lag from the loop gain's slope in ``.ac`` with 1 pF, holds it at 40 ns or less at every CI corner (27.3 to 33.2 ns, worst at ss_hot) and beside its prediction C_c / gm_1, and the test ``buffer-lag-1`` holds it within 10% of the lag behind a ramp in a transient. The ``ramp`` bench does not run through the buffer yet. The buffer saturates while the slave is held at 0 V in reset, and its recovery of about 220 ns puts the output 0.1 V behind at the fit window's start, an INL of 11.8% of full scale at tt (test ``buffer-ramp-1``, a listed miss). The plan's 40 ns assumed a linear start, which a follower whose output stage must reach 0 V does not have.
    * - DR21
      - A five-transistor follower (lvt PMOS pair, NMOS mirror) sat 37 to 50 mV high at 0 V input at five corners, and 11 to 14 mV high at 0.13 V. A delay converted against a zero-length reading then read 181 ns for 232 ns (-22%), and -29% at ff 125 C.
      - serious
      - The delay is converted from two non-zero readings (2 and 8 clocks). The buffer's error stays within ±0.2 mV of its mid-scale value from 0.09 to 0.9 V at every corner with 1 pF.
-     - The buffers bring a ``.dc`` sweep of ``buffer_s`` at every corner in ``tapcal check``. The shaper and ``delaytest`` bring ``delay50_error`` at ss_hot.
+     - Covered for the buffer. ``tapcal check timer`` sweeps ``buffer_s`` with 1 pF in ``.dc`` at every CI corner and holds its error within 0.2 mV of its mid-scale value from 0.09 to 0.9 V (12 uV at most), at 0.05 V (29 uV at most), and at 1.0 V at ss, -40 C and 1.62 V (-16 uV). The shaper and ``delaytest`` bring ``delay50_error`` at ss_hot.
    * - DR22
      - A minimum-length off PMOS with 0.9 V across it leaked 6.4 nA at ff 125 C (1.8 pA at L = 0.5 µm). On 1 pF of offset storage held from clock 2 to clock 20 that is 11.5 mV of droop, a 1.28% slope error at the ff 125 C crossing, and 0.52 mV at ss_hot. The window shares the offset, so ``ready`` still rises.
      - serious

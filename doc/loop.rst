@@ -70,3 +70,14 @@ gm_t and gm_e are ``gm`` rows (20%). The trim path's step from the lowest to the
 At ss, -40 C and 1.62 V the transfer fails. The sense switch's NMOS has 0.72 V of gate drive against a threshold near 0.85 V with body effect, and the follower can't hold the dummy node, so no charge moves and ``vctrl`` wanders. The test ``loop-headroom-1`` is a listed miss. The bias margins hold there.
 
 Note that ngspice applies no temperature coefficient to ``res_xhigh_po``, because the kit writes its body as a voltage-dependent resistor. The model card's tc1 of about -2.5e-3 / K would raise gm_t by about a quarter at 125 C, which the simulations here do not see.
+
+Window
+------
+
+The window is not built yet. A first design was simulated outside CI, as a prototype that is not part of the project, on the integrator with its follower's mirror gate brought out as a port. Each side copies the follower's mirror current, which carries half the follower's tail less half of what the gm stage drives into the dummy node. While ``sample`` is low an NMOS stores that current on its gate. From the rise of ``sample`` to the rise of ``integr`` the side integrates the change against a threshold current of gm_e delta / 2 on its own node, and a comparator, a gain stage and a flip-flop take the sign on the strobe. The copies' mismatch is stored with the current, so only the threshold current and the switches set delta.
+
+Bisection over the master's error gave thresholds of 3.9 to 4.3 mV above ``vref`` and 2.4 to 5.6 mV below it at the four CI corners, where the band is 2.0 to 5.4 mV. Three things are in the way:
+
+- When ``sample`` rises, ``vsense`` dips by about 80 mV for a nanosecond, with 1 ns edges. The dummy that gives back the sense switch's channel charge is driven from the integrator's own inverter, and it lets go before the ramp cell's switch has closed. The gm stage saturates its follower, and the window integrates that, which puts its centre about 0.9 mV above ``vref`` with no threshold current at all.
+- The switches that release the store and steer the threshold currents throw their channel charge onto the sides' nodes.
+- At ss, -40 C the lower threshold reads 5.6 mV. There the stage's change of mirror current per volt of error is a third under its prediction, and the cause is not isolated.

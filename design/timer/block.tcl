@@ -3,11 +3,13 @@
 variable here [file dirname [file normalize [info script]]]
 source [file join $here sizing.tcl]
 source [file join $here loop.tcl]
+source [file join $here buffer.tcl]
 source [file join $here check.tcl]
 
 # Cells and the template of each, in the order tapcal netlist writes them
 proc netlist_cells {} {
-    return {source source ramp_m ramp ramp_s ramp core core trim trim integrator integrator}
+    return {source source ramp_m ramp ramp_s ramp core core trim trim integrator integrator
+        buffer_s buffer buffer_m buffer buffer_open buffer}
 }
 
 # Sizes of one cell, with a ramp cell's own capacitor drawn as a square
@@ -24,6 +26,13 @@ proc cell_values {sizes cell} {
             dict set values cint_side [tapcal::kit::mim_side [dict get $sizes c_int]]
             dict set values caz_side [tapcal::kit::mim_side [dict get $sizes c_az]]
         }
+        buffer_s - buffer_m - buffer_open {
+            dict set values b_cc_side [tapcal::kit::mim_side [dict get $sizes b_cc]]
+
+            # the benches' open-loop copy brings the inverting input out
+            dict set values fb [expr {$cell eq "buffer_open" ? "inn" : "out"}]
+            dict set values fb_port [expr {$cell eq "buffer_open" ? "inn" : ""}]
+        }
     }
     return $values
 }
@@ -38,6 +47,7 @@ proc bench_parameters {spec sizes} {
     lappend lines ".param trim_finger=[trim_finger $sizes]"
     lappend lines ".param inom=[nominal_current $spec] trim_low=[dict get $spec trim_low] ibias=[dict get $spec ibias]"
     lappend lines ".param ramp_time=[expr {[dict get $spec count] * [dict get $spec tclk]}]"
+    lappend lines ".param b_cload=[dict get $spec b_cload]"
     return $lines
 }
 
@@ -50,6 +60,8 @@ proc layout_cells {} {
         core   core_layout.tcl   0
         trim   trim_layout.tcl   0
         integrator integrator_layout.tcl 0
+        buffer_s buffer_layout.tcl 0
+        buffer_m buffer_layout.tcl 1
     }
 }
 
@@ -57,7 +69,7 @@ proc layout_cells {} {
 # bench's bias copy
 proc layout_values {sizes cell} {
     set values [cell_values $sizes $cell]
-    foreach key {cell c_master c_slave c_int c_az} {
+    foreach key {cell c_master c_slave c_int c_az b_cc fb fb_port} {
         dict unset values $key
     }
     if {$cell ne "trim"} {

@@ -298,7 +298,11 @@ proc check {spec sizes} {
     tapcal::check::set_bound droop [dict get $spec droop_limit]
     tapcal::check::set_floor gain_floor [dict get $spec g_low]
     tapcal::check::set_bound gain_ceiling [dict get $spec g_high]
-    foreach cell {source ramp_m ramp_s core trim integrator} {
+    tapcal::check::set_floor gain_db_floor [dict get $spec b_gain_floor]
+    tapcal::check::set_bound lag_limit [dict get $spec b_tau_limit]
+    tapcal::check::set_floor phase_floor [dict get $spec b_pm_floor]
+    tapcal::check::set_bound follow [dict get $spec b_error_limit]
+    foreach cell {source ramp_m ramp_s core trim integrator buffer_s buffer_open} {
         if {![file isfile [tapcal::path build netlist $cell.spice]]} {
             tapcal::fail "build/netlist/$cell.spice: no netlist; run tapcal netlist first"
         }
@@ -335,6 +339,7 @@ proc check {spec sizes} {
         }
     }
     lappend jobs {*}[loop_jobs $spec $sizes [corners $spec]]
+    lappend jobs {*}[buffer_jobs $spec $sizes [corners $spec]]
     set logs [tapcal::ngspice::batch $jobs]
 
     set rows {}
@@ -444,6 +449,7 @@ proc check {spec sizes} {
     lappend rows [tapcal::check::row tt mismatch_sigma sigma 1.0 [mismatch $spec $sizes $typical] $sigma]
     lassign [loop_rows $spec $sizes [corners $spec] $logs] loop after
     lappend rows {*}$loop
+    lappend rows {*}[buffer_rows $spec $sizes [corners $spec] $logs]
     lappend after "master against slave over $seeds seeds of the kit's mismatch at tt, both orders: sigma [format %.4f $sigma]%\
         simulated, [format %.4f [mismatch $spec $sizes $typical]]% predicted from the capacitors and switches"
     return [list $rows $notes $after]

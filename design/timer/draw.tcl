@@ -206,15 +206,75 @@ proc draw::mos {kind width length count gate {stretch 0}} {
     set key [list $kind $parameters]
     if {![dict exists $drawn $key]} {
         set name ${prefix}_[expr {[dict size $drawn] + 1}]
-        dict set drawn $key [list $name [draw_cell $name ${kind}_01v8 $parameters]]
+        dict set drawn $key [list $name [draw_cell $name [kit_mos $kind] $parameters]]
     }
     return [dict get $drawn $key]
+}
+
+# Kit device of a MOS kind, whose flavour follows the voltage (pfet_lvt is pfet_01v8_lvt)
+proc draw::kit_mos {kind} {
+    lassign [split $kind _] type flavour
+    if {$flavour eq ""} {
+        return ${type}_01v8
+    }
+    return ${type}_01v8_$flavour
 }
 
 proc draw::capacitor {side} {
     variable prefix
     set name ${prefix}_c1
     list $name [draw_cell $name cap_mim_m3_1 [dict create w $side l $side nx 1 ny 1]]
+}
+
+# Kit resistor of some segments in one ring, read back for its contacts and ring
+proc draw::resistor {length segments} {
+    variable prefix
+    set name ${prefix}_r1
+    load $name
+    select top cell
+    erase *
+    box values 0 0 0 0
+    set defaults [sky130::sky130_fd_pr__res_xhigh_po_0p35_defaults]
+    sky130::sky130_fd_pr__res_xhigh_po_0p35_draw [dict merge $defaults [dict create l $length nx $segments]]
+    save $name
+
+    set handle [open $name.mag]
+    set text [read $handle]
+    close $handle
+    set layer ""
+    set contacts {}
+    set ring {}
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {$layer eq "xpolycontact" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            lappend contacts [list $a $b $c $d]
+        } elseif {[regexp {FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            set ring [list $a $b $c $d]
+        }
+    }
+    if {[llength $contacts] != 2 * $segments} {
+        error "the resistor has [llength $contacts] contacts instead of [expr {2 * $segments}]"
+    }
+    list $name [dict create ring $ring columns $contacts]
+}
+
+# Heights of rows and channels stacked from the bottom edge, with the first channel on top
+# and row i between channels i and i + 1: each row's base, and the top edge
+proc draw::stack {names channels row_height} {
+    variable pad_height
+    set y [dbu $pad_height]
+    set base [dict create]
+    for {set index [llength $names]} {$index > 0} {incr index -1} {
+        set row [lindex $names $index-1]
+        set channel [lindex $channels $index]
+        incr y [channel_height $channel]
+        set_top $channel $y
+        dict set base $row $y
+        incr y [dict get $row_height $row]
+    }
+    incr y [channel_height [lindex $channels 0]]
+    set_top [lindex $channels 0] $y
+    return [list $base $y]
 }
 
 proc draw::draw_cell {name kind parameters} {
@@ -597,6 +657,23 @@ proc draw::draw_verticals {} {
 proc draw::jumper {net x channels {pin 0}} {
     variable requests
     lappend requests [list $net $x $channels $pin]
+}
+
+# A jumper for every net that reaches two channels or is a pin, nets of the list first first,
+# each at the mean x of its terminals within low and high
+proc draw::spread_jumpers {reached channels_of first pins low high} {
+    set spread [dict create]
+    foreach net [concat $first [lsort [dict keys $channels_of]]] {
+        if {[dict exists $spread $net] || ![dict exists $channels_of $net]} continue
+        set used [dict keys [dict get $channels_of $net]]
+        set pin [expr {$net in $pins}]
+        if {!$pin && [llength $used] < 2} continue
+        set xs [dict get $reached $net]
+        set preferred [expr {round([tcl::mathop::+ {*}$xs] / double([llength $xs]))}]
+        jumper $net [expr {max($low, min($high, $preferred))}] $used $pin
+        dict set spread $net 1
+    }
+    resolve_jumpers $low $high
 }
 
 proc draw::resolve_jumpers {low high} {

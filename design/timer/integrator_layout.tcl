@@ -278,17 +278,7 @@ proc integrator::build {params} {
     lassign [draw::reached $channels] reached channels_of
     set low [draw::dbu $jumper_margin]
     set high [expr {$right - $low}]
-    foreach net [concat $first [lsort [dict keys $channels_of]]] {
-        if {[info exists spread($net)] || ![dict exists $channels_of $net]} continue
-        set used [dict keys [dict get $channels_of $net]]
-        set pin [expr {$net in $pins}]
-        if {!$pin && [llength $used] < 2} continue
-        set xs [dict get $reached $net]
-        set preferred [expr {round([tcl::mathop::+ {*}$xs] / double([llength $xs]))}]
-        draw::jumper $net [expr {max($low, min($high, $preferred))}] $used $pin
-        set spread($net) 1
-    }
-    draw::resolve_jumpers $low $high
+    draw::spread_jumpers $reached $channels_of $first $pins $low $high
 
     # Heights from the bottom edge
     set levels [dict create]
@@ -303,20 +293,7 @@ proc integrator::build {params} {
         }
         draw::assign $channel {} $top $bottom
     }
-    set names [lmap {row - - - -} $rows {set row}]
-    set y [draw::dbu $draw::pad_height]
-    set base [dict create]
-    for {set index [llength $names]} {$index > 0} {incr index -1} {
-        set row [lindex $names $index-1]
-        set channel [lindex $channels $index]
-        incr y [draw::channel_height $channel]
-        draw::set_top $channel $y
-        dict set base $row $y
-        incr y [dict get $row_height $row]
-    }
-    incr y [draw::channel_height [lindex $channels 0]]
-    draw::set_top [lindex $channels 0] $y
-    set summit $y
+    lassign [draw::stack [lmap {row - - - -} $rows {set row}] $channels $row_height] base summit
 
     # Devices, stubs and ring ties
     set integrating [capacitor $size(cint_side) c1]

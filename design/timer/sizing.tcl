@@ -36,7 +36,7 @@ proc spec_settings {} {
         inv_l           {range 0.15 10}
         bias_l          table
         edge_time       {range 0.1e-9 50e-9}
-    } {*}[loop_spec_settings]]
+    } {*}[loop_spec_settings] {*}[buffer_spec_settings]]
 }
 
 # Every size that the templates, the benches and the layout read. Lengths and widths start at
@@ -52,7 +52,7 @@ proc size_settings {} {
     foreach key {c_master c_slave} {
         dict set result $key {range 0.1e-12 20e-12}
     }
-    return [dict merge $result [loop_size_settings]]
+    return [dict merge $result [loop_size_settings] [buffer_size_settings]]
 }
 
 proc nominal_current {spec} {
@@ -146,12 +146,13 @@ proc sizes {spec} {
     set limit [expr {[dict get $spec rst_time] / (5.0 * [dict get $spec c_ramp])}]
     set dis_w [tapcal::on_grid [expr {max([dict get $spec switch_w], $resistance / $limit)}]]
 
-    return [loop_sizes $spec [dict merge $sizes $devices [dict create \
+    set sizes [loop_sizes $spec [dict merge $sizes $devices [dict create \
         dis_w $dis_w dis_l $switch_l \
         sense_nw [dict get $spec sense_w] sense_pw [dict get $spec sense_pw] sense_l $switch_l \
         inv_nw [dict get $spec inv_nw] inv_pw [dict get $spec inv_pw] inv_l [dict get $spec inv_l] \
         bias_w $bias_w bias_l $bias_l \
         c_master [dict get $spec c_ramp] c_slave [dict get $spec c_ramp]]]]
+    return [buffer_sizes $spec $sizes [tapcal::kit::corner tt]]
 }
 
 # Source of the conducting steering switch. Its gate is at ground, so the cascode drain
@@ -175,6 +176,7 @@ proc steer_node {spec sizes corner current} {
 proc size {spec} {
     set sizes [sizes $spec]
     loop_limits $spec $sizes
+    buffer_limits $spec $sizes
     foreach corner [tapcal::kit::ci_corners] {
         set noise [dict get [predict $spec $sizes $corner [calibrated_ratio $spec $sizes $corner]] noise]
         if {$noise >= [dict get $spec src_noise]} {
@@ -188,6 +190,7 @@ proc size {spec} {
 # Predicted headroom at the headroom corner and noise at every CI corner, from the tables
 proc report {spec sizes} {
     loop_report $spec $sizes
+    buffer_report $spec $sizes
     set corner [headroom_corner $spec]
     set ratio [dict get $spec trim_high]
     set point [predict $spec $sizes $corner $ratio]

@@ -86,3 +86,34 @@ set spec(g_high) 1.2
 # store may droop this much over a ramp
 set spec(settled_limit) 0.3e-3
 set spec(droop_limit) 0.1e-3
+
+# Ramp buffers (design review, DR16, DR20 and DR21). The load is the largest that a reader may
+# put on vout_s. The time constant is sized at the slowest corner with a quarter of margin.
+set spec(b_cload) 1e-12
+set spec(b_cc) 0.3e-12
+set spec(b_tau_limit) 40e-9
+set spec(b_tau_target) 30e-9
+# output pole over the loop's unity-gain frequency at tt, before the zero of the series resistor
+set spec(b_pole_ratio) 1.3
+set spec(b_unit_w) 1
+set spec(b_unit_l) 4
+set spec(b_diode_m) 4
+set spec(b_pair_l) 1
+set spec(b_pair_w) 4
+set spec(b_sink_l) 2
+set spec(b_sink_gmid) 15
+set spec(b_casc_l) 1
+set spec(b_casc_gmid) 20
+set spec(b_ncb_l) 8
+set spec(b_ncb_w) 1
+set spec(b_out_l) 0.5
+set spec(b_out_gmid) 22
+set spec(b_fold_share) 0.33
+set spec(b_gain_floor) 66
+set spec(b_error_limit) 0.2e-3
+set spec(b_low_in) 0.09
+set spec(b_high_in) 0.9
+set spec(b_top_in) 1.0
+set spec(b_floor_out) 0.05
+set spec(b_pm_floor) 45
+

@@ -104,7 +104,7 @@ proc trim::build {params} {
     }
 
     # Resistor folded in two, turned to lie along the bottom edge
-    set resistor [resistor [expr {round($size(res_l) * 50.0) / 100.0}]]
+    set resistor [draw::resistor [expr {round($size(res_l) * 50.0) / 100.0}] 2]
     lassign [draw::corner $resistor 90 [expr {-[draw::ring_width $resistor 90]}] 0] rx ry
     set left [expr {min($left, $rx)}]
 
@@ -236,35 +236,5 @@ proc trim::build {params} {
     draw::finish $cell
 }
 
-# Kit resistor of two segments in one ring, read back for its contacts and ring
-proc trim::resistor {length} {
-    set name ${draw::prefix}_r1
-    load $name
-    select top cell
-    erase *
-    box values 0 0 0 0
-    set defaults [sky130::sky130_fd_pr__res_xhigh_po_0p35_defaults]
-    sky130::sky130_fd_pr__res_xhigh_po_0p35_draw [dict merge $defaults [dict create l $length nx 2]]
-    save $name
-
-    set handle [open $name.mag]
-    set text [read $handle]
-    close $handle
-    set layer ""
-    set contacts {}
-    set ring {}
-    foreach line [split $text \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {$layer eq "xpolycontact" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
-            lappend contacts [list $a $b $c $d]
-        } elseif {[regexp {FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
-            set ring [list $a $b $c $d]
-        }
-    }
-    if {[llength $contacts] != 4} {
-        error "the resistor has [llength $contacts] contacts instead of 4"
-    }
-    list $name [dict create ring $ring columns $contacts]
-}
 
 draw::run [info script] trim::build

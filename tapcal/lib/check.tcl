@@ -35,6 +35,14 @@ namespace eval tapcal::check {
         gain_ceiling {bound 1.2}
         settled    {bound 0.3e-3}
         droop      {bound 0.1e-3}
+        supply     {rel 0.15}
+        gain_db    {abs 8}
+        gain_db_floor {min 66}
+        lag        {rel 0.25}
+        lag_limit  {bound 40e-9}
+        phase      {abs 15}
+        phase_floor {min 45}
+        follow     {bound 0.2e-3}
     }
 }
 

@@ -1,12 +1,25 @@
 # gm/ID tables of the core devices, from DC sweeps at every corner
 
 namespace eval tapcal::devices {
+    variable types {nfet pfet pfet_lvt}
+    variable models {
+        nfet sky130_fd_pr__nfet_01v8
+        pfet sky130_fd_pr__pfet_01v8
+        pfet_lvt sky130_fd_pr__pfet_01v8_lvt
+    }
+
+    # letter of each type in the device names of the decks
+    variable letters {nfet n pfet p pfet_lvt l}
+
+    # The kit has no lvt PMOS shorter than 0.35 um, so that type has its own list.
     variable lengths {0.15 0.5 1 2 4 8 20}
+    variable own_lengths {pfet_lvt {0.35 0.5 1 2 4 8 20}}
     variable fields {id gm gds vth vdsat cgg}
 
     # Every length is swept at each width, drain voltage and reverse body bias below. The
     # kit's models are binned in width, so a 1 um switch differs from a 10 um device by
     # some 60 mV of threshold, and each device is read from the table nearest its width.
+    # The lvt PMOS is binned from 0.42 to 1010 um, so it takes the same widths.
     variable widths {1 3 10}
     variable drains {0.05 0.1 0.15 0.2 0.3 0.45 0.9}
     variable bodies {0 0.3 0.6 0.9}
@@ -24,71 +37,101 @@ namespace eval tapcal::devices {
     }
 
     # the plain tables, at half the supply on the drain and no body bias
-    variable points {nfet {nfet 0.9 0} pfet {pfet 0.9 0}}
+    variable points {nfet {nfet 0.9 0} pfet {pfet 0.9 0} pfet_lvt {pfet_lvt 0.9 0}}
     variable tables
 }
 
+proc tapcal::devices::known {type} {
+    variable types
+    if {$type ni $types} {
+        tapcal::fail "no device table named '$type'"
+    }
+}
+
 proc tapcal::devices::model {type} {
-    return sky130_fd_pr__${type}_01v8
+    variable models
+    known $type
+    return [dict get $models $type]
+}
+
+proc tapcal::devices::letter {type} {
+    variable letters
+    known $type
+    return [dict get $letters $type]
+}
+
+proc tapcal::devices::lengths_of {type} {
+    variable lengths
+    variable own_lengths
+    known $type
+    if {[dict exists $own_lengths $type]} {
+        return [dict get $own_lengths $type]
+    }
+    return $lengths
 }
 
 proc tapcal::devices::tag {value} {
     return [string map {. p} $value]
 }
 
-# One gate sweep per polarity, with every device of the grid. Drain and bulk voltages are
-# magnitudes, applied the other way round for the PMOS.
-proc tapcal::devices::deck {corner} {
-    variable lengths
+# One gate sweep of every device of a type. Drain and bulk voltages are magnitudes, applied
+# the other way round for the PMOS. We keep each type in a deck of its own because the
+# sweep time of ngspice grows with the square of the devices in one circuit.
+proc tapcal::devices::deck {corner polarity} {
     variable widths
     variable fields
     variable drains
     variable bodies
     variable gates
-    set lines [list "* gm/ID sweep, corner [dict get $corner name]" [tapcal::kit::header $corner]]
-    lappend lines "Vdd vdd 0 {vdd}" "Vgn gn 0 0" "Vgp gp 0 0" "Egp gpp 0 vdd gp 1"
-    foreach drain $drains {
-        lappend lines "Vdn[tag $drain] dn[tag $drain] 0 $drain" "Vdp[tag $drain] dp[tag $drain] vdd -$drain"
+    set letter [letter $polarity]
+    set model [model $polarity]
+    set lines [list "* gm/ID sweep of $polarity, corner [dict get $corner name]" [tapcal::kit::header $corner]]
+    lappend lines "Vdd vdd 0 {vdd}"
+    if {$polarity eq "nfet"} {
+        lappend lines "Vg g 0 0"
+        foreach drain $drains {
+            lappend lines "Vd[tag $drain] d[tag $drain] 0 $drain"
+        }
+        foreach body $bodies {
+            lappend lines "Vb[tag $body] b[tag $body] 0 -$body"
+        }
+        set source 0
+    } else {
+        lappend lines "Vg gs 0 0" "Eg g 0 vdd gs 1"
+        foreach drain $drains {
+            lappend lines "Vd[tag $drain] d[tag $drain] vdd -$drain"
+        }
+        foreach body $bodies {
+            lappend lines "Vb[tag $body] b[tag $body] vdd $body"
+        }
+        set source vdd
     }
-    foreach body $bodies {
-        lappend lines "Vbn[tag $body] bn[tag $body] 0 -$body" "Vbp[tag $body] bp[tag $body] vdd $body"
-    }
-    foreach polarity {nfet pfet} {
-        set letter [string index $polarity 0]
-        foreach width $widths {
-            foreach drain $drains {
-                foreach body $bodies {
-                    set group $polarity,$width,$drain,$body
-                    set columns($group) {}
-                    foreach length $lengths {
-                        set name x$letter[tag $length]w[tag $width]d[tag $drain]b[tag $body]
-                        if {$polarity eq "nfet"} {
-                            lappend lines "$name dn[tag $drain] gn 0 bn[tag $body] [model $polarity] w=$width l=$length"
-                        } else {
-                            lappend lines "$name dp[tag $drain] gpp vdd bp[tag $body] [model $polarity] w=$width l=$length"
-                        }
-                        foreach field $fields {
-                            lappend columns($group) @m.$name.m[model $polarity]\[$field\]
-                        }
+    set groups {}
+    foreach width $widths {
+        foreach drain $drains {
+            foreach body $bodies {
+                set group $polarity,$width,$drain,$body
+                set columns {}
+                foreach length [lengths_of $polarity] {
+                    set name x$letter[tag $length]w[tag $width]d[tag $drain]b[tag $body]
+                    lappend lines "$name d[tag $drain] g $source b[tag $body] $model w=$width l=$length"
+                    foreach field $fields {
+                        lappend columns @m.$name.m$model\[$field\]
                     }
                 }
+                lappend groups $group $columns
             }
         }
     }
-    lappend lines .control
-    foreach polarity {nfet pfet} {
-        set source [expr {$polarity eq "nfet" ? "Vgn" : "Vgp"}]
-        set groups [lsort [array names columns $polarity,*]]
 
-        # one save line per group, because ngspice drops a save line that is too long
-        foreach group $groups {
-            lappend lines "save $columns($group)"
-        }
-        lappend lines "dc $source [join $gates]"
-        foreach group $groups {
-            lappend lines "wrdata [data_file $group] $columns($group)"
-        }
-        lappend lines "alter $source dc = 0"
+    # one save line per group, because ngspice drops a save line that is too long
+    lappend lines .control
+    foreach {group columns} $groups {
+        lappend lines "save $columns"
+    }
+    lappend lines "dc Vg [join $gates]"
+    foreach {group columns} $groups {
+        lappend lines "wrdata [data_file $group] $columns"
     }
     lappend lines "echo sweep = 1" .endc .end
     return [join $lines \n]
@@ -105,9 +148,10 @@ proc tapcal::devices::file_of {corner polarity width} {
 }
 
 proc tapcal::devices::files_of {corner} {
+    variable types
     variable widths
     set files {}
-    foreach polarity {nfet pfet} {
+    foreach polarity $types {
         foreach width $widths {
             lappend files [file_of $corner $polarity $width] [noise_file_of $corner $polarity $width]
         }
@@ -122,15 +166,16 @@ proc tapcal::devices::key_of {corner} {
 # What a table was made from: the ngspice version, every model file the corner reads and
 # the sweep deck itself. Another kit, simulator or sweep never reuses an old table.
 proc tapcal::devices::key {corner} {
+    variable types
     tapcal::require_tool ngspice
     tapcal::require_tool md5sum
     if {[catch {exec ngspice -v < /dev/null} text] || ![regexp {ngspice-(\S+)} $text -> version]} {
         tapcal::fail "can't read the version of ngspice: [lindex [split [string trim $text] \n] 0]"
     }
-    set text [deck $corner]
+    set text [join [lmap polarity $types {deck $corner $polarity}] \n]
     set files {}
     foreach line [split $text \n] {
-        if {[regexp {^\.include\s+(\S+)} $line -> file]} {
+        if {[regexp {^\.include\s+(\S+)} $line -> file] && $file ni $files} {
             lappend files $file
         }
     }
@@ -152,6 +197,7 @@ proc tapcal::devices::cached {corner key} {
 }
 
 proc tapcal::devices::command {arguments} {
+    variable types
     variable tables
     variable noise_tables
     set force 0
@@ -166,7 +212,10 @@ proc tapcal::devices::command {arguments} {
         set name [dict get $corner name]
         set keys($name) [key $corner]
         if {$force || ![cached $corner $keys($name)]} {
-            lappend jobs devices_$name [deck $corner] noise_$name [noise_deck $corner]
+            foreach polarity $types {
+                lappend jobs devices_${name}_$polarity [deck $corner $polarity]
+            }
+            lappend jobs noise_$name [noise_deck $corner]
             set wanted($name) $corner
         }
     }
@@ -177,10 +226,14 @@ proc tapcal::devices::command {arguments} {
     set logs [tapcal::ngspice::batch $jobs]
     foreach name [array names wanted] {
         set corner $wanted($name)
-        tapcal::ngspice::values [dict get $logs devices_$name] "build/runs/devices_$name/run.log" sweep
+        foreach polarity $types {
+            tapcal::ngspice::values [dict get $logs devices_${name}_$polarity] "build/runs/devices_${name}_$polarity/run.log" sweep
+        }
         tapcal::ngspice::values [dict get $logs noise_$name] "build/runs/noise_$name/run.log" sweep
         file delete [key_of $corner]
-        write_table $corner [tapcal::path build runs devices_$name]
+        foreach polarity $types {
+            write_table $corner $polarity [tapcal::path build runs devices_${name}_$polarity]
+        }
         write_noise_table $corner [tapcal::path build runs noise_$name]
         tapcal::write_file [key_of $corner] $keys($name)
         array unset tables $name,*
@@ -190,44 +243,42 @@ proc tapcal::devices::command {arguments} {
 }
 
 # wrdata gives a sweep column before each vector
-proc tapcal::devices::write_table {corner folder} {
-    variable lengths
+proc tapcal::devices::write_table {corner polarity folder} {
     variable widths
     variable fields
     variable drains
     variable bodies
+    set lengths [lengths_of $polarity]
     set expected [expr {2 * [llength $lengths] * [llength $fields]}]
-    foreach polarity {nfet pfet} {
-        foreach width $widths {
-            set rows [list [join [list type l w vds vsb vgs {*}$fields] ,]]
-            foreach drain $drains {
-                foreach body $bodies {
-                    set file [file join $folder [data_file $polarity,$width,$drain,$body]]
-                    set count 0
-                    foreach line [split [string trim [tapcal::read_file $file]] \n] {
-                        set words [regexp -all -inline {\S+} $line]
-                        if {[llength $words] != $expected} {
-                            tapcal::fail "[tapcal::relative $file]: a line has [llength $words] numbers, not $expected"
-                        }
-                        set vgs [lindex $words 0]
-                        set index 1
-                        foreach length $lengths {
-                            set row [list $polarity $length $width $drain $body $vgs]
-                            foreach field $fields {
-                                lappend row [expr {abs([lindex $words $index])}]
-                                incr index 2
-                            }
-                            lappend rows [join $row ,]
-                        }
-                        incr count
+    foreach width $widths {
+        set rows [list [join [list type l w vds vsb vgs {*}$fields] ,]]
+        foreach drain $drains {
+            foreach body $bodies {
+                set file [file join $folder [data_file $polarity,$width,$drain,$body]]
+                set count 0
+                foreach line [split [string trim [tapcal::read_file $file]] \n] {
+                    set words [regexp -all -inline {\S+} $line]
+                    if {[llength $words] != $expected} {
+                        tapcal::fail "[tapcal::relative $file]: a line has [llength $words] numbers, not $expected"
                     }
-                    if {$count < 100} {
-                        tapcal::fail "[tapcal::relative $file]: only $count sweep points"
+                    set vgs [lindex $words 0]
+                    set index 1
+                    foreach length $lengths {
+                        set row [list $polarity $length $width $drain $body $vgs]
+                        foreach field $fields {
+                            lappend row [expr {abs([lindex $words $index])}]
+                            incr index 2
+                        }
+                        lappend rows [join $row ,]
                     }
+                    incr count
+                }
+                if {$count < 100} {
+                    tapcal::fail "[tapcal::relative $file]: only $count sweep points"
                 }
             }
-            tapcal::write_file [file_of $corner $polarity $width] [join $rows \n]\n
         }
+        tapcal::write_file [file_of $corner $polarity $width] [join $rows \n]\n
     }
 }
 
@@ -282,14 +333,13 @@ proc tapcal::devices::load {corner polarity width} {
 # Every length, drain voltage and body bias of the sweep, each with every gate step once and
 # in order, and nothing else, so a table with rows lost or added fails as it is read
 proc tapcal::devices::check_grid {file polarity width read} {
-    variable lengths
     variable drains
     variable bodies
     variable gates
     lassign $gates first last step
     set count [expr {round(($last - $first) / $step) + 1}]
     set groups 0
-    foreach length $lengths {
+    foreach length [lengths_of $polarity] {
         foreach drain $drains {
             foreach body $bodies {
                 set key $polarity,$length,$width,$drain,$body
@@ -349,12 +399,11 @@ proc tapcal::devices::rows {corner type length {drain {}} {body {}} {size 10}} {
     if {$drain eq ""} {
         lassign [dict get $points $type] type drain body
     }
-    variable lengths
     variable drains
     variable bodies
     set width [table_width $size]
     load $corner $type $width
-    set key [dict get $corner name],$type,[grid_value $lengths $length "a length of"],$width
+    set key [dict get $corner name],$type,[grid_value [lengths_of $type] $length "a length of"],$width
     append key ,[grid_value $drains $drain "a drain voltage of"],[grid_value $bodies $body "a body bias of"]
     if {![info exists tables($key)] || [llength $tables($key)] < 2} {
         tapcal::fail "[tapcal::relative [file_of $corner $type $width]]: no rows at L = $length, |VDS| = $drain, VSB = $body"
@@ -513,8 +562,7 @@ proc tapcal::devices::overlap {corner type length {size 10}} {
 # capacitance of an off device grows with the length, so it is taken back to zero length
 # from the two shortest lengths of the tables.
 proc tapcal::devices::edge_overlap {corner type {size 10}} {
-    variable lengths
-    lassign [lsort -real $lengths] short long
+    lassign [lsort -real [lengths_of $type]] short long
     set near [overlap $corner $type $short $size]
     set far [overlap $corner $type $long $size]
     return [expr {$near - $short * ($far - $near) / ($long - $short)}]
@@ -523,7 +571,7 @@ proc tapcal::devices::edge_overlap {corner type {size 10}} {
 # Noise of every length and width. Each drain reaches the output through its own zero-volt
 # source, so each device's own noise is the drain current noise that ngspice lists for it.
 proc tapcal::devices::noise_deck {corner} {
-    variable lengths
+    variable types
     variable widths
     variable noise_drain
     variable noise_gates
@@ -533,10 +581,10 @@ proc tapcal::devices::noise_deck {corner} {
     set terms {}
     set devices {}
     set currents {}
-    foreach polarity {nfet pfet} {
-        set letter [string index $polarity 0]
+    foreach polarity $types {
+        set letter [letter $polarity]
         foreach width $widths {
-            foreach length $lengths {
+            foreach length [lengths_of $polarity] {
                 set name $letter[tag $length]w[tag $width]
                 if {$polarity eq "nfet"} {
                     lappend lines "Vs$name dn a$name 0" "x$name a$name gn 0 0 [model $polarity] w=$width l=$length"
@@ -572,7 +620,7 @@ proc tapcal::devices::noise_file_of {corner polarity width} {
 # One row per device and gate voltage: current, then the noise power density of the drain
 # current at each frequency (A2/Hz)
 proc tapcal::devices::write_noise_table {corner folder} {
-    variable lengths
+    variable types
     variable widths
     variable noise_gates
     variable noise_frequencies
@@ -595,11 +643,11 @@ proc tapcal::devices::write_noise_table {corner folder} {
     }
     lassign $noise_gates first last step
     set index 0
-    foreach polarity {nfet pfet} {
-        set letter [string index $polarity 0]
+    foreach polarity $types {
+        set letter [letter $polarity]
         foreach width $widths {
             set rows [list [join [list type l w vgs id {*}$noise_frequencies] ,]]
-            foreach length $lengths {
+            foreach length [lengths_of $polarity] {
                 set name onoise.m.x$letter[tag $length]w[tag $width].m[model $polarity]
                 for {set number 0} {$number < [llength $steps]} {incr number} {
                     set currents [lindex $steps $number]
@@ -644,10 +692,10 @@ proc tapcal::devices::load_noise {corner polarity width} {
 # interpolated on log scales.
 proc tapcal::devices::noise {corner type length density size} {
     variable noise_tables
-    variable lengths
     set width [table_width $size]
+    set length [grid_value [lengths_of $type] $length "a length of"]
     load_noise $corner $type $width
-    set key [dict get $corner name],$type,$width,[grid_value $lengths $length "a length of"]
+    set key [dict get $corner name],$type,$width,$length
     set target [expr {$density * $width}]
     set previous {}
     foreach row $noise_tables($key) {

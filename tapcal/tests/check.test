@@ -74,7 +74,7 @@ test check-within-7 {every kind passes exactly at its limit and fails just past 
             [tapcal::check::within $kind $predicted [expr {$below - 1e-9 * abs($below)}]]
     }
     set results
-} {current 1 1 1 0 0 gm 1 1 1 0 0 gds 1 1 1 0 0 voltage 1 1 1 0 0 margin 1 1 1 0 0 headroom 1 1 1 0 0 slope 1 1 1 0 0 pedestal 1 1 1 0 0 noise 1 1 1 0 0 psd 1 1 1 0 0 sigma 1 1 1 0 0 threshold 1 1 1 0 0 inl 1 1 1 0 0 match 1 1 1 0 0 full_scale 1 1 1 0 0 settle 1 1 1 0 0 saturation 1 1 1 1 0 gain 1 1 1 0 0 trim 1 1 1 0 0 pole 1 1 1 0 0 gain_floor 1 1 1 1 0 gain_ceiling 1 1 1 0 0 settled 1 1 1 0 0 droop 1 1 1 0 0}
+} {current 1 1 1 0 0 gm 1 1 1 0 0 gds 1 1 1 0 0 voltage 1 1 1 0 0 margin 1 1 1 0 0 headroom 1 1 1 0 0 slope 1 1 1 0 0 pedestal 1 1 1 0 0 noise 1 1 1 0 0 psd 1 1 1 0 0 sigma 1 1 1 0 0 threshold 1 1 1 0 0 inl 1 1 1 0 0 match 1 1 1 0 0 full_scale 1 1 1 0 0 settle 1 1 1 0 0 saturation 1 1 1 1 0 gain 1 1 1 0 0 trim 1 1 1 0 0 pole 1 1 1 0 0 gain_floor 1 1 1 1 0 gain_ceiling 1 1 1 0 0 settled 1 1 1 0 0 droop 1 1 1 0 0 supply 1 1 1 0 0 gain_db 1 1 1 0 0 gain_db_floor 1 1 1 1 0 lag 1 1 1 0 0 lag_limit 1 1 1 0 0 phase 1 1 1 0 0 phase_floor 1 1 1 1 0 follow 1 1 1 0 0}
 
 test check-within-8 {a relative figure with a prediction of zero fails, even when the simulation is zero too} {
     list [tapcal::check::within current 0.0 0.0] [tapcal::check::within current 0.0 1e-9] \
@@ -107,7 +107,7 @@ test check-within-11 {a bound or a floor needs no prediction, but a relative fig
 # The limits as written here, so that a table edited by mistake fails
 test check-kinds-1 {every kind has the tolerance that the datasheet states} {
     dict remove $tapcal::check::kinds full_scale
-} {current {rel 0.03} gm {rel 0.20} gds {ratio 1.5} voltage {abs 0.04} margin {abs 0.03} headroom {abs 0.08} slope {rel 0.03} pedestal {abs 0.3e-3} noise {rel 0.20} psd {ratio 1.5} sigma {band 0.715 1.304} threshold {ratio 1.5} inl {bound 0.01} match {bound 0.1} settle {bound 600e-9} saturation {min 0.05} gain {rel 0.2} trim {rel 0.06} pole {ratio 1.5} gain_floor {min 0.5} gain_ceiling {bound 1.2} settled {bound 0.3e-3} droop {bound 0.1e-3}}
+} {current {rel 0.03} gm {rel 0.20} gds {ratio 1.5} voltage {abs 0.04} margin {abs 0.03} headroom {abs 0.08} slope {rel 0.03} pedestal {abs 0.3e-3} noise {rel 0.20} psd {ratio 1.5} sigma {band 0.715 1.304} threshold {ratio 1.5} inl {bound 0.01} match {bound 0.1} settle {bound 600e-9} saturation {min 0.05} gain {rel 0.2} trim {rel 0.06} pole {ratio 1.5} gain_floor {min 0.5} gain_ceiling {bound 1.2} settled {bound 0.3e-3} droop {bound 0.1e-3} supply {rel 0.15} gain_db {abs 8} gain_db_floor {min 66} lag {rel 0.25} lag_limit {bound 40e-9} phase {abs 15} phase_floor {min 45} follow {bound 0.2e-3}}
 
 # 0.1910 mV of current noise and sqrt(kT/C) = 45.5 uV at 27 C on 1.99965 pF make 0.1964 mV
 # in power, where a plain sum would give 0.2365 mV

@@ -208,3 +208,81 @@ test devices-nearest-1 {the nearest grid point from either side and in either or
 test devices-nearest-2 {an empty grid fails} -body {
     tapcal::devices::nearest {} 0.4
 } -returnCodes error -result {an empty grid has no point near 0.4}
+
+# Low-threshold PMOS
+
+test devices-lvt-1 {the lvt deck holds lvt PMOS from 0.35 um up and none at 0.15 um, named apart from the other types} {
+    set corner [tapcal::kit::corner tt]
+    set lines [split [tapcal::devices::deck $corner pfet_lvt] \n]
+    set lvt [lsearch -all -inline -regexp $lines {^x\S+ \S+ \S+ \S+ \S+ sky130_fd_pr__pfet_01v8_lvt }]
+    set names {}
+    foreach type $tapcal::devices::types {
+        foreach line [split [tapcal::devices::deck $corner $type] \n] {
+            if {[string index $line 0] eq "x"} {
+                lappend names [lindex $line 0]
+            }
+        }
+    }
+    list [llength [lsearch -all -regexp $lvt { l=0\.35$}]] [llength [lsearch -all -regexp $lvt { l=0\.15$}]] \
+        [llength [lsearch -all -inline -regexp $lvt {^xl}]] [llength $lvt] \
+        [expr {[llength [lsort -unique $names]] == [llength $names]}]
+} {84 0 588 588 1}
+
+test devices-lvt-2 {the noise deck holds lvt PMOS from 0.35 um up and none at 0.15 um} {
+    set lines [split [tapcal::devices::noise_deck [tapcal::kit::corner tt]] \n]
+    set lvt [lsearch -all -inline -regexp $lines {^x\S+ \S+ \S+ \S+ \S+ sky130_fd_pr__pfet_01v8_lvt }]
+    list [llength [lsearch -all -regexp $lvt { l=0\.35$}]] [llength [lsearch -all -regexp $lvt { l=0\.15$}]] [llength $lvt]
+} {3 0 21}
+
+test devices-lvt-3 {a lookup of the lvt PMOS returns the gm/ID asked for, at a lower threshold than the plain PMOS} {
+    set corner [tapcal::kit::corner tt]
+    set lvt [tapcal::devices::at_gmid $corner pfet_lvt 1 15]
+    set plain [tapcal::devices::at_gmid $corner pfet 1 15]
+    list [expr {abs([dict get $lvt gm] / [dict get $lvt id] - 15.0) < 0.05}] [expr {[dict get $lvt vth] < [dict get $plain vth] - 0.1}]
+} {1 1}
+
+test devices-lvt-4 {a lookup of the lvt PMOS at a length outside its own list fails} -body {
+    tapcal::devices::at_gmid [tapcal::kit::corner tt] pfet_lvt 0.15 15
+} -returnCodes error -result {a length of 0.15 is not in the device tables (0.35, 0.5, 1, 2, 4, 8, 20)}
+
+test devices-lvt-5 {the plain PMOS keeps its own lengths, without 0.35 um} -body {
+    tapcal::devices::rows [tapcal::kit::corner tt] pfet 0.35
+} -returnCodes error -result {a length of 0.35 is not in the device tables (0.15, 0.5, 1, 2, 4, 8, 20)}
+
+test devices-lvt-6 {a missing lvt table fails, naming it} -body {
+    tapcal::devices::at_gmid [dict create name nokit_corner] pfet_lvt 1 15
+} -returnCodes error -match glob -result {*nokit_corner_pfet_lvt_w10.csv: no device table; run tapcal devices first}
+
+test devices-lvt-7 {a missing lvt noise table fails, naming it} -body {
+    tapcal::devices::noise [dict create name nokit_corner] pfet_lvt 1 1e-6 10
+} -returnCodes error -match glob -result {*nokit_corner_pfet_lvt_w10_noise.csv: no noise table; run tapcal devices first}
+
+test devices-lvt-8 {the edge overlap of the lvt PMOS comes from its own two shortest lengths} {
+    set corner [tapcal::kit::corner ss_hot]
+    set near [tapcal::devices::overlap $corner pfet_lvt 0.35 3]
+    set far [tapcal::devices::overlap $corner pfet_lvt 0.5 3]
+    set edge [tapcal::devices::edge_overlap $corner pfet_lvt 3]
+    expr {abs($edge / ($near - 0.35 * ($far - $near) / 0.15) - 1.0) < 1e-9}
+} 1
+
+test devices-lvt-9 {the thermal floor of a strongly inverted lvt PMOS lies near 4 kT gm} {
+    set corner [tapcal::kit::corner tt]
+    set point [tapcal::devices::at_gmid $corner pfet_lvt 20 8]
+    set psd [tapcal::devices::noise $corner pfet_lvt 20 [dict get $point id] 1]
+    set ratio [expr {[lindex $psd 12] / (4.0 * 1.380649e-23 * 300.15 * [dict get $point gm])}]
+    expr {$ratio > 0.5 && $ratio < 1.5}
+} 1
+
+test devices-lvt-10 {the cache is not used when an lvt table is missing} {
+    set tt [tapcal::kit::corner tt]
+    set copy [dict create name lvtcopy]
+    foreach from [list {*}[tapcal::devices::files_of $tt] [tapcal::devices::key_of $tt]] to [list {*}[tapcal::devices::files_of $copy] [tapcal::devices::key_of $copy]] {
+        file copy -force $from $to
+    }
+    set key [tapcal::devices::key $tt]
+    set before [tapcal::devices::cached $copy $key]
+    file delete [tapcal::devices::file_of $copy pfet_lvt 3]
+    set after [tapcal::devices::cached $copy $key]
+    file delete {*}[tapcal::devices::files_of $copy] [tapcal::devices::key_of $copy]
+    list $before $after [llength [lsearch -all [tapcal::devices::files_of $tt] *_pfet_lvt_*]]
+} {1 0 6}

@@ -1,10 +1,10 @@
 # Cases of the design review that the ramp core can show
 
-test review-case2-load {50 fF on vout_s moves the slave slope by less than 0.1%} {
+test review-case2-load {0 and 1 pF on vout_s, through buffer_s, give slave slopes within 0.05%} {
     set deck [tapcal::ngspice::deck [file join $cases vout_load.sp] [tapcal::kit::header [tapcal::kit::corner tt]]]
     set text [tapcal::ngspice::run case_vout_load $deck]
     set change [lindex [dict get [tapcal::ngspice::values $text case_vout_load slope_change_pct] slope_change_pct] 0]
-    expr {abs($change) < 0.1 ? "within" : [format "moved by %.2f%%" $change]}
+    expr {abs($change) < 0.05 ? "within" : [format "moved by %.3f%%" $change]}
 } within
 
 # run_m wins when both are high, and the current goes to the dump node when neither is

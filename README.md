@@ -1,6 +1,6 @@
 # Tapcal
 
-Tapcal sizes analog blocks on SKY130 from hand equations, writes their netlists and Magic layouts, and checks every prediction it makes against ngspice. Its first customer is the auto-calibrating analog timer of "Built-In Self Test for Pipeline ADC's" (section 3.1). The ramp core of that timer is built now: one shared current source (`source`) steered into a master and a slave ramp cell (`ramp_m`, `ramp_s`), placed together as `core`. The loop cells are built as well: `trim`, which turns `vctrl` into the trim current and biases the source, and `integrator`, which moves `vctrl` by the master's error once a cycle. The controller `timer_ctrl` is written too, with a loop model (`tapcal converge`) that predicts when `ready` rises. The rest of the timer and the charge-sensitive amplifier follow.
+Tapcal sizes analog blocks on SKY130 from hand equations, writes their netlists and Magic layouts, and checks every prediction it makes against ngspice. Its first customer is the auto-calibrating analog timer of "Built-In Self Test for Pipeline ADC's" (section 3.1). The ramp core of that timer is built now: one shared current source (`source`) steered into a master and a slave ramp cell (`ramp_m`, `ramp_s`), placed together as `core`. The loop cells are built as well: `trim`, which turns `vctrl` into the trim current and biases the source, and `integrator`, which moves `vctrl` by the master's error once a cycle. So are the ramp buffers `buffer_s` and `buffer_m`, which are checked on their own and not yet used by the ramp bench. The controller `timer_ctrl` is written too, with a loop model (`tapcal converge`) that predicts when `ready` rises. The rest of the timer and the charge-sensitive amplifier follow.
 
 ## Set-up and use
 
@@ -51,4 +51,4 @@ Tapcal reads the sky130A kit from `$PDK_ROOT`, or from `/opt/pdk` when it is not
 | `benches/` | ngspice decks: `ramp.sp`, `noise.sp` and `core_ramp.sp` are the sign-off benches, and `tapcal measure` turns the files of the first two into figures. `source_op.sp`, `source_noise.sp` and `trim_settle.sp` are Tapcal's characterisation, and `source_bias.sp` makes the source's gate voltages from currents for all of them |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | test inputs written here (`cases/`) and deliberate test bugs (`faults/`), each a patch that `faults.test` applies to a copy of the library and that its tests must catch. Files taken from elsewhere go in `fixtures/`, which holds nothing yet |
-| `doc/` | the design review table, the datasheets (`core.rst` for the ramp core, `loop.rst` for the loop cells) and the controller with its loop model (`controller.rst`) |
+| `doc/` | the design review table, the datasheets (`core.rst` for the ramp core, `loop.rst` for the loop cells, `buffer.rst` for the ramp buffers) and the controller with its loop model (`controller.rst`) |
