@@ -1,7 +1,7 @@
 Ramp buffers
 ============
 
-``buffer_s`` drives ``vout_s``, so that a reader can load the slave's output without moving its slope, and ``buffer_m`` is its twin on the master ramp node, so that both ramp nodes carry the same buffer input. They are one unity-gain amplifier with an lvt PMOS input pair, drawn by one generator, with ``buffer_m`` as the mirror copy. The figures on this page come from ``tapcal size timer`` and ``tapcal check timer`` on the tree of commit COMMIT.
+``buffer_s`` drives ``vout_s``, so that a reader can load the slave's output without moving its slope, and ``buffer_m`` is its twin on the master ramp node, so that both ramp nodes carry the same buffer input. They are one unity-gain amplifier with an lvt PMOS input pair, drawn by one generator, with ``buffer_m`` as the mirror copy. The figures on this page come from ``tapcal size timer`` and ``tapcal check timer`` on the tree of commit 4cc96cf.
 
 Circuit
 -------
