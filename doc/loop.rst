@@ -80,4 +80,4 @@ Bisection over the master's error gave thresholds of 3.9 to 4.3 mV above ``vref`
 
 - When ``sample`` rises, ``vsense`` dips by about 80 mV for a nanosecond, with 1 ns edges. The dummy that gives back the sense switch's channel charge is driven from the integrator's own inverter, and it lets go before the ramp cell's switch has closed. The gm stage saturates its follower, and the window integrates that, which puts its centre about 0.9 mV above ``vref`` with no threshold current at all.
 - The switches that release the store and steer the threshold currents throw their channel charge onto the sides' nodes.
-- At ss, -40 C the lower threshold reads 5.6 mV. There the stage's change of mirror current per volt of error is a third under its prediction, and the cause is not isolated.
+- At ss, -40 C the lower threshold reads 5.6 mV. A ``.dc`` sweep of ``vsense`` moves the mirror current by 88% of gm_e / 2 per volt at tt and at ss, -40 C alike, but in the transient at ss, -40 C the current has reached only 83% of its static change at the strobe, so the path through the follower is slow there. Why the lower side suffers more is not isolated.
