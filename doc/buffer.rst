@@ -75,6 +75,6 @@ These probes were tried outside CI, and none fixed it:
 - A diode clamp from the stage's gate to the output, or a weak one to ground, shortens the recovery only by costing the gain that the error at 0.09 V needs.
 - A pair drawn unequal, for an offset of 40 to 110 mV that keeps the output stage out of triode, leaves 0.3% between the loads, and its offset moves with the common mode by 1.2 to 2.6 mV.
 - A capacitor to the folding node (cascode compensation) recovers in time, but rings with 1 pF in the transient while the loop gain's margin reads 78 degrees, because the minor loop through the cascode is not broken at the input.
-- A reset input that holds the output stage's gate on a replica of its operating point and the output at 0 V until the ramp starts removes the recovery. It still leaves 0.21% between the loads, and an INL of 0.49% of full scale on the ramp bench's nominal channel, at tt.
+- A reset input that holds the output stage's gate on a replica of its operating point and the output at 0 V until the ramp starts removes the recovery. It still leaves 0.21% between the loads, and an INL of 0.49% of full scale on the ramp bench's nominal channel, at tt. A resistor of 10 or 30 kohm between the loop's output and the load, on top of that, leaves 0.25 to 0.27% and about 0.5%, because the output that it filters is itself still curving near 0.1 V.
 
 The last probe shows the second half of the problem. Below about 0.1 V the output device is in triode at its 2.75 uA, so the second stage's gain falls to a few, the loop's lag grows, and the output's dynamics there depend on the load. The plan's output stage that stays linear down to 0.05 V is not a class-A stage of a few uA. The ``ramp`` bench, ``ramp_inl`` and the slope rows therefore still run on the bare slave node.
