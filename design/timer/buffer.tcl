@@ -75,7 +75,8 @@ proc buffer_pair_gm {spec sizes corner tail} {
     return [expr {[dict get $point gm] * $width}]
 }
 
-# Operating point of the output device and its PMOS load at a mid-scale output
+# Operating point of the output device and its PMOS load at a mid-scale output, with the
+# load's gate capacitance standing for the drains' on the output
 proc buffer_output {spec sizes corner current} {
     set vdd [dict get $corner vdd]
     set output [expr {[dict get $spec vref] / 2}]
@@ -87,7 +88,8 @@ proc buffer_output {spec sizes corner current} {
         [clamp_drain [expr {$vdd - $output}]] 0 [dict get $sizes b_unit_w]]
     return [dict create gm [expr {[dict get $device gm] * $width}] \
         gds [expr {[dict get $device gds] * $width + [dict get $load gds] * $load_width}] \
-        cgg [expr {[dict get $device cgg] * $width}] vgs [dict get $device vgs]]
+        cgg [expr {[dict get $device cgg] * $width}] vgs [dict get $device vgs] \
+        c_out [expr {[dict get $load cgg] * $load_width}]]
 }
 
 # Phase margin of the two-stage loop: the dominant pole, the output pole split by the
@@ -147,7 +149,7 @@ proc buffer_predict {spec sizes corner} {
     set rz [tapcal::kit::xhigh_resistance $corner [dict get $sizes b_rz_l]]
     set c_first [expr {[dict get $output cgg] + [dict get $source cgg] * $unit_width}]
     set c_load [dict get $spec b_cload]
-    set c_out [expr {[dict get $source cgg] * [dict get $sizes b_unit_w] * [dict get $sizes b_load_m]}]
+    set c_out [dict get $output c_out]
     return [dict create supply [dict get $currents supply] gm_first $gm_first gm_output [dict get $output gm] \
         gain_db [expr {20 * log10($gain)}] tau [expr {$cc / $gm_first}] rz $rz \
         pm_loaded [buffer_phase_margin $gain $gm_first [dict get $output gm] $cc $rz $c_first [expr {$c_load + $c_out}]] \

@@ -90,28 +90,15 @@ proc buffer::build {params} {
         }
         lassign [lay_out $name $form $nets $gates $count] columns gates
         dict set table $name [dict create kind $kind width $size($width) length $size($length) \
-            columns $columns gates $gates]
+            count [expr {[llength $columns] - 1}] columns $columns gates $gates]
     }
 
     # Rows drawn with equal ring heights
-    set device [dict create]
-    set row_of [dict create]
-    set row_height [dict create]
+    set drawing {}
     foreach {row side - - names} $rows {
-        set specs {}
-        foreach name $names {
-            dict set row_of $name $row
-            set entry [dict get $table $name]
-            lappend specs [list [dict get $entry kind] [dict get $entry width] [dict get $entry length] \
-                [expr {[llength [dict get $entry columns]] - 1}] $side]
-        }
-        set tallest 0
-        foreach name $names drawn [draw::mos_row $specs] {
-            dict set device $name $drawn
-            set tallest [expr {max($tallest, [draw::ring_height $drawn])}]
-        }
-        dict set row_height $row $tallest
+        lappend drawing $row $side $names
     }
+    lassign [draw::rows $drawing $table] device row_of row_height
 
     # Positions in x, with the right edge set by the widest row
     set at [dict create]

@@ -258,6 +258,31 @@ proc draw::resistor {length segments} {
     list $name [dict create ring $ring columns $contacts]
 }
 
+# Devices of rows given as {row side names}, each row drawn with equal ring heights from
+# the kind, width, length and count of its names' table entries: the drawn device of each
+# name, its row, and each row's height
+proc draw::rows {rows table} {
+    set device [dict create]
+    set row_of [dict create]
+    set row_height [dict create]
+    foreach {row side names} $rows {
+        set specs {}
+        foreach name $names {
+            dict set row_of $name $row
+            set entry [dict get $table $name]
+            lappend specs [list [dict get $entry kind] [dict get $entry width] [dict get $entry length] \
+                [dict get $entry count] $side]
+        }
+        set tallest 0
+        foreach name $names drawn [mos_row $specs] {
+            dict set device $name $drawn
+            set tallest [expr {max($tallest, [ring_height $drawn])}]
+        }
+        dict set row_height $row $tallest
+    }
+    return [list $device $row_of $row_height]
+}
+
 # Heights of rows and channels stacked from the bottom edge, with the first channel on top
 # and row i between channels i and i + 1: each row's base, and the top edge
 proc draw::stack {names channels row_height} {

@@ -157,25 +157,11 @@ proc integrator::build {params} {
     }
 
     # Rows drawn with equal ring heights
-    set device [dict create]
-    set row_of [dict create]
-    set row_height [dict create]
+    set drawing {}
     foreach {row side - - groups} $rows {
-        set names [concat {*}[lmap group $groups {lrange $group 1 end}]]
-        set specs {}
-        foreach name $names {
-            dict set row_of $name $row
-            set entry [dict get $table $name]
-            lappend specs [list [dict get $entry kind] [dict get $entry width] [dict get $entry length] \
-                [dict get $entry count] $side]
-        }
-        set tallest 0
-        foreach name $names drawn [draw::mos_row $specs] {
-            dict set device $name $drawn
-            set tallest [expr {max($tallest, [draw::ring_height $drawn])}]
-        }
-        dict set row_height $row $tallest
+        lappend drawing $row $side [concat {*}[lmap group $groups {lrange $group 1 end}]]
     }
+    lassign [draw::rows $drawing $table] device row_of row_height
 
     # Positions in x, with the right edge set by the widest row
     set at [dict create]

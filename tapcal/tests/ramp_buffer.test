@@ -19,14 +19,13 @@ test buffer-pm-2 {a series resistor over 1/gm adds margin and one under it takes
 
 # The worst predicted figure over the CI corners, and its corner
 proc buffer_worst {spec sizes key sense} {
-    set found {}
+    set pairs {}
     foreach corner [tapcal::kit::ci_corners] {
-        set value [dict get [tapcal::block::timer::buffer_predict $spec $sizes $corner] $key]
-        if {$found eq {} || ($sense eq "high" ? $value > [lindex $found 0] : $value < [lindex $found 0])} {
-            set found [list $value [dict get $corner name]]
-        }
+        lappend pairs [list [dict get $corner name] [dict get [tapcal::block::timer::buffer_predict $spec $sizes $corner] $key]]
     }
-    return $found
+    lassign [tapcal::block::timer::gain_extremes $pairs] low high
+    set name [expr {$sense eq "high" ? $high : $low}]
+    return [list [lindex [lsearch -index 0 -inline $pairs $name] 1] $name]
 }
 
 test buffer-limits-1 {a lag limit just under the slowest corner's lag fails there, and just over it passes} {
