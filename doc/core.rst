@@ -257,7 +257,9 @@ ss_cold    1.0    0.4676        -1.38          0.0007
 ss_cold    1.45   0.6767        -1.54          0.0004    
 =========  =====  ============  =============  ==========
 
-The INL is far inside the specification's limit of 0.5% of full scale and the design goal of 0.1%. The extracted slopes lie about 3.4% below the schematic ones at tt, because the extraction adds the wiring of the ramp node, and both ramps carry the same. The loop calibrates the absolute slope.
+The INL is far inside the specification's limit of 0.5% of full scale and the design goal of 0.1%. These figures are on the bare slave node. With ``buffer_s`` on it the row holds with ``run_s`` from clock 3 of the measure cycle, and a ramp started at clock 2 after a reading that ran the whole slot fails it.
+
+The extracted slopes lie about 3.4% below the schematic ones at tt, because the extraction adds the wiring of the ramp node, and both ramps carry the same. The loop calibrates the absolute slope.
 
 Open points
 -----------

@@ -65,7 +65,7 @@ First review of the plan
    * - DR10
      - With a tuning floor of 0.65 and ``ibias`` 20% low, the floor becomes 0.52. That is below the 0.56 a half-size master needs at high capacitance, so the planted fault could be trimmed out.
      - minor
-     - The range is 0.72 to 1.45 of the nominal current. It covers the corners with a ±20% bias spread and still leaves the half-size capacitor outside. The shared source bounds it by construction, with a fixed stack at 0.72 and a trim device that adds up to 0.73.
+     - The range is 0.72 to 1.45 of the nominal current. At nominal ``ibias`` it covers the CI corners and leaves the half-size capacitor outside. With ``ibias`` 20% low the loop does not calibrate at ss_cold and ss_hot (failing), and a half-size master falls inside the range there. The shared source bounds it by construction, with a fixed stack at 0.72 and a trim device that adds up to 0.73.
      - Partly covered now. ``tapcal size timer`` reports the trim range at each CI corner with ``ibias`` at 0.8, 1.0 and 1.2 times its value and fails when a range misses the corner's calibrated ratio or holds half of it (floors 0.563 to 0.580 at 0.8, ceilings 1.138 to 1.166). ``tapcal check timer`` holds the trim cell's current at five control voltages within 6% of the prediction. The ``ramp`` bench runs at both ends of the range.
    * - DR11
      - The shaper's 50% delay is 232 ns, which is 14.5% of FS and not above 15% as the plan said. A 1.8 mV pedestal adds 3.2 ns, or 1.4% of that reading.

@@ -21,6 +21,8 @@ ff_cold     0.885-0.925  0.572-1.153   0.716-1.441   0.857-1.724
 ss_cold     1.122-1.173  0.571-1.151   0.716-1.438   0.868-1.711
 ==========  ===========  ============  ============  ============
 
+With ``ibias`` 20% low the range ends under the ratio that the extracted ramp node needs at the ss corners, and the loop does not calibrate there (failing).
+
 The prediction solves the pair with each device's gate-source voltage read at its own source as the body bias, because the sources ride on the gates and the body effect adds about a third to the devices' share of the degeneration. Leaving it out put gm_t 10% high.
 
 Integrator
