@@ -43,7 +43,7 @@ Clock                       Calibration cycle                       Measure cycl
 22 and 23                   none                                    none
 ==========================  ======================================  ======================================
 
-During reset ``rst_m`` and ``rst_s`` are high, so both capacitors are held discharged, and every other output but ``preset`` is low. ``ready`` rises at clock 20 of the third flag-free calibration cycle in a row and falls at clock 20 of the second calibration cycle in a row with a flag set. Both flags set at once count as outside. A reader that raises ``measure`` on ``ready`` gets the very next cycle, which is what the ``cal`` bench relies on (design review, DR26). A reader raises ``run_s`` at clock 3 at the earliest, one clock into ``slot``, because a slave ramp started at clock 2 can fail the INL row while ``buffer_s`` recovers from the slave's reset (the ramp core's datasheet, section Sign-off figures). In the Icarus check an unknown ``above`` or ``below`` counts as outside and an unknown ``measure`` gives a calibration cycle. Verilator has only two states, so the model in ``d_cosim`` has no such case.
+During reset ``rst_m`` and ``rst_s`` are high, so both capacitors are held discharged, and every other output but ``preset`` is low. ``ready`` rises at clock 20 of the third flag-free calibration cycle in a row and falls at clock 20 of the second calibration cycle in a row with a flag set. Both flags set at once count as outside. A reader that raises ``measure`` on ``ready`` gets the very next cycle, which is what the ``cal`` bench relies on (design review, DR26). A reader raises ``run_s`` at clock 3 at the earliest, one clock into ``slot``, for the reason that the ramp core's datasheet gives in section Sign-off figures. In the Icarus check an unknown ``above`` or ``below`` counts as outside and an unknown ``measure`` gives a calibration cycle. Verilator has only two states, so the model in ``d_cosim`` has no such case.
 
 Loop model
 ----------
